@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+"""Vertical eye opening of the TIA output from an ngspice PRBS transient.
+
+The deck writes $SIGNOFF_DIR/prbs.txt (wrdata: header `time v(out)`, rows of
+floats). The bits file from tools/prbs.py gives the pattern, its length N and
+the time t0 at which bit 0 starts.
+
+For each latency d = 0, UI/phases, ... , max_latency*UI the output is sampled
+once per bit of one pattern period, bits k in [p*N, (p+1)*N):
+
+    v_k(d)       = v(t0 + k*UI + d)
+    opening(d)   = min(v_k | bit 1) - max(v_k | bit 0)
+    eye          = max over d of opening(d)
+    swing        = mean(v_k | bit 1) - mean(v_k | bit 0)      at the best d
+
+A '1' is the larger photocurrent and must give the higher output: an inverted
+output reads a negative opening, and eye_pct keeps that sign (the swing enters
+as a magnitude).
+"""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+
+class Fail(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Header names and an (rows, columns) array from an ngspice wrdata file."""
+    if not os.path.isfile(path):
+        raise Fail(f"{path}: no such file")
+    with open(path) as f:
+        lines = [ln.split() for ln in f]
+    lines = [ln for ln in lines if ln]
+    if not lines:
+        raise Fail(f"{path}: empty file")
+    names = [n.lower() for n in lines[0]]
+    if names[0] != "time":
+        raise Fail(f"{path}: header must start with 'time', got '{lines[0][0]}'"
+                   " (wr_vecnames and wr_singlescale set?)")
+    if len(names) < 2:
+        raise Fail(f"{path}: fewer than 2 columns")
+    if len(set(names)) != len(names):
+        raise Fail(f"{path}: repeated column names in header {lines[0]}")
+    rows = []
+    for i, ln in enumerate(lines[1:], start=2):
+        if len(ln) != len(names):
+            raise Fail(f"{path}: line {i} has {len(ln)} fields, header has {len(names)}")
+        try:
+            rows.append([float(x) for x in ln])
+        except ValueError:
+            raise Fail(f"{path}: line {i} is not numeric: {' '.join(ln)}")
+    if len(rows) < 2:
+        raise Fail(f"{path}: fewer than 2 data rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise Fail(f"{path}: NaN or infinite values")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise Fail(f"{path}: time does not increase strictly")
+    return names, data
+
+
+def read_bits(path):
+    """Header fields and the bit array of a tools/prbs.py bits file."""
+    if not os.path.isfile(path):
+        raise Fail(f"{path}: no such file")
+    with open(path) as f:
+        lines = [ln.strip() for ln in f if ln.strip()]
+    if len(lines) != 2 or not lines[0].startswith("# prbs"):
+        raise Fail(f"{path}: expected a '# prbs...' header line and one line of bits")
+    head = {}
+    for tok in lines[0][1:].split():
+        if "=" in tok:
+            k, v = tok.split("=", 1)
+            try:
+                head[k] = float(v)
+            except ValueError:
+                raise Fail(f"{path}: header field '{tok}' is not numeric")
+    for k in ("ui", "t0", "periods", "length"):
+        if k not in head:
+            raise Fail(f"{path}: header has no '{k}='")
+    if set(lines[1]) - {"0", "1"}:
+        raise Fail(f"{path}: bits line holds characters other than 0 and 1")
+    bits = np.frombuffer(lines[1].encode(), dtype=np.uint8) - ord("0")
+    if len(bits) != int(head["periods"]) * int(head["length"]):
+        raise Fail(f"{path}: {len(bits)} bits, header says "
+                   f"{int(head['periods'])} x {int(head['length'])}")
+    return head, bits.astype(bool)
+
+
+def main(argv=None):
+    run = os.environ.get("SIGNOFF_DIR")
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--file", default=os.path.join(run, "prbs.txt") if run else None,
+                    help="wrdata file (default $SIGNOFF_DIR/prbs.txt)")
+    ap.add_argument("--bits", default="tests/cases/prbs7.bits", help="bits file of the stimulus")
+    ap.add_argument("--ui", type=float, default=400e-12, help="unit interval, s")
+    ap.add_argument("--t0", type=float, default=None,
+                    help="start of bit 0, s (default: from the bits file)")
+    ap.add_argument("--period-index", type=int, default=1, help="pattern period evaluated")
+    ap.add_argument("--max-latency-ui", type=float, default=4, help="latency searched, UI")
+    ap.add_argument("--phases", type=int, default=64, help="sampling phases per UI")
+    ap.add_argument("--col", default="v(out)", help="output column name")
+    a = ap.parse_args(argv)
+    try:
+        if a.file is None:
+            raise Fail("no --file and SIGNOFF_DIR is not set")
+        if a.ui <= 0 or a.phases < 1 or a.max_latency_ui < 0 or a.period_index < 0:
+            raise Fail("--ui, --phases, --max-latency-ui and --period-index out of range")
+        head, bits = read_bits(a.bits)
+        if abs(head["ui"] - a.ui) > 1e-9 * a.ui:
+            raise Fail(f"{a.bits}: stimulus ui={head['ui']:.6g} s, evaluated with {a.ui:.6g} s")
+        t0 = head["t0"] if a.t0 is None else a.t0
+        n = int(head["length"])
+        first, last = a.period_index * n, (a.period_index + 1) * n
+        if last > len(bits):
+            raise Fail(f"{a.bits}: no pattern period {a.period_index} in {len(bits)} bits")
+        b = bits[first:last]
+        if b.all() or not b.any():
+            raise Fail(f"{a.bits}: period {a.period_index} has no ones or no zeros")
+
+        names, data = read_wrdata(a.file)
+        col = a.col.lower()
+        if col not in names[1:]:
+            raise Fail(f"{a.file}: no column '{a.col}' in {names}")
+        t, v = data[:, 0], data[:, names.index(col)]
+
+        steps = int(round(a.max_latency_ui * a.phases))
+        d = np.arange(steps + 1) * (a.ui / a.phases)
+        tk = t0 + np.arange(first, last) * a.ui
+        need_lo, need_hi = tk[0], tk[-1] + d[-1]
+        tol = 1e-6 * a.ui
+        if need_lo < t[0] - tol or need_hi > t[-1] + tol:
+            raise Fail(f"{a.file}: record {t[0]:.6g}..{t[-1]:.6g} s does not cover "
+                       f"{need_lo:.6g}..{need_hi:.6g} s (period {a.period_index} "
+                       f"plus {a.max_latency_ui:g} UI latency)")
+        vs = np.interp(d[:, None] + tk[None, :], t, v)      # (latencies, bits)
+        opening = vs[:, b].min(axis=1) - vs[:, ~b].max(axis=1)
+        best = int(np.argmax(opening))
+        swing = vs[best, b].mean() - vs[best, ~b].mean()
+        if abs(swing) < 1e-12:
+            raise Fail(f"{a.file}: no swing between ones and zeros")
+        result = {
+            "eye_mv": opening[best] * 1e3,
+            "eye_latency_ps": d[best] * 1e12,
+            "swing_mv": swing * 1e3,
+            "eye_pct": 100.0 * opening[best] / abs(swing),
+        }
+        for k, x in result.items():
+            if not np.isfinite(x):
+                raise Fail(f"{k} is not finite")
+    except Fail as e:
+        print(f"eye.py: {e}", file=sys.stderr)
+        return 1
+    for k, x in result.items():
+        print(f"{k} = {x:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
