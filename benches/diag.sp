@@ -36,11 +36,11 @@ let xcs2_xm4a_vds = @m.xdut.xcore.xcs2.xm4a.msky130_fd_pr__nfet_01v8[vds]
 let xcs2_xm4a_vdsat = @m.xdut.xcore.xcs2.xm4a.msky130_fd_pr__nfet_01v8[vdsat]
 let xcs2_xm4a_gmid = @m.xdut.xcore.xcs2.xm4a.msky130_fd_pr__nfet_01v8[gm]/@m.xdut.xcore.xcs2.xm4a.msky130_fd_pr__nfet_01v8[id]
 echo "xcs2.xm4a id_ma=$&xcs2_xm4a_id vgs=$&xcs2_xm4a_vgs vds=$&xcs2_xm4a_vds vdsat=$&xcs2_xm4a_vdsat gmid=$&xcs2_xm4a_gmid"
-let xsf_xm5_id = @m.xdut.xcore.xsf.xm5.msky130_fd_pr__nfet_01v8[id]*1e3
-let xsf_xm5_vgs = @m.xdut.xcore.xsf.xm5.msky130_fd_pr__nfet_01v8[vgs]
-let xsf_xm5_vds = @m.xdut.xcore.xsf.xm5.msky130_fd_pr__nfet_01v8[vds]
-let xsf_xm5_vdsat = @m.xdut.xcore.xsf.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-let xsf_xm5_gmid = @m.xdut.xcore.xsf.xm5.msky130_fd_pr__nfet_01v8[gm]/@m.xdut.xcore.xsf.xm5.msky130_fd_pr__nfet_01v8[id]
+let xsf_xm5_id = @m.xdut.xcore.xsf.xm5.msky130_fd_pr__nfet_01v8_lvt[id]*1e3
+let xsf_xm5_vgs = @m.xdut.xcore.xsf.xm5.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let xsf_xm5_vds = @m.xdut.xcore.xsf.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]
+let xsf_xm5_vdsat = @m.xdut.xcore.xsf.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let xsf_xm5_gmid = @m.xdut.xcore.xsf.xm5.msky130_fd_pr__nfet_01v8_lvt[gm]/@m.xdut.xcore.xsf.xm5.msky130_fd_pr__nfet_01v8_lvt[id]
 echo "xsf.xm5 id_ma=$&xsf_xm5_id vgs=$&xsf_xm5_vgs vds=$&xsf_xm5_vds vdsat=$&xsf_xm5_vdsat gmid=$&xsf_xm5_gmid"
 let xsf_xm6_id = @m.xdut.xcore.xsf.xm6.msky130_fd_pr__nfet_01v8[id]*1e3
 let xsf_xm6_vgs = @m.xdut.xcore.xsf.xm6.msky130_fd_pr__nfet_01v8[vgs]
@@ -120,12 +120,24 @@ let xbias_xmp1_vds = @m.xdut.xcore.xbias.xmp1.msky130_fd_pr__pfet_01v8[vds]
 let xbias_xmp1_vdsat = @m.xdut.xcore.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
 let xbias_xmp1_gmid = @m.xdut.xcore.xbias.xmp1.msky130_fd_pr__pfet_01v8[gm]/@m.xdut.xcore.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
 echo "xbias.xmp1 id_ma=$&xbias_xmp1_id vgs=$&xbias_xmp1_vgs vds=$&xbias_xmp1_vds vdsat=$&xbias_xmp1_vdsat gmid=$&xbias_xmp1_gmid"
-ac lin 1 10e6 10e6
-let g1 = mag(v(xdut.d1))
-let g2 = mag(v(xdut.xcore.d3))/g1
-let g3 = mag(v(xdut.xcore.d4))/mag(v(xdut.xcore.d3))
-let g4 = mag(v(out))/mag(v(xdut.xcore.d4))
-let gin = mag(v(in))
-echo "gains zin=$&gin zt1=$&g1 a1=$&g2 a2=$&g3 asf=$&g4"
+ac dec 20 1e7 2e10
+let f=frequency
+foreach n in in xdut.d1 xdut.g3 xdut.xcore.d3 xdut.xcore.d4 out
+let mg = mag(v($n))
+let m0 = mg[0]
+let k = 0
+let pk = m0
+while k < length(mg)
+  if mg[k] > pk
+    let pk = mg[k]
+  end
+  if mg[k] < m0/sqrt(2)
+    break
+  end
+  let k = k + 1
+end
+let fb = f[k]/1e9
+echo "node $n lf=$&m0 f3db_ghz=$&fb pk=$&pk"
+end
 .endc
 .end

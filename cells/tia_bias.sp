@@ -41,8 +41,8 @@ xm1r xr vcg inr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 p
 xmsr inr vbno vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=5.58 ps=5.58
 * Loop amplifier: nfet pair (xr on the diode side, x3r on the output side) with a pfet mirror,
 * tail 100 uA. xr above x3r raises vbno, which lowers xr: negative feedback.
-xma oa xr tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xmb vbno x3r tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xma oa xr tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=16.58 ps=16.58
+xmb vbno x3r tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=16.58 ps=16.58
 xmpa oa oa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xmpb vbno oa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 * Cc: 2 pF MIM (31 x 31 um) at vbno, the loop's dominant pole.

@@ -10,12 +10,11 @@
 xrl1 vdd rl vss sky130_fd_pr__res_high_po w=2 l=5
 xrl2 vdd rl vss sky130_fd_pr__res_high_po w=2 l=5
 xrl3 vdd rl vss sky130_fd_pr__res_high_po w=2 l=5
-xrl4 vdd rl vss sky130_fd_pr__res_high_po w=2 l=5
 * M1: 32 fingers of 4 um (the replicas in tia_bias are one finger): 3.2 mA, gm/ID ~ 10,
 * gm1 + gmb1 ~ 40 mS puts the input pole (350 fF + own) near 10 GHz.
-xm1 d1 vcg in vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=9.28 ps=17.86
+xm1 d1 vcg in vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=6.96 ps=13.54
 * M2: 34 fingers of 5 um at L = 0.3 (replica sink in tia_bias is one finger): 3.4 mA = 32 x the
 * replica's current plus the 160 uA photocurrent less Rf's DC current. Low gm/ID (~9) keeps its
 * noise current near 20 pA/rtHz; VDS = in ~ 0.45 V leaves >= 0.1 V above Vdsat.
-xm2 in vbn vss vss sky130_fd_pr__nfet_01v8 w=170 l=0.3 nf=34 ad=24.65 as=26.1 pd=9.86 ps=20.88
+xm2 in vbn vss vss sky130_fd_pr__nfet_01v8 w=125 l=0.3 nf=25 ad=18.85 as=18.85 pd=7.54 ps=16.24
 .ends tia_cg

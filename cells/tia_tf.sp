@@ -8,7 +8,7 @@
 * without its bridging capacitor). The mutual term then appears as -M in the branch to d1, which
 * extends the bandwidth; the other sign only adds +M there and peaks less.
 .subckt tia_tf rl d1 g3
-.param ltf=3n
+.param ltf=9n
 .param rtf={2*3.14159265*1.2e9*ltf/8}
 l1 rl n1 {ltf}
 r1 n1 d1 {rtf}
