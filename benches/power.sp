@@ -2,6 +2,8 @@ abbey-peak power: supply from a ramp (0 to vdd in 1 us), and the start-up it sho
 .include cells/tia_core.sp
 .include cells/tia.sp
 .include benches/frontend.sp
+xdut in out ibias vdd 0 tia
+xfe in out ibias vdd frontend
 * The supply ramps from 0 at t = 0 to vdd at 1 us; its dc value serves the operating point.
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 iph vdd in dc 160u

@@ -2,6 +2,8 @@ abbey-peak thd: 315 uA pp at 200 MHz on 160 uA average; harmonics by benches/thd
 .include cells/tia_core.sp
 .include cells/tia.sp
 .include benches/frontend.sp
+xdut in out ibias vdd 0 tia
+xfe in out ibias vdd frontend
 vdd vdd 0 {vdd}
 * 157.5 uA peak on 160 uA: the photocurrent swings from 2.5 uA to 317.5 uA.
 iph vdd in dc 160u sin(160u 157.5u 200e6)

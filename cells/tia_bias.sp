@@ -1,13 +1,13 @@
 * tia_bias: bias of abbey-peak, from the 100 uA bench reference into ibias.
 * - NMOS mirror: Mref (diode) and 1:1 copies for the M3 replica, the loop amplifier's tail and
 *   the PMOS mirror that feeds the vcg chain; vbs (M6 in tia_sf, 25:1) through its own RC filter.
-* - Replica loop (design review, R1): a 1/32 copy of the input branch (RL x 32, M1 / 32, one
-*   finger of M2) sits beside a 1/16 copy of M3 with Rs3 x 16, diode-connected and fed 100 uA.
+* - Replica loop (design review, R1): a 1/24 copy of the input branch (RL x 24, one finger of M1,
+*   one finger of M2) sits beside a 1/16 copy of M3 with Rs3 x 16, diode-connected and fed 100 uA.
 *   The loop amplifier moves vbno until the copy of d1 equals the copy of M3's gate, so that
-*   I(RL)*RL is what M3 needs for 1.6 mA at every corner. M2 takes vbn, the RC-filtered vbno;
+*   I(RL)*RL is what M3 needs for ~1.6 mA at every corner. M2 takes vbn, the RC-filtered vbno;
 *   the filter is outside the loop, whose dominant pole is Cc at vbno.
-* - vcg: a one-finger replica of M1 at M1's current density on a 4.5 kohm resistor, so in sits
-*   near 0.45 V; MIM-decoupled.
+* - vcg: a one-finger replica of M1 at M1's current per finger on a 4.15 kohm resistor, so in
+*   sits near 0.35 V; MIM-decoupled.
 .subckt tia_bias ibias vbn vbs vcg vdd vss
 * Mref: 4 um / 0.3 um, 100 uA (25 uA/um, VGS ~ 0.9 V); M6 is 25 such fingers.
 xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=4.58 ps=4.58
@@ -17,7 +17,7 @@ xmn3 pd ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=4.58 
 * PMOS mirror 1:1 (pfet_01v8, L = 0.5), 100 uA into the vcg chain.
 xmp0 pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=8.58 ps=8.58
 xmp1 vcg pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=8.58 ps=8.58
-* vcg chain: M1v is one finger of M1 (4 um) at 100 uA = I1/32; Rv = 4.5 kohm sets in ~ 0.45 V.
+* vcg chain: M1v is one finger of M1 (4 um) at ~90 uA = I1/24; Rv = 4.15 kohm sets in ~ 0.35 V.
 xm1v vcg vcg inv vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xrv inv vss vss sky130_fd_pr__res_high_po w=1 l=11.6
 * M3 replica: one finger of M3 (9 um, L = 0.35) on 4 x 124 ohm in series (= 16 x Rs3), fed
@@ -27,7 +27,7 @@ xrs3r2 s3r1 s3r2 sky130_fd_pr__res_generic_po w=2 l=5
 xrs3r3 s3r2 s3r3 sky130_fd_pr__res_generic_po w=2 l=5
 xrs3r4 s3r3 s3r sky130_fd_pr__res_generic_po w=2 l=5
 xm3r x3r x3r s3r vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=9.58 ps=9.58
-* Input-branch replica: RL x 32 (8 of RL's 1 kohm units in series), M1r (one finger of M1, gate
+* Input-branch replica: RL x 24 (8 of RL's 1 kohm units in series), M1r (one finger of M1, gate
 * vcg), Msr (one finger of M2, gate vbno): its d1 copy is xr.
 xrlr1 vdd xr1 vss sky130_fd_pr__res_high_po w=2 l=5
 xrlr2 xr1 xr2 vss sky130_fd_pr__res_high_po w=2 l=5
@@ -40,7 +40,9 @@ xrlr8 xr7 xr vss sky130_fd_pr__res_high_po w=2 l=5
 xm1r xr vcg inr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xmsr inr vbno vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=5.58 ps=5.58
 * Loop amplifier: nfet pair (xr on the diode side, x3r on the output side) with a pfet mirror,
-* tail 100 uA. xr above x3r raises vbno, which lowers xr: negative feedback.
+* tail 100 uA. xr above x3r raises vbno, which lowers xr: negative feedback. The pair is 16 um /
+* 0.5 um (VGS ~ 0.7 V at 50 uA) so that its tail keeps ~0.1 V of saturation margin with inputs
+* near 1.05 V.
 xma oa xr tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=16.58 ps=16.58
 xmb vbno x3r tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=16.58 ps=16.58
 xmpa oa oa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58

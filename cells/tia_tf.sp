@@ -7,8 +7,13 @@
 * through both windings in the same sense, as in one continuous winding tapped at d1 (a T-coil
 * without its bridging capacitor). The mutual term then appears as -M in the branch to d1, which
 * extends the bandwidth; the other sign only adds +M there and peaks less.
+* Inductance: 10 nH each (R = 9.4 ohm), chosen for a flat response where peaking is worst
+* (architecture, Budgets; design review, R5): the ac bench gave, for 9 / 10 / 11 nH, peaking at
+* ff_cold 0.16 / 0.41 / 0.68 dB and bw at ss_hot 1.37 / 1.42 / 1.46 GHz; at tt 10 nH gives 1.83 GHz
+* with no peaking. It sits above the plan's 3-5 nH because RL is 337 ohm, not 150-200 ohm: the
+* flat L grows as RL^2 * C.
 .subckt tia_tf rl d1 g3
-.param ltf=9n
+.param ltf=10n
 .param rtf={2*3.14159265*1.2e9*ltf/8}
 l1 rl n1 {ltf}
 r1 n1 d1 {rtf}
