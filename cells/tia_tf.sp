@@ -6,7 +6,8 @@
 * Dot sign: the dotted ends are rl (L1) and d1 (L2), so a current from rl through d1 to g3 runs
 * through both windings in the same sense, as in one continuous winding tapped at d1 (a T-coil
 * without its bridging capacitor). The mutual term then appears as -M in the branch to d1, which
-* extends the bandwidth; the other sign only adds +M there and peaks less.
+* extends the bandwidth; the other sign only adds +M there. At 7 nH the ac bench gave 1.65 GHz
+* with this sign and 1.27 GHz with the other (tt).
 * Inductance: 10 nH each (R = 9.4 ohm), chosen for a flat response where peaking is worst
 * (architecture, Budgets; design review, R5): the ac bench gave, for 9 / 10 / 11 nH, peaking at
 * ff_cold 0.16 / 0.41 / 0.68 dB and bw at ss_hot 1.37 / 1.42 / 1.46 GHz; at tt 10 nH gives 1.83 GHz
