@@ -8,13 +8,13 @@
 * without its bridging capacitor). The mutual term then appears as -M in the branch to d1, which
 * extends the bandwidth; the other sign only adds +M there. At 7 nH the ac bench gave 1.65 GHz
 * with this sign and 1.27 GHz with the other (tt).
-* Inductance: 10 nH each (R = 9.4 ohm), chosen for a flat response where peaking is worst
-* (architecture, Budgets; design review, R5): the ac bench gave, for 9 / 10 / 11 nH, peaking at
-* ff_cold 0.16 / 0.41 / 0.68 dB and bw at ss_hot 1.37 / 1.42 / 1.46 GHz; at tt 10 nH gives 1.83 GHz
-* with no peaking. It sits above the plan's 3-5 nH because RL is 337 ohm, not 150-200 ohm: the
-* flat L grows as RL^2 * C.
+* Inductance: 12 nH each (R = 11.3 ohm), the most that keeps peaking at ff_cold within the plan's
+* 1.2 dB (architecture, Budgets; design review, R5). The ac bench gave, for 10 / 12 / 13 nH: peaking
+* at ff_cold 0.41 / 0.95 / 1.22 dB, at tt 0 / 0.07 / 0.21 dB; bw at ss_hot 1.42 / 1.50 / 1.53 GHz
+* and at tt 1.83 / 1.86 / 1.86 GHz. It sits above the plan's 3-5 nH because RL is 337 ohm, not
+* 150-200 ohm: the flat L grows as RL^2 * C.
 .subckt tia_tf rl d1 g3
-.param ltf=10n
+.param ltf=12n
 .param rtf={2*3.14159265*1.2e9*ltf/8}
 l1 rl n1 {ltf}
 r1 n1 d1 {rtf}
