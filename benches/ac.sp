@@ -46,10 +46,10 @@ let s_all[4] = s_m5
 let s_all[5] = s_m6
 let sat_min_v = vecmin(s_all)
 echo "sat_min_v = $&sat_min_v"
-* Bias devices that must stay saturated: the loop amplifier's tail and output, the replicas.
-let b_tail = @m.xdut.xcore.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
-let b_ob = @m.xdut.xcore.xbias.xmb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xmb.msky130_fd_pr__nfet_01v8[vdsat]
-let b_op = @m.xdut.xcore.xbias.xmpb.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xbias.xmpb.msky130_fd_pr__pfet_01v8[vdsat]
+* Bias devices that must stay saturated: the loop amplifier's tail and output pair, the replicas.
+let b_tail = @m.xdut.xcore.xbias.xmpt.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xbias.xmpt.msky130_fd_pr__pfet_01v8[vdsat]
+let b_ob = @m.xdut.xcore.xbias.xmb.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xbias.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let b_op = @m.xdut.xcore.xbias.xmnb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xmnb.msky130_fd_pr__nfet_01v8[vdsat]
 let b_sr = @m.xdut.xcore.xbias.xmsr.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xmsr.msky130_fd_pr__nfet_01v8[vdsat]
 let b_1r = @m.xdut.xcore.xbias.xm1r.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xm1r.msky130_fd_pr__nfet_01v8[vdsat]
 let b_p1 = @m.xdut.xcore.xbias.xmp1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
@@ -62,6 +62,21 @@ let b_all[4] = b_1r
 let b_all[5] = b_p1
 let sat_bias_min_v = vecmin(b_all)
 echo "sat_bias_min_v = $&sat_bias_min_v"
+* The input stack at the photocurrent's extremes (design review, R2): M1 and M2 margins with
+* 2.5 uA and 317.5 uA, the levels of the PRBS bits.
+alter iph dc=2.5u
+op
+let m1_lo = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let m2_lo = @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+echo "sat_m1_iph_lo_v = $&m1_lo"
+echo "sat_m2_iph_lo_v = $&m2_lo"
+alter iph dc=317.5u
+op
+let m1_hi = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let m2_hi = @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+echo "sat_m1_iph_hi_v = $&m1_hi"
+echo "sat_m2_iph_hi_v = $&m2_hi"
+alter iph dc=160u
 ac dec 50 1e6 20e9
 * Zt from the one output vector: at 10 MHz (a grid point), the first fall through Zt - 3 dB
 * (interpolated in log frequency), and the largest value from 10 MHz up to that crossing.

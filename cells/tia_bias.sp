@@ -1,6 +1,6 @@
 * tia_bias: bias of abbey-peak, from the 100 uA bench reference into ibias.
-* - NMOS mirror: Mref (diode) and 1:1 copies for the M3 replica, the loop amplifier's tail and
-*   the PMOS mirror that feeds the vcg chain; vbs (M6 in tia_sf, 25:1) through its own RC filter.
+* - NMOS mirror: Mref (diode) and 1:1 copies for the M3 replica and the PMOS mirror that feeds
+*   the vcg chain and the loop amplifier's tail; vbs (M6 in tia_sf, 25:1) through its own RC filter.
 * - Replica loop (design review, R1): a 1/24 copy of the input branch (RL x 24, one finger of M1,
 *   one finger of M2) sits beside a 1/16 copy of M3 with Rs3 x 16, diode-connected and fed 100 uA.
 *   The loop amplifier moves vbno until the copy of d1 equals the copy of M3's gate, so that
@@ -12,11 +12,12 @@
 * Mref: 4 um / 0.3 um, 100 uA (25 uA/um, VGS ~ 0.9 V); M6 is 25 such fingers.
 xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xmn1 x3r ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xmn2 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xmn3 pd ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=4.58 ps=4.58
-* PMOS mirror 1:1 (pfet_01v8, L = 0.5), 100 uA into the vcg chain.
-xmp0 pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xmp1 vcg pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=8.58 ps=8.58
+* PMOS mirror 1:1 (pfet_01v8, 32 um / 0.5 um, ~3 uA/um: Vdsat ~ 0.15 V), 100 uA into the vcg chain
+* and 100 uA into the loop amplifier's tail.
+xmp0 pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
+xmp1 vcg pd vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
+xmpt ptail pd vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
 * vcg chain: M1v is one finger of M1 (4 um) at ~90 uA = I1/24; Rv = 4.15 kohm sets in ~ 0.35 V.
 xm1v vcg vcg inv vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xrv inv vss vss sky130_fd_pr__res_high_po w=1 l=11.6
@@ -39,14 +40,17 @@ xrlr7 xr6 xr7 vss sky130_fd_pr__res_high_po w=2 l=5
 xrlr8 xr7 xr vss sky130_fd_pr__res_high_po w=2 l=5
 xm1r xr vcg inr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xmsr inr vbno vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=5.58 ps=5.58
-* Loop amplifier: nfet pair (xr on the diode side, x3r on the output side) with a pfet mirror,
-* tail 100 uA. xr above x3r raises vbno, which lowers xr: negative feedback. The pair is 16 um /
-* 0.5 um (VGS ~ 0.7 V at 50 uA) so that its tail keeps ~0.1 V of saturation margin with inputs
-* near 1.05 V.
-xma oa xr tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=16.58 ps=16.58
-xmb vbno x3r tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=16.58 ps=16.58
-xmpa oa oa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xmpb vbno oa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* Loop amplifier: pfet_01v8_lvt pair (xr on the diode side, x3r on the output side), each in its
+* own n-well tied to the common source ptail, over an nfet mirror; tail 100 uA from xmpt. xr above
+* x3r lowers the diode side's current, so the output side raises vbno, which lowers xr: negative
+* feedback. A pfet pair fits the input common mode (d1's copy, 0.83 V at ss_cold to 1.2 V at
+* ff_cold) with vbno near 0.86 V at every corner: an nfet pair left its tail without headroom at
+* ss_cold and its output device in triode at ff_cold (docs/notes). 64 um / 0.35 um at ~0.8 uA/um,
+* near weak inversion: VSG ~ 0.45 V, so the tail keeps >= 0.15 V of margin at the four corners.
+xma oa xr ptail ptail sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=4 ad=9.28 as=13.92 pd=1.16 ps=33.74
+xmb vbno x3r ptail ptail sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=4 ad=9.28 as=13.92 pd=1.16 ps=33.74
+xmna oa oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xmnb vbno oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 * Cc: 2 pF MIM (31 x 31 um) at vbno, the loop's dominant pole.
 xcc vbno vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * vbn filter: 200 kohm (res_high_po w=0.35 l=200) and 2 pF: corner ~ 0.4 MHz, R*C^2 = 8e-19,
