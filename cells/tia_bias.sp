@@ -40,13 +40,14 @@ xrlr7 xr6 xr7 vss sky130_fd_pr__res_high_po w=2 l=5
 xrlr8 xr7 xr vss sky130_fd_pr__res_high_po w=2 l=5
 xm1r xr vcg inr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xmsr inr vbno vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=5.58 ps=5.58
-* Loop amplifier: pfet_01v8_lvt pair (xr on the diode side, x3r on the output side), each in its
-* own n-well tied to the common source ptail, over an nfet mirror; tail 100 uA from xmpt. xr above
+* Loop amplifier: pfet_01v8_lvt pair (xr on the diode side, x3r on the output side), in one
+* n-well tied to their common source ptail, over an nfet mirror; tail 100 uA from xmpt. xr above
 * x3r lowers the diode side's current, so the output side raises vbno, which lowers xr: negative
 * feedback. A pfet pair fits the input common mode (d1's copy, 0.83 V at ss_cold to 1.2 V at
 * ff_cold) with vbno near 0.86 V at every corner: an nfet pair left its tail without headroom at
-* ss_cold and its output device in triode at ff_cold (docs/notes). 64 um / 0.35 um at ~0.8 uA/um,
-* near weak inversion: VSG ~ 0.45 V, so the tail keeps >= 0.15 V of margin at the four corners.
+* ss_cold and its output device in triode at ff_cold (design note 'Loop amplifier without
+* headroom'). 64 um / 0.35 um at ~0.8 uA/um, near weak inversion: VSG ~ 0.45 V, so the tail keeps
+* >= 0.15 V of margin at the four corners.
 xma oa xr ptail ptail sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=4 ad=9.28 as=13.92 pd=1.16 ps=33.74
 xmb vbno x3r ptail ptail sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=4 ad=9.28 as=13.92 pd=1.16 ps=33.74
 xmna oa oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58

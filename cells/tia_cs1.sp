@@ -24,6 +24,7 @@ xrsd2 sd2 vss sky130_fd_pr__res_generic_po w=2 l=5
 xmd3 d3 d3 sd3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
 xrsd3 sd3 vss sky130_fd_pr__res_generic_po w=2 l=5
 * Rf: 5 kohm (res_high_po w=1 l=14): Rf/(1+A1) >> RL, so the loop gain stays below 1 (design
-* review, R6) and Zt1 ~ RL. It carries ~40 uA DC from g3 to d3, counted in M2's sizing.
+* review, R6) and Zt1 ~ RL. It carries ~30 uA DC from g3 to d3, counted in M2's sizing; the loop
+* bench reads T(0) ~ -28 dB.
 xrf d3 fb vss sky130_fd_pr__res_high_po w=1 l=14
 .ends tia_cs1
