@@ -1,0 +1,93 @@
+# abbey-peak
+
+abbey-peak is a transimpedance front end for the optical receiver of a 2.5 Gb/s NRZ link, in
+SKY130 at 1.8 V: a photodiode current (250 fF diode, 100 fF pad, 160 uA average) in, a voltage
+into 100 fF out, at least 50 dBohm flat to 1.2 GHz over 1.7-1.9 V and 0-85 C. Its bandwidth comes
+from transformer peaking in the load of the common-gate input stage: two equal coupled inductors
+(k = 0.64, Q = 8 at 1.2 GHz), one in series with the load resistor and one in series with the path
+to the next gate. Everything else is transistors, resistors and capacitors of the kit, biased from
+a 100 uA reference.
+
+This release is the whole circuit at the first cut, simulated on schematics: every block is
+transistors, every bench runs at the four corners, and the model, the layout and the planted faults
+are not built yet (signoff/pending).
+
+## Block diagram
+
+```
+ vdd ------+--------------------------+---------------------+---------------------+
+           |                          |                     |                     |
+      RL 337 ohm                 Rs3 31 ohm           Rd4 290 ohm          M5 nfet_01v8_lvt
+           | rl                       |                     |                 (follower)
+  tia_tf   L1 12 nH          g3 --| M3 pfet_01v8_lvt        | d4 -------------| gate
+  k = 0.64 | d1 --- L2 12 nH --- g3   | (CS1)               |                     +---- out
+           |                          | d3                  |                     |   100 fF
+   vcg --| M1 nfet (CG)   fb -- Rf 5k +---- d3 ----| M4 nfet (CS2)         M6 nfet (sink,
+           | in                       |                     |                gate vbs)
+  photodiode 250 fF          Md nfet, diode:             Rs4 31 ohm               |
+  pad 100 fF                 replica of M4 + Rs4            |                    vss
+  160 uA into in                      |                    vss
+   vbn --| M2 nfet (sink)            vss
+           |
+          vss
+  ibias (100 uA) -> tia_bias: NMOS mirror; replica loop (RL x 24, M1 / 24, M2 / 25 beside M3 / 16
+  with Rs3 x 16; pfet_01v8_lvt-input amplifier) sets vbn; RC filters on vbn and vbs; vcg from a
+  replica of M1; MIM decoupling. fb is tied to g3 in tia.sp, outside the core (tia_core).
+```
+
+Files: one block a file in cells/ (tia_bias, tia_cg, tia_tf, tia_cs1, tia_cs2, tia_sf; the levels
+tia_core and tia), benches in benches/ (ac, noise, thd, power, prbs, loop, ratio, with thd.py and
+eye.py), gm/ID tables in tables/ (`make tables`), the PRBS stimulus generator in tools/, design
+notes in docs/notes/, the review table in docs/review.md.
+
+## Results
+
+From `.ci/run` (which runs `make test`: the unit tests, then `signoff run signoff/tia.toml`) on a
+clean clone of commit 4f1d6a3, 2026-12-22, signoff 1.6c; the table is that run's
+build/signoff/tia/spec/table.md. Worst is over the corners tt, ss_hot, ss_cold and ff_cold (and the
+10 mismatch samples at tt where stated); every figure is from the schematic, with estimated wire
+loads, not from an extracted layout.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Low-frequency transimpedance (at 10 MHz) | at least 50 | 51.276 | dBohm | ff_cold | 51.276 | 54.786 | met on the schematic |
+| -3 dB bandwidth of the transimpedance | at least 1.2 | 1.4906 | GHz | ss_hot | 1.4906 | 2.1451 | met on the schematic |
+| In-band peaking above the 10 MHz transimpedance | at most 1.5 | 0.93916 | dB | ff_cold | 0 | 0.93916 | met on the schematic |
+| Input-referred noise, rms over 10 MHz to 1.2 GHz, photodiode and pad in place | at most 2 | 1.1383 | uA | ff_cold | 1.0408 | 1.1383 | met on the schematic |
+| THD at 315 uA pp and 200 MHz on 160 uA average, on transistors | at most 3 | 0.592 | % | ss_hot | 0.31308 | 0.592 | met on the schematic |
+| Power from the 1.8 V supply, bias reference included | at most 30 | 17.215 | mW | tt | 17.215 | 17.215 | met on the schematic |
+| Model bandwidth against the transistors' at the same corner | at most 10 |  | % |  |  |  | not measured |
+| Phase margin of the shunt-feedback loop | at least 45 | 180 | deg | tt | 180 | 180 | met on the schematic |
+| Vertical eye opening at 2.5 Gb/s, PRBS7 on transistors, typical corner | at least 50 | 139.39 | mV | tt | 139.39 | 139.39 | met on the schematic |
+| Vertical eye opening at 2.5 Gb/s, PRBS7 on transistors | at least 50 | 111.79 | mV | ff_cold | 111.79 | 170.81 | met on the schematic |
+| Transimpedance under mismatch, mean less 3 sigma | at least 50 | 52.442 | dBohm | tt, 3sigma of 10 samples | 52.442 | 53.659 | met on the schematic |
+| Bandwidth under mismatch, mean less 3 sigma | at least 1.2 | 1.8326 | GHz | tt, 3sigma of 10 samples | 1.8326 | 1.8727 | met on the schematic |
+| Peaking under mismatch, mean plus 3 sigma | at most 1.5 | 0.083686 | dB | tt, 3sigma of 10 samples | 0.047421 | 0.083686 | met on the schematic |
+| THD under mismatch, mean plus 3 sigma | at most 3 | 0.85766 | % | tt, 3sigma of 10 samples | 0.22484 | 0.85766 | met on the schematic |
+| Vertical eye opening of the model at 2.5 Gb/s, long PRBS | at least 70 |  | % |  |  |  | not measured (stretch) |
+| Bandwidth over that of the same circuit with the inductors shorted | at least 1.4 | 1.5302 |  | ss_hot | 1.5302 | 1.6222 | met on the schematic (stretch) |
+| Start-up from a 1 us supply ramp: largest settled difference from the working point | at most 5 | 0.00068482 | % | ss_cold | 4.6694e-05 | 0.00068482 | met on the schematic |
+
+Typical corner (tt, 1.8 V, 27 C), same run: 53.0 dBohm, 1.85 GHz, 0.07 dB peaking, 1.10 uA rms
+input noise, 0.56% THD (HD2 0.37% at d3, 0.78% at d4), 17.2 mW, eye 139 mV (99% open), bandwidth
+1.62 times that with the inductors shorted. The model's rows are not measured: the model is not
+built yet.
+
+## Use
+
+Needs: ngspice (45), the sky130A kit under `$PDK_ROOT`, python3 with numpy and scipy (pytest for
+the tests), make, and `signoff`, the project's sign-off command: it runs the benches at each corner
+and judges every figure against the specification's locked limits. The last line of a signoff run
+is its verdict, and only SIGNOFF PASS is signed off; with open items in signoff/pending the
+verdict is SIGNOFF OPEN, as it is now.
+
+Simulate abbey-peak at typical and print its figures (every bench at tt):
+
+    make sim
+
+Pass its tests (the unit tests of the measurement scripts and the stimulus generator, then
+`signoff run` whole on each configuration in signoff/):
+
+    make test
+
+`.ci/run` installs the Python packages into build/ci-venv and runs `make test`.
