@@ -3,7 +3,7 @@
 * transformer in series, outside this cell) turns it into voltage. M2 sinks M1's bias at in.
 * Levels: in ~ 0.35 V (vcg = in + VGS1, from M1's replica in tia_bias), d1 = vdd - I(RL)*RL, held
 * by the replica loop at what M3 needs (architecture, DC plan). Photocurrent flows into in, so
-* I(M1) = I(M2) - Iph. Table values are tables/gmid.md (nfet_01v8, tt, 27 C).
+* I(M1) = I(M2) - Iph. Table values are from the gm/ID tables (`make tables`; nfet_01v8, tt, 27 C).
 .subckt tia_cg in rl d1 vbn vcg vdd vss
 * RL = 3 x 1.01 kohm in parallel = 337 ohm: Zt1 = RL || Rf/(1+A1) ~ 290 ohm; I(RL) ~ 2.2 mA for
 * the ~0.75 V that M3 (VSG + I3*Rs3) needs. Unit res_high_po w=2 l=5, the unit of the 1/24 copy in

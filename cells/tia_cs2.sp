@@ -12,7 +12,7 @@ xrs4c s4c vss sky130_fd_pr__res_generic_po w=2 l=5
 xm4d d4 d3 s4d vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
 xrs4d s4d vss sky130_fd_pr__res_generic_po w=2 l=5
 * Rd4: res_high_po w=4 l=2.2, ~290 ohm: I4 = 4/3 x 1.8 mA ~ 2.4 mA drops 0.7 V, d4 ~ 1.1 V, so out
-* = d4 - VGS5 (lvt) ~ 0.4 V. A2 = gm4*Rd4/(1 + gm4*Rs4) ~ 3.1 (tables/gmid.md: gm/ID ~ 11 at
+* = d4 - VGS5 (lvt) ~ 0.4 V. A2 = gm4*Rd4/(1 + gm4*Rs4) ~ 3.1 (gm/ID tables: gm/ID ~ 11 at
 * 19 uA/um, L = 0.15).
 xrd4 vdd d4 vss sky130_fd_pr__res_high_po w=4 l=2.2
 .ends tia_cs2

@@ -3,7 +3,7 @@ abbey-peak: cases from the design reviews
 
 Cases found by reading the plan and the specification, that held for the plan, each with the
 run that showed it and what answers it now. The first review's findings (R1-R9) are answered in
-the project's review table (docs/review.md).
+the project's review table.
 
 Supply-ramp check passes when the bias never starts
 ---------------------------------------------------
