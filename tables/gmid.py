@@ -2,7 +2,8 @@
 """gm/ID, intrinsic gain and transit-frequency tables for the sky130 devices of abbey-peak.
 
 Usage (from the repository root): python3 tables/gmid.py
-  -> writes tables/nfet_01v8.csv, tables/pfet_01v8_lvt.csv and tables/gmid.md
+  -> writes tables/nfet_01v8.csv, tables/pfet_01v8_lvt.csv, tables/nfet_01v8_lvt.csv and
+     tables/gmid.md
 
 Kit:    $PDK_ROOT/sky130A, combined model library, corner tt, 27 C, ngspice in batch mode,
         one deck per device with all lengths side by side on the same gate and drain nodes.
@@ -29,6 +30,7 @@ VDS = (0.3, 0.6)
 DEVICES = {                             # model -> (sign of the bias, lengths in um)
     "sky130_fd_pr__nfet_01v8": (+1, (0.15, 0.3, 0.5)),
     "sky130_fd_pr__pfet_01v8_lvt": (-1, (0.35, 0.5)),   # minimum L of the lvt pfet is 0.35
+    "sky130_fd_pr__nfet_01v8_lvt": (+1, (0.15, 0.3)),   # the follower M5
 }
 OP = ("id", "gm", "gds", "vdsat", "vth", "cgg", "cgso", "cgdo", "cgbo")
 GMID_ROWS = (6, 8, 10, 12, 15)
@@ -134,7 +136,7 @@ def at_gmid(t, target):
 
 def main():
     t0, md = time.time(), [HEAD, "", "# gm/ID summary (sky130 tt, 27 C, |VDS| = 0.6 V, body at source)", "",
-                           "PFET values are magnitudes.  Full sweeps: nfet_01v8.csv, pfet_01v8_lvt.csv.", ""]
+                           "PFET values are magnitudes.  Full sweeps: nfet_01v8.csv, pfet_01v8_lvt.csv, nfet_01v8_lvt.csv.", ""]
     for model, (sign, lengths) in DEVICES.items():
         rows = tables(model, sign, lengths, run(model, sign, lengths))
         short = model.removeprefix("sky130_fd_pr__")
