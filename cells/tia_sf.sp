@@ -1,7 +1,8 @@
 * tia_sf: source-follower output stage of abbey-peak, driving the 100 fF load.
 .subckt tia_sf d4 out vbs vdd vss
-* M5: nfet_01v8_lvt, 40 fingers of 4 um, 2.3 mA (14 uA/um: gm/ID ~ 15 in the gm/ID tables): 1/gm5 ~ 30 ohm puts the out pole
-* far above 6 GHz into 100 fF; body effect (bulk at vss) brings the gain to ~0.85. The lvt device
+* M5: nfet_01v8_lvt, 40 fingers of 4 um, 2.3 mA (14 uA/um: gm/ID ~ 15 in the gm/ID tables):
+* 1/gm5 ~ 30 ohm puts the out pole far above 6 GHz into 100 fF; body effect (bulk at vss) brings
+* the gain to ~0.85. The lvt device
 * (VGS ~ 0.69 V against 0.79 V for nfet_01v8) is where headroom needs it: it gives M6 its VDS
 * (out ~ 0.4 V at tt) without lowering Rd4's drop and with it A2.
 xm5 vdd d4 out vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=11.6 ps=20.18
