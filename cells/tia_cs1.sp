@@ -11,9 +11,10 @@ xrs3a vdd s3 sky130_fd_pr__res_generic_po w=2 l=5
 xrs3b vdd s3 sky130_fd_pr__res_generic_po w=2 l=5
 xrs3c vdd s3 sky130_fd_pr__res_generic_po w=2 l=5
 xrs3d vdd s3 sky130_fd_pr__res_generic_po w=2 l=5
-* M3: 16 fingers of 9 um at L = 0.35 (the lvt minimum), 1.6 mA at VSG ~ 0.7 V: the lvt device
-* leaves M1 its headroom at 1.7 V (design review, R2). ft ~ 4 GHz at this bias, so its gate (~270 fF)
-* hangs on g3, behind L2, not on d1.
+* M3: 16 fingers of 9 um at L = 0.35 (the lvt minimum), 1.65 mA at VSG ~ 0.69 V: the lvt device
+* leaves M1 its headroom at 1.7 V (design review, R2). 11.5 uA/um is gm/ID ~ 5 and ft ~ 4 GHz in
+* the gm/ID tables (pfet_01v8_lvt, L = 0.35: gm/ID 6 at 7.5 uA/um, ft 3.75 GHz), so its gate
+* (~0.3 pF) hangs on g3, behind L2, not on d1.
 xm3 d3 g3 s3 vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=16 ad=20.88 as=23.49 pd=4.64 ps=23.22
 * Md: 3 units of M4's unit (4 fingers of 8 um, L = 0.15, each with its own 124 ohm source
 * resistor); M4 has 4 units, so I4 = 4/3 I(Md).
