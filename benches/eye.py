@@ -23,44 +23,7 @@ import sys
 
 import numpy as np
 
-
-class Fail(Exception):
-    pass
-
-
-def read_wrdata(path):
-    """Header names and an (rows, columns) array from an ngspice wrdata file."""
-    if not os.path.isfile(path):
-        raise Fail(f"{path}: no such file")
-    with open(path) as f:
-        lines = [ln.split() for ln in f]
-    lines = [ln for ln in lines if ln]
-    if not lines:
-        raise Fail(f"{path}: empty file")
-    names = [n.lower() for n in lines[0]]
-    if names[0] != "time":
-        raise Fail(f"{path}: header must start with 'time', got '{lines[0][0]}'"
-                   " (wr_vecnames and wr_singlescale set?)")
-    if len(names) < 2:
-        raise Fail(f"{path}: fewer than 2 columns")
-    if len(set(names)) != len(names):
-        raise Fail(f"{path}: repeated column names in header {lines[0]}")
-    rows = []
-    for i, ln in enumerate(lines[1:], start=2):
-        if len(ln) != len(names):
-            raise Fail(f"{path}: line {i} has {len(ln)} fields, header has {len(names)}")
-        try:
-            rows.append([float(x) for x in ln])
-        except ValueError:
-            raise Fail(f"{path}: line {i} is not numeric: {' '.join(ln)}")
-    if len(rows) < 2:
-        raise Fail(f"{path}: fewer than 2 data rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise Fail(f"{path}: NaN or infinite values")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise Fail(f"{path}: time does not increase strictly")
-    return names, data
+from wrdata import Fail, read_wrdata, report
 
 
 def read_bits(path):
@@ -91,6 +54,53 @@ def read_bits(path):
     return head, bits.astype(bool)
 
 
+def measure(a):
+    """The figures, from the parsed options; raises Fail on anything it cannot measure."""
+    if a.file is None:
+        raise Fail("no --file and SIGNOFF_DIR is not set")
+    if a.ui <= 0 or a.phases < 1 or a.max_latency_ui < 0 or a.period_index < 0:
+        raise Fail("--ui, --phases, --max-latency-ui and --period-index out of range")
+    head, bits = read_bits(a.bits)
+    if abs(head["ui"] - a.ui) > 1e-9 * a.ui:
+        raise Fail(f"{a.bits}: stimulus ui={head['ui']:.6g} s, evaluated with {a.ui:.6g} s")
+    t0 = head["t0"] if a.t0 is None else a.t0
+    n = int(head["length"])
+    first, last = a.period_index * n, (a.period_index + 1) * n
+    if last > len(bits):
+        raise Fail(f"{a.bits}: no pattern period {a.period_index} in {len(bits)} bits")
+    b = bits[first:last]
+    if b.all() or not b.any():
+        raise Fail(f"{a.bits}: period {a.period_index} has no ones or no zeros")
+
+    names, data = read_wrdata(a.file)
+    col = a.col.lower()
+    if col not in names[1:]:
+        raise Fail(f"{a.file}: no column '{a.col}' in {names}")
+    t, v = data[:, 0], data[:, names.index(col)]
+
+    steps = int(round(a.max_latency_ui * a.phases))
+    d = np.arange(steps + 1) * (a.ui / a.phases)
+    tk = t0 + np.arange(first, last) * a.ui
+    need_lo, need_hi = tk[0], tk[-1] + d[-1]
+    tol = 1e-6 * a.ui
+    if need_lo < t[0] - tol or need_hi > t[-1] + tol:
+        raise Fail(f"{a.file}: record {t[0]:.6g}..{t[-1]:.6g} s does not cover "
+                   f"{need_lo:.6g}..{need_hi:.6g} s (period {a.period_index} "
+                   f"plus {a.max_latency_ui:g} UI latency)")
+    vs = np.interp(d[:, None] + tk[None, :], t, v)      # (latencies, bits)
+    opening = vs[:, b].min(axis=1) - vs[:, ~b].max(axis=1)
+    best = int(np.argmax(opening))
+    swing = vs[best, b].mean() - vs[best, ~b].mean()
+    if abs(swing) < 1e-12:
+        raise Fail(f"{a.file}: no swing between ones and zeros")
+    return {
+        "eye_mv": opening[best] * 1e3,
+        "eye_latency_ps": d[best] * 1e12,
+        "swing_mv": swing * 1e3,
+        "eye_pct": 100.0 * opening[best] / abs(swing),
+    }
+
+
 def main(argv=None):
     run = os.environ.get("SIGNOFF_DIR")
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -105,59 +115,7 @@ def main(argv=None):
     ap.add_argument("--phases", type=int, default=64, help="sampling phases per UI")
     ap.add_argument("--col", default="v(out)", help="output column name")
     a = ap.parse_args(argv)
-    try:
-        if a.file is None:
-            raise Fail("no --file and SIGNOFF_DIR is not set")
-        if a.ui <= 0 or a.phases < 1 or a.max_latency_ui < 0 or a.period_index < 0:
-            raise Fail("--ui, --phases, --max-latency-ui and --period-index out of range")
-        head, bits = read_bits(a.bits)
-        if abs(head["ui"] - a.ui) > 1e-9 * a.ui:
-            raise Fail(f"{a.bits}: stimulus ui={head['ui']:.6g} s, evaluated with {a.ui:.6g} s")
-        t0 = head["t0"] if a.t0 is None else a.t0
-        n = int(head["length"])
-        first, last = a.period_index * n, (a.period_index + 1) * n
-        if last > len(bits):
-            raise Fail(f"{a.bits}: no pattern period {a.period_index} in {len(bits)} bits")
-        b = bits[first:last]
-        if b.all() or not b.any():
-            raise Fail(f"{a.bits}: period {a.period_index} has no ones or no zeros")
-
-        names, data = read_wrdata(a.file)
-        col = a.col.lower()
-        if col not in names[1:]:
-            raise Fail(f"{a.file}: no column '{a.col}' in {names}")
-        t, v = data[:, 0], data[:, names.index(col)]
-
-        steps = int(round(a.max_latency_ui * a.phases))
-        d = np.arange(steps + 1) * (a.ui / a.phases)
-        tk = t0 + np.arange(first, last) * a.ui
-        need_lo, need_hi = tk[0], tk[-1] + d[-1]
-        tol = 1e-6 * a.ui
-        if need_lo < t[0] - tol or need_hi > t[-1] + tol:
-            raise Fail(f"{a.file}: record {t[0]:.6g}..{t[-1]:.6g} s does not cover "
-                       f"{need_lo:.6g}..{need_hi:.6g} s (period {a.period_index} "
-                       f"plus {a.max_latency_ui:g} UI latency)")
-        vs = np.interp(d[:, None] + tk[None, :], t, v)      # (latencies, bits)
-        opening = vs[:, b].min(axis=1) - vs[:, ~b].max(axis=1)
-        best = int(np.argmax(opening))
-        swing = vs[best, b].mean() - vs[best, ~b].mean()
-        if abs(swing) < 1e-12:
-            raise Fail(f"{a.file}: no swing between ones and zeros")
-        result = {
-            "eye_mv": opening[best] * 1e3,
-            "eye_latency_ps": d[best] * 1e12,
-            "swing_mv": swing * 1e3,
-            "eye_pct": 100.0 * opening[best] / abs(swing),
-        }
-        for k, x in result.items():
-            if not np.isfinite(x):
-                raise Fail(f"{k} is not finite")
-    except Fail as e:
-        print(f"eye.py: {e}", file=sys.stderr)
-        return 1
-    for k, x in result.items():
-        print(f"{k} = {x:.6g}")
-    return 0
+    return report("eye.py", lambda: measure(a))
 
 
 if __name__ == "__main__":

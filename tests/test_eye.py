@@ -1,14 +1,14 @@
 """Known answers and refusals of benches/eye.py."""
-import os
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+import helpers
+from helpers import ROOT, write
+
 EYE = ROOT / "benches" / "eye.py"
 PRBS = ROOT / "tools" / "prbs.py"
 BITS = ROOT / "tests" / "cases" / "prbs7.bits"
@@ -21,23 +21,8 @@ def pattern():
     return np.array([int(c) for c in line])
 
 
-def write(path, names, cols):
-    with open(path, "w") as f:
-        f.write(" ".join(names) + "\n")
-        for row in np.column_stack(cols):
-            f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
-
-
 def run(rundir, *args):
-    env = dict(os.environ, SIGNOFF_DIR=str(rundir))
-    p = subprocess.run([sys.executable, str(EYE), *args], cwd=ROOT, env=env,
-                       capture_output=True, text=True)
-    figs = {}
-    if p.returncode == 0:
-        for ln in p.stdout.splitlines():
-            k, v = ln.split(" = ")
-            figs[k] = float(v)
-    return p, figs
+    return helpers.run(EYE, rundir, *args)
 
 
 def centres(bits, mid, a1, a0, c1, c0):

@@ -1,38 +1,19 @@
 """Known answers and refusals of benches/thd.py."""
-import os
 import shutil
 import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+import helpers
+from helpers import ROOT, write
+
 THD = ROOT / "benches" / "thd.py"
 F0 = 200e6
 
 
-def write(path, names, cols):
-    with open(path, "w") as f:
-        f.write(" ".join(names) + "\n")
-        for row in np.column_stack(cols):
-            f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
-
-
 def run(rundir, *args, signoff=True):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if signoff:
-        env["SIGNOFF_DIR"] = str(rundir)
-    p = subprocess.run([sys.executable, str(THD), *args], cwd=ROOT, env=env,
-                       capture_output=True, text=True)
-    figs = {}
-    if p.returncode == 0:
-        for ln in p.stdout.splitlines():
-            k, v = ln.split(" = ")
-            figs[k] = float(v)
-    return p, figs
+    return helpers.run(THD, rundir, *args, signoff=signoff)
 
 
 def timebase(periods=10, f0=F0):

@@ -1,0 +1,34 @@
+"""Shared by the tests of the measurement scripts: wrdata files and script runs."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def write(path, names, cols):
+    """An ngspice wrdata file: a header of names, then rows of the columns."""
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        for row in np.column_stack(cols):
+            f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+def run(script, rundir, *args, signoff=True):
+    """Run a script from the root, as signoff does, with SIGNOFF_DIR = rundir (or unset); the
+    completed process and its figures ({} unless it exited 0)."""
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if signoff:
+        env["SIGNOFF_DIR"] = str(rundir)
+    p = subprocess.run([sys.executable, str(script), *args], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    figs = {}
+    if p.returncode == 0:
+        for ln in p.stdout.splitlines():
+            k, v = ln.split(" = ")
+            figs[k] = float(v)
+    return p, figs
