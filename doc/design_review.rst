@@ -24,4 +24,4 @@ ngspice's operating point, which can be the working state, and pass too.
 the supply from 0 to vdd in 1 us, lets the bias settle for 9 us, and prints startup_err_pct, the
 largest difference of settled vbn, d1, out and supply current from the working state. The
 project's row startup holds it to at most 5% at every corner; the same copy reads 131% and misses.
-The design itself starts: 0.0007% or less at the four corners (CI run of commit 4f1d6a3).
+The design itself starts: 0.0007% or less at the four corners (CI run of commit 2d1dbf1).

@@ -43,7 +43,7 @@ notes in docs/notes/, the review table in docs/review.md.
 ## Results
 
 From `.ci/run` (which runs `make test`: the unit tests, then `signoff run signoff/tia.toml`) on a
-clean clone of commit 4f1d6a3, 2026-12-22, signoff 1.6c; the table is that run's
+clean clone of commit 2d1dbf1, 2026-12-22, signoff 1.6c; the table is that run's
 build/signoff/tia/spec/table.md. Worst is over the corners tt, ss_hot, ss_cold and ff_cold (and the
 10 mismatch samples at tt where stated); every figure is from the schematic, with estimated wire
 loads, not from an extracted layout.

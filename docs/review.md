@@ -1,7 +1,7 @@
 # abbey-peak review table
 
 The findings of the plan's design review (R1-R9), each with what answers it in this project and
-its state. "CI run" is `.ci/run` on a clean clone of commit 4f1d6a3, 2026-12-22 (signoff 1.6c,
+its state. "CI run" is `.ci/run` on a clean clone of commit 2d1dbf1, 2026-12-22 (signoff 1.6c,
 corners tt, ss_hot, ss_cold, ff_cold, schematics with estimated wire loads); its figures are in
 build/signoff/tia/spec of that run and in the README's table. Nothing here has been run on an
 extracted layout, and the crossings have not been run.
