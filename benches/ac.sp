@@ -24,7 +24,8 @@ echo "d4_v = $&d4_v"
 echo "out_v = $&out_v"
 echo "vbn_v = $&vbn_v"
 echo "idd_ma = $&idd_ma"
-* Saturation margin VDS - Vdsat (ngspice gives both as magnitudes for the pfets) of each signal-path device (unit 1 of repeated units).
+* Saturation margin VDS - Vdsat of each signal-path device (the first of repeated units; ngspice
+* gives both as magnitudes for the pfets).
 let s_m1 = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let s_m2 = @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let s_m3 = @m.xdut.xcore.xcs1.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xcs1.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]

@@ -19,7 +19,8 @@ set w_vbn = "$&w_vbn"
 set w_d1 = "$&w_d1"
 set w_out = "$&w_out"
 set w_idd = "$&w_idd"
-* The ramp, then 9 us to settle (the loop and the vbn filter take a few us); settled = mean of the last 1 us.
+* The ramp, then 9 us to settle (the loop and the vbn filter take a few us); settled values are
+* the means over the last 1 us.
 * p_mw counts all that the supply gives: the core, the 100 uA reference and the 160 uA photocurrent.
 tran 2n 10u
 linearize v(vdd) v(xdut.xcore.vbn) v(xdut.d1) v(out) i(vdd)
