@@ -26,22 +26,19 @@ tran 2n 10u
 linearize v(vdd) v(xdut.xcore.vbn) v(xdut.d1) v(out) i(vdd)
 let n = length(time)
 let k = n - 500
-let s_vbn = mean(v(xdut.xcore.vbn)[k,n-1])
-let s_d1 = mean(v(xdut.d1)[k,n-1])
-let s_out = mean(v(out)[k,n-1])
+let vbn_ramp_v = mean(v(xdut.xcore.vbn)[k,n-1])
+let d1_ramp_v = mean(v(xdut.d1)[k,n-1])
+let out_ramp_v = mean(v(out)[k,n-1])
 let s_idd = -mean(i(vdd)[k,n-1])
 let s_vdd = mean(v(vdd)[k,n-1])
 let p_mw = s_vdd*s_idd*1e3
 echo "p_mw = $&p_mw"
 * Start-up: each settled value against the working state, in percent; the largest is the figure.
 let e = vector(4)
-let e[0] = abs(s_vbn/$w_vbn - 1)*100
-let e[1] = abs(s_d1/$w_d1 - 1)*100
-let e[2] = abs(s_out/$w_out - 1)*100
+let e[0] = abs(vbn_ramp_v/$w_vbn - 1)*100
+let e[1] = abs(d1_ramp_v/$w_d1 - 1)*100
+let e[2] = abs(out_ramp_v/$w_out - 1)*100
 let e[3] = abs(s_idd/$w_idd - 1)*100
-let vbn_ramp_v = s_vbn
-let d1_ramp_v = s_d1
-let out_ramp_v = s_out
 let idd_ramp_ma = s_idd*1e3
 let idd_op_ma = $w_idd*1e3
 echo "vbn_op_v = $w_vbn"

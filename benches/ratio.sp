@@ -21,28 +21,24 @@ ac dec 100 1e7 20e9
 * First fall through the 10 MHz value less 3 dB (the first grid point), for each output.
 let f = real(frequency)
 let n = length(f)
-let z = vdb(out)
-let lim = z[0] - 3
-let k = 0
-while z[k + 1] >= lim
-  let k = k + 1
-  if k >= n - 1
-    echo "ratio: no -3 dB crossing for out"
-    quit 1
+let bw = vector(2)
+let j = 0
+foreach o out outs
+  let z = vdb($o)
+  let lim = z[0] - 3
+  let k = 0
+  while z[k + 1] >= lim
+    let k = k + 1
+    if k >= n - 1
+      echo "ratio: no -3 dB crossing for $o"
+      quit 1
+    end
   end
+  let bw[j] = exp(ln(f[k]) + (lim - z[k])/(z[k + 1] - z[k])*(ln(f[k + 1]) - ln(f[k])))/1e9
+  let j = j + 1
 end
-let bw_ghz = exp(ln(f[k]) + (lim - z[k])/(z[k + 1] - z[k])*(ln(f[k + 1]) - ln(f[k])))/1e9
-let z = vdb(outs)
-let lim = z[0] - 3
-let k = 0
-while z[k + 1] >= lim
-  let k = k + 1
-  if k >= n - 1
-    echo "ratio: no -3 dB crossing for outs"
-    quit 1
-  end
-end
-let bw_short_ghz = exp(ln(f[k]) + (lim - z[k])/(z[k + 1] - z[k])*(ln(f[k + 1]) - ln(f[k])))/1e9
+let bw_ghz = bw[0]
+let bw_short_ghz = bw[1]
 let bw_ratio = bw_ghz/bw_short_ghz
 echo "bw_tf_ghz = $&bw_ghz"
 echo "bw_short_ghz = $&bw_short_ghz"
