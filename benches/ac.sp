@@ -89,6 +89,15 @@ while f[k0] < 10e6*0.9999
   let k0 = k0 + 1
 end
 let zt_dbohm = zdb[k0]
+* Stage gains at 10 MHz: d1 in ohm (1 A ac), then CS1, CS2 and the follower.
+let zt1_ohm = mag(v(xdut.d1))[k0]
+let a_cs1 = mag(v(xdut.xcore.d3)/v(xdut.g3))[k0]
+let a_cs2 = mag(v(xdut.xcore.d4)/v(xdut.xcore.d3))[k0]
+let a_sf = mag(v(out)/v(xdut.xcore.d4))[k0]
+echo "zt1_ohm = $&zt1_ohm"
+echo "a_cs1 = $&a_cs1"
+echo "a_cs2 = $&a_cs2"
+echo "a_sf = $&a_sf"
 let lim = zt_dbohm - 3
 let k = k0
 let zmax = zt_dbohm
