@@ -1,27 +1,109 @@
-abbey-peak: cases from the design reviews
-=========================================
+abbey-peak design review
+========================
 
-Cases found by reading the plan and the specification, that held for the plan, each with the
-run that showed it and what answers it now. The first review's findings (R1-R9) are answered in
-the project's review table.
+Every failing case that the design reviews raised against abbey-peak, with its severity, what
+answers it and the test or run that covers it. R1-R9 come from the review of the plan, F1-F5
+from the review of the first cut, and S1 from a second reading of the plan's sign-off structure.
+Severity: high (a binding row fails or the chain dies), medium (a check or budget would not hold,
+or a row would be judged wrongly), low (a statement to make, no row at risk).
 
-Supply-ramp check passes when the bias never starts
----------------------------------------------------
+"CI run" means ``.ci/run`` on a clean clone of the commit named in the README's results; "crossings
+run" means ``make crossings`` as recorded in doc/crossings.md.
 
-*Where:* the power bench and the sign-off structure, which had no start-up row.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
 
-*Case:* the plan's power bench printed only p_mw, held to at most 30 mW at typical alone. A bias
-loop whose ramp ends in a second, dead state (vbn near 0: M2, M3 and M4 off) draws only the
-follower's and the reference's current, a few mW, and passes; the other benches start from
-ngspice's operating point, which can be the working state, and pass too.
-
-*Held for the plan:* yes. In a scratch copy of the project with the loop's compensation made
-2 nF, so that the bias cannot reach its state within the run, the power bench at tt gave p_mw
-7.0 mW (power row met) with vbn 0.35 V, d1 1.73 V and out 0.90 V after the ramp, against 0.86 V,
-1.04 V and 0.39 V at the operating point (signoff sim, power bench, tt, 2026-12-22).
-
-*Answer:* the power bench now takes the working state from an operating point first, then ramps
-the supply from 0 to vdd in 1 us, lets the bias settle for 9 us, and prints startup_err_pct, the
-largest difference of settled vbn, d1, out and supply current from the working state. The
-project's row startup holds it to at most 5% at every corner; the same copy reads 131% and misses.
-The design itself starts: 0.0007% or less at the four corners (CI run of commit 2d1dbf1).
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - R1
+     - Levels that are a fixed current times a kit resistor: M4 off at ff_cold, the chain dead at
+       ss_hot and at ss 1.7 V with res low, M6 out of saturation at ff 1.9 V res high
+     - high
+     - The replica loop in tia_bias sets vbn so that I(RL)*RL is what M3 needs; Md, a diode
+       replica of M4, loads M3, so M4 mirrors M3; Rs3 and Rs4 are one resistor type
+     - margins bench (sat_min_v, sat_bias_min_v) at every corner; rows zt, bw, thd, function at
+       every corner; crossings run
+   * - R2
+     - M1 in triode under a pfet_01v8 M3 at ss, 0 C, 1.7 V with 2.5 uA of photocurrent
+     - high
+     - M3 is pfet_01v8_lvt; the input stack is checked at both photocurrent extremes
+     - margins bench, sat_m1_iph_lo_v and sat_m1_iph_hi_v at every corner
+   * - R3
+     - The bias mirror's noise reaches the input unfiltered (1.7-5 uA rms against 2 uA)
+     - high
+     - 200 kohm and 2 pF on vbn, 100 kohm and 1 pF on vbs
+     - row noise at every corner; the noise bench prints M2's and the filter resistor's parts
+   * - R4
+     - Stage HD2s add in phase to ~4% at tt
+     - high
+     - Rs4 (31 ohm), Rs3 with the diode load; HD2 budgeted as a plain sum
+     - rows thd and thd_mismatch; the thd bench prints HD2 at d3 and d4
+   * - R5
+     - Peaking of 2.2-2.8 dB at ff_cold with L chosen at tt
+     - high
+     - L chosen at ff_cold for at most 1.2 dB (12 nH, note 'Transformer inductance above the
+       plan'); bw at ss_hot kept at least 1.3 GHz
+     - row peaking at every corner; crossings run
+   * - R6
+     - The Rf loop never reaches 0 dB, so a phase-margin measure fails and voids the run
+     - medium
+     - The loop bench finds the last 0 dB crossing by computation and prints pm_deg = 180 with
+       loop_gain_max_db where there is none
+     - row stability at every corner; crossings run
+   * - R7
+     - The stability bench would not see the drawn core or the transformer
+     - medium
+     - fb is a port of tia_core, tied to g3 in tia.sp; the loop bench instantiates tia_core
+       (extracted once drawn), tia_tf and the wire estimates
+     - loop bench on the extracted core at every corner
+   * - R8
+     - Two planned faults could never be caught (a block slip moves model and transistors
+       together; kind models has no lvs)
+     - medium
+     - The model fault goes in the wiring of a level above; the layout fault goes in
+       signoff/tia_core.toml (kind analog)
+     - signoff's faults check (layout fault now; the model fault comes with the model)
+   * - R9
+     - Typical Zt of 52 dBohm becomes ~48.5 at ff_cold with plain resistor loads
+     - high
+     - RL 337 ohm; CS1 and CS2 set by ratios (diode load, degenerated stages)
+     - rows zt and zt_mismatch
+   * - F1
+     - zt 49.55 dBohm at ff_hot (ff, 1.7 V, 85 C, res/cap low)
+     - high
+     - Cause found stage by stage (note 'Transimpedance under 50 dBohm at ff_hot'): RL and Rd4
+       follow the resistor corner, while the short-channel Md-M4 mirror lost gain to output
+       conductance at the fast process and low supply. Md and M4 are now L = 0.25
+     - row zt at ff_hot; the ac bench prints the stage gains; crossings run
+   * - F2
+     - The replica bias loop, a feedback amplifier, had no stability run
+     - high
+     - Bench biasloop opens the loop at a port of tia_bias that tia_core joins
+     - row stability_bias at every corner; crossings run
+   * - F3
+     - The ac bench's @m margin lines void the run on the extracted core
+     - high
+     - The ac bench reads node voltages only; the margins are printed by the margins bench,
+       which builds the core from its leaf schematics
+     - ac bench on the extracted core at every corner
+   * - F4
+     - M6 has 45 mV of VDS - Vdsat at ss_hot, under the plan's 50 mV budget
+     - medium
+     - The F1 repair raised out at ss_hot (the longer mirror copies less extra current into Rd4)
+     - margins bench sat_m6_v at every corner; crossings run
+   * - F5
+     - The shunt-feedback loop gain is about -28 dB, so pm_deg = 180 by construction
+     - low
+     - Not a fault against a row; the loop gain is stated beside the margin
+     - loop bench prints loop_gain_dc_db and loop_gain_max_db
+   * - S1
+     - The supply-ramp check passes when the bias never starts (a dead state draws a few mW)
+     - high
+     - The power bench compares the settled vbn, d1, out and supply current after the ramp with
+       the operating point; row startup (locked)
+     - row startup at every corner; a scratch copy with Cc at 2 nF read 131% (note 'Supply-ramp
+       check read 5% before the bias had settled')
