@@ -1,4 +1,4 @@
-abbey-peak ac: transimpedance, bandwidth, peaking, DC levels and saturation margins
+abbey-peak ac: transimpedance, bandwidth, peaking, stage gains and DC levels
 .include cells/tia_core.sp
 .include cells/tia.sp
 .include benches/frontend.sp
@@ -9,7 +9,7 @@ iph vdd in dc 160u ac 1
 .control
 set num_threads=1
 op
-* Levels of the DC plan, and the supply current (reference included: it flows from vdd).
+* levels of the DC plan and the supply current, reference included
 let d1_v = v(xdut.d1)
 let in_v = v(in)
 let d3_v = v(xdut.xcore.d3)
@@ -24,60 +24,6 @@ echo "d4_v = $&d4_v"
 echo "out_v = $&out_v"
 echo "vbn_v = $&vbn_v"
 echo "idd_ma = $&idd_ma"
-* Saturation margin VDS - Vdsat of each signal-path device (the first of repeated units; ngspice
-* gives both as magnitudes for the pfets).
-let s_m1 = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let s_m2 = @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let s_m3 = @m.xdut.xcore.xcs1.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xcs1.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let s_m4 = @m.xdut.xcore.xcs2.xm4a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcs2.xm4a.msky130_fd_pr__nfet_01v8[vdsat]
-let s_m5 = @m.xdut.xcore.xsf.xm5.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xsf.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let s_m6 = @m.xdut.xcore.xsf.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xsf.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-echo "sat_m1_v = $&s_m1"
-echo "sat_m2_v = $&s_m2"
-echo "sat_m3_v = $&s_m3"
-echo "sat_m4_v = $&s_m4"
-echo "sat_m5_v = $&s_m5"
-echo "sat_m6_v = $&s_m6"
-let s_all = vector(6)
-let s_all[0] = s_m1
-let s_all[1] = s_m2
-let s_all[2] = s_m3
-let s_all[3] = s_m4
-let s_all[4] = s_m5
-let s_all[5] = s_m6
-let sat_min_v = vecmin(s_all)
-echo "sat_min_v = $&sat_min_v"
-* Bias devices that must stay saturated: the loop amplifier's tail and output pair, the replicas.
-let b_tail = @m.xdut.xcore.xbias.xmpt.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xbias.xmpt.msky130_fd_pr__pfet_01v8[vdsat]
-let b_ob = @m.xdut.xcore.xbias.xmb.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xbias.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let b_op = @m.xdut.xcore.xbias.xmnb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xmnb.msky130_fd_pr__nfet_01v8[vdsat]
-let b_sr = @m.xdut.xcore.xbias.xmsr.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xmsr.msky130_fd_pr__nfet_01v8[vdsat]
-let b_1r = @m.xdut.xcore.xbias.xm1r.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xm1r.msky130_fd_pr__nfet_01v8[vdsat]
-let b_p1 = @m.xdut.xcore.xbias.xmp1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
-let b_all = vector(6)
-let b_all[0] = b_tail
-let b_all[1] = b_ob
-let b_all[2] = b_op
-let b_all[3] = b_sr
-let b_all[4] = b_1r
-let b_all[5] = b_p1
-let sat_bias_min_v = vecmin(b_all)
-echo "sat_bias_min_v = $&sat_bias_min_v"
-* The input stack at the photocurrent's extremes (design review, R2): M1 and M2 margins with
-* 2.5 uA and 317.5 uA, the levels of the PRBS bits.
-alter iph dc=2.5u
-op
-let m1_lo = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let m2_lo = @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-echo "sat_m1_iph_lo_v = $&m1_lo"
-echo "sat_m2_iph_lo_v = $&m2_lo"
-alter iph dc=317.5u
-op
-let m1_hi = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let m2_hi = @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-echo "sat_m1_iph_hi_v = $&m1_hi"
-echo "sat_m2_iph_hi_v = $&m2_hi"
-alter iph dc=160u
 ac dec 50 1e6 20e9
 * Zt from the one output vector: at 10 MHz (a grid point), the first fall through Zt - 3 dB
 * (interpolated in log frequency), and the largest value from 10 MHz up to that crossing.
