@@ -6,7 +6,7 @@
 #   make cases      the PRBS7 stimulus in tests/cases/ from tools/prbs.py
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-BENCHES := ac noise thd power prbs loop ratio
+BENCHES := ac noise thd power prbs loop biasloop ratio
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim test test-unit signoff tables cases clean

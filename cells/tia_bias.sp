@@ -5,10 +5,12 @@
 *   one finger of M2) sits beside a 1/16 copy of M3 with Rs3 x 16, diode-connected and fed 100 uA.
 *   The loop amplifier moves vbno until the copy of d1 equals the copy of M3's gate, so that
 *   I(RL)*RL is what M3 needs for ~1.6 mA at every corner. M2 takes vbn, the RC-filtered vbno;
-*   the filter is outside the loop, whose dominant pole is Cc at vbno.
+*   the filter is outside the loop, whose dominant pole is Cc at vbno. The loop closes outside
+*   this cell: vbno (the amplifier's output) and vbr (Msr's gate) are ports that tia_core joins,
+*   so that the biasloop bench can open the loop between them.
 * - vcg: a one-finger replica of M1 at M1's current per finger on a 4.15 kohm resistor, so in
 *   sits near 0.35 V; MIM-decoupled.
-.subckt tia_bias ibias vbn vbs vcg vdd vss
+.subckt tia_bias ibias vbn vbs vcg vbno vbr vdd vss
 * Mref: 4 um / 0.3 um, 100 uA (25 uA/um, VGS ~ 0.9 V); M6 is 25 such fingers.
 xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xmn1 x3r ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=4.58 ps=4.58
@@ -29,7 +31,7 @@ xrs3r3 s3r2 s3r3 sky130_fd_pr__res_generic_po w=2 l=5
 xrs3r4 s3r3 s3r sky130_fd_pr__res_generic_po w=2 l=5
 xm3r x3r x3r s3r vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=9.58 ps=9.58
 * Input-branch replica: RL x 24 (8 of RL's 1 kohm units in series), M1r (one finger of M1, gate
-* vcg), Msr (one finger of M2, gate vbno): its d1 copy is xr.
+* vcg), Msr (one finger of M2, gate vbr, joined to vbno in tia_core): its d1 copy is xr.
 xrlr1 vdd xr1 vss sky130_fd_pr__res_high_po w=2 l=5
 xrlr2 xr1 xr2 vss sky130_fd_pr__res_high_po w=2 l=5
 xrlr3 xr2 xr3 vss sky130_fd_pr__res_high_po w=2 l=5
@@ -39,7 +41,7 @@ xrlr6 xr5 xr6 vss sky130_fd_pr__res_high_po w=2 l=5
 xrlr7 xr6 xr7 vss sky130_fd_pr__res_high_po w=2 l=5
 xrlr8 xr7 xr vss sky130_fd_pr__res_high_po w=2 l=5
 xm1r xr vcg inr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xmsr inr vbno vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=5.58 ps=5.58
+xmsr inr vbr vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=5.58 ps=5.58
 * Loop amplifier: pfet_01v8_lvt pair (xr on the diode side, x3r on the output side), in one
 * n-well tied to their common source ptail, over an nfet mirror; tail 100 uA from xmpt. xr above
 * x3r lowers the diode side's current, so the output side raises vbno, which lowers xr: negative

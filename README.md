@@ -36,9 +36,9 @@ are not built yet (signoff/pending).
 ```
 
 Files: one block a file in cells/ (tia_bias, tia_cg, tia_tf, tia_cs1, tia_cs2, tia_sf; the levels
-tia_core and tia), benches in benches/ (ac, noise, thd, power, prbs, loop, ratio, with thd.py and
-eye.py), gm/ID tables in tables/ (`make tables`), the PRBS stimulus generator in tools/, design
-notes in docs/notes/, the review table in docs/review.md.
+tia_core and tia), benches in benches/ (ac, noise, thd, power, prbs, loop, biasloop, ratio, with
+thd.py and eye.py), gm/ID tables in tables/ (`make tables`), the PRBS stimulus generator in tools/,
+design notes in docs/notes/, the review table in docs/review.md.
 
 ## Results
 
