@@ -54,8 +54,12 @@ xma oa xr ptail ptail sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=4 ad=9.28 as=13
 xmb vbno x3r ptail ptail sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=4 ad=9.28 as=13.92 pd=1.16 ps=33.74
 xmna oa oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xmnb vbno oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
-* Cc: 2 pF MIM (31 x 31 um) at vbno, the loop's dominant pole.
-xcc vbno vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* Cc: 2 x 2 pF MIM (31 x 31 um) at vbno, the loop's dominant pole. The next pole, RL x 24 with
+* the pair's gate at xr, sits near 0.2 GHz: with 2 pF the loop crossed at 0.18-0.26 GHz with
+* 49-59 deg of margin (biasloop bench); 4 pF brings the crossover to ~0.1 GHz and the margin to
+* ~65 deg or more.
+xcc1 vbno vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcc2 vbno vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * vbn filter: 200 kohm (res_high_po w=0.35 l=200) and 2 pF: corner ~ 0.4 MHz, R*C^2 = 8e-19,
 * which leaves M2 ~ 0.2 uA rms of the bias noise over 10 MHz - 1.2 GHz (design review, R3).
 xrfn vbno vbn vss sky130_fd_pr__res_high_po w=0.35 l=200
