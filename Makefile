@@ -4,12 +4,14 @@
 #   make test-unit  the measurement scripts' and the stimulus generator's tests
 #   make tables     gm/ID tables from ngspice on the kit (tables/*.csv, tables/gmid.md)
 #   make cases      the PRBS7 stimulus in tests/cases/ from tools/prbs.py
+#   make crossings  the shortest benches once at the crossings (crossings/tia.toml, outside CI),
+#                   recorded in doc/crossings.md
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 BENCHES := ac noise thd power prbs loop biasloop ratio
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test test-unit signoff tables cases clean
+.PHONY: sim test test-unit signoff tables cases crossings clean
 
 sim:
 	@for b in $(BENCHES); do $(SIGNOFF) sim signoff/tia.toml $$b --corner tt --samples 0 || exit 1; done
@@ -28,6 +30,24 @@ tables:
 
 cases:
 	$(PYTHON) tools/prbs.py
+
+# Each crossing, then the ac bench at the locked corners for the bias margins, then the record.
+# A failed run is recorded, not fatal, so that the record shows it.
+CROSSINGS := ss_cold_rc_low ff_cold_rc_high ss_hot_rc_low
+CORNERS   := tt,ss_hot,ss_cold,ff_cold,ff_hot
+SHORTEST  := ac noise thd loop biasloop power
+crossings:
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for c in $(CROSSINGS); do \
+	  echo "crossings: $(SHORTEST) at $$c"; \
+	  $(SIGNOFF) sim crossings/tia.toml $(SHORTEST) --corner $$c --samples 0 -j 2 \
+	    --out build/crossings/$$c > build/crossings/$$c.log 2>&1; echo $$? > build/crossings/$$c.rc; \
+	  grep '^row ' build/crossings/$$c.log; \
+	done
+	@echo "crossings: ac at $(CORNERS)"
+	@$(SIGNOFF) sim crossings/tia.toml ac --corner $(CORNERS) --samples 0 -j 2 \
+	  --out build/crossings/corners > build/crossings/corners.log 2>&1 || cat build/crossings/corners.log
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build

@@ -91,3 +91,8 @@ Pass its tests (the unit tests of the measurement scripts and the stimulus gener
     make test
 
 `.ci/run` installs the Python packages into build/ci-venv and runs `make test`.
+
+Run each block's shortest bench once at the crossings of transistors against resistors and
+capacitors (crossings/tia.toml, outside CI), and write their record, doc/crossings.md:
+
+    make crossings
