@@ -41,9 +41,11 @@ ac dec 50 1 10e9
 * Tv = -v(vbno)/v(vbr) under voltage injection; Ti = iy/ix under current injection, iy through vt
 * into the vbno side and ix = 1 - iy into the vbr side; T = (Tv Ti - 1)/(Tv + Ti + 2).
 * T(0) > 0 is negative feedback: vbr up draws more current through the replica's RL x 24, xr
-* falls, the pair's diode side takes more of the tail and vbno falls. By hand at tt, the pair's
-* gm (~1 mS at 50 uA, near weak inversion) into ro of xmb and xmnb (~0.15 Mohm) gives ~150,
-* Msr's gm (~0.7 mS) into RL x 24 (8.1 kohm) ~5.7, so T(0) ~ 850 (~58 dB).
+* falls, the pair's diode side takes more of the tail and vbno falls. By hand at tt, from the
+* operating point: the pair's gm (0.58 mS at 44 uA) into xmb's ro (~20 kohm, pfet_01v8_lvt at
+* L = 0.35) beside xmnb's (~250 kohm) gives ~11, and Msr's gm (0.79 mS) into RL x 24 (8.1 kohm)
+* ~6.4, so T(0) ~ +70 (37 dB; the bench reads 36.4 dB). The crossover is then near
+* 0.58 mS x 6.4 / (2 pi Cc) ~ 0.15 GHz with Cc = 4 pF (the bench reads 0.13 GHz).
 let tv = -ac1.v(vbno)/ac1.v(vbr)
 let iy = ac2.i(vt)
 let ti = iy/(1 - iy)
