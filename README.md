@@ -36,9 +36,9 @@ are not built yet (signoff/pending).
 ```
 
 Files: one block a file in cells/ (tia_bias, tia_cg, tia_tf, tia_cs1, tia_cs2, tia_sf; the levels
-tia_core and tia), benches in benches/ (ac, noise, thd, power, prbs, loop, ratio, with thd.py and
-eye.py), gm/ID tables in tables/ (`make tables`), the PRBS stimulus generator in tools/, design
-notes in docs/notes/, the review table in docs/review.md.
+tia_core and tia), benches in benches/ (ac, noise, thd, power, prbs, loop, biasloop, ratio, with
+thd.py and eye.py), gm/ID tables in tables/ (`make tables`), the PRBS stimulus generator in tools/,
+design notes in docs/notes/, the review table in docs/review.md.
 
 ## Results
 
@@ -91,3 +91,8 @@ Pass its tests (the unit tests of the measurement scripts and the stimulus gener
     make test
 
 `.ci/run` installs the Python packages into build/ci-venv and runs `make test`.
+
+Run each block's shortest bench once at the crossings of transistors against resistors and
+capacitors (crossings/tia.toml, outside CI), and write their record, doc/crossings.md:
+
+    make crossings
