@@ -1,20 +1,8 @@
 abbey-peak biasloop: loop gain of the replica bias loop by Tian's method, probe between vbr and vbno
+.include benches/core_leaves.sp
 .include benches/frontend.sp
-* tia_core rebuilt from its blocks, with the same wiring and wire estimates but vbno and vbr apart
-* (tia_core joins them), inside tia.sp's wiring: the loop sees the vbn filter, M2's gate and vcg
-* as loads. Keep this in step with cells/tia_core.sp and cells/tia.sp.
-xbias ibias vbn vbs vcg vbno vbr vdd 0 tia_bias
-xcg in rl d1 vbn vcg vdd 0 tia_cg
-xcs1 g3 g3 d3 vdd 0 tia_cs1
-xcs2 d3 d4 vdd 0 tia_cs2
-xsf d4 out vbs vdd 0 tia_sf
-cw_in in 0 10f
-cw_d3 d3 0 10f
-cw_d4 d4 0 10f
-cw_out out 0 10f
-cw_vbn vbn 0 5f
-cw_vbs vbs 0 5f
-cw_vcg vcg 0 5f
+* the core from its leaf blocks with vbno and vbr apart (tia_core joins them), in tia.sp's wiring
+xdut in out ibias rl d1 g3 g3 vbno vbr vdd 0 core_leaves
 xtf rl d1 g3 tia_tf
 cw_rl rl 0 20f
 cw_d1 d1 0 20f

@@ -1,8 +1,17 @@
-* core_leaves: tia_core's wiring over the leaf schematics, for benches that read inside devices
-.subckt core_leaves in out ibias rl d1 g3 fb vdd vss
-xbias ibias vbn vbs vcg vdd vss tia_bias
+* core_leaves: tia_core's wiring over the leaf schematics, with the bias loop's ports apart
+.subckt core_leaves in out ibias rl d1 g3 fb vbno vbr vdd vss
+xbias ibias vbn vbs vcg vbno vbr vdd vss tia_bias
 xcg in rl d1 vbn vcg vdd vss tia_cg
 xcs1 g3 fb d3 vdd vss tia_cs1
 xcs2 d3 d4 vdd vss tia_cs2
 xsf d4 out vbs vdd vss tia_sf
+
+* the schematic's wire estimates: 10 fF on nets between blocks, 5 fF on bias nets
+cw_in in vss 10f
+cw_d3 d3 vss 10f
+cw_d4 d4 vss 10f
+cw_out out vss 10f
+cw_vbn vbn vss 5f
+cw_vbs vbs vss 5f
+cw_vcg vcg vss 5f
 .ends core_leaves

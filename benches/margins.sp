@@ -1,7 +1,7 @@
 abbey-peak margins: VDS - Vdsat of the core's devices, on the leaf schematics
 .include benches/core_leaves.sp
 .include benches/frontend.sp
-xdut in out ibias rl d1 g3 g3 vdd 0 core_leaves
+xdut in out ibias rl d1 g3 g3 vbno vbno vdd 0 core_leaves
 xtf rl d1 g3 tia_tf
 xfe in out ibias vdd frontend
 vdd vdd 0 {vdd}
