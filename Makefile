@@ -8,7 +8,7 @@
 #                   recorded in doc/crossings.md
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-BENCHES := ac noise thd power prbs loop biasloop ratio
+BENCHES := ac margins noise thd power prbs loop biasloop ratio
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim test test-unit signoff tables cases crossings clean
@@ -31,11 +31,11 @@ tables:
 cases:
 	$(PYTHON) tools/prbs.py
 
-# Each crossing, then the ac bench at the locked corners for the bias margins, then the record.
+# Each crossing, then the margins bench at the locked corners, then the record.
 # A failed run is recorded, not fatal, so that the record shows it.
 CROSSINGS := ss_cold_rc_low ff_cold_rc_high ss_hot_rc_low
 CORNERS   := tt,ss_hot,ss_cold,ff_cold,ff_hot
-SHORTEST  := ac noise thd loop biasloop power
+SHORTEST  := ac margins noise thd loop biasloop power
 crossings:
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for c in $(CROSSINGS); do \
@@ -44,8 +44,8 @@ crossings:
 	    --out build/crossings/$$c > build/crossings/$$c.log 2>&1; echo $$? > build/crossings/$$c.rc; \
 	  grep '^row ' build/crossings/$$c.log; \
 	done
-	@echo "crossings: ac at $(CORNERS)"
-	@$(SIGNOFF) sim crossings/tia.toml ac --corner $(CORNERS) --samples 0 -j 2 \
+	@echo "crossings: margins at $(CORNERS)"
+	@$(SIGNOFF) sim crossings/tia.toml margins --corner $(CORNERS) --samples 0 -j 2 \
 	  --out build/crossings/corners > build/crossings/corners.log 2>&1 || cat build/crossings/corners.log
 	$(PYTHON) tools/crossings.py
 

@@ -10,7 +10,7 @@ import tomllib
 
 RUN = "build/crossings"
 RECORD = "doc/crossings.md"
-BENCHES = ["ac", "noise", "thd", "loop", "biasloop", "power"]
+BENCHES = ["ac", "margins", "noise", "thd", "loop", "biasloop", "power"]
 
 # Figures shown beside the rows, by bench
 EXTRA = [
@@ -21,8 +21,9 @@ EXTRA = [
     ("ac", "d1_v", "d1 (V)"),
     ("ac", "in_v", "in (V)"),
     ("ac", "out_v", "out (V)"),
-    ("ac", "sat_m2_iph_lo_v", "M2 margin at 2.5 uA (V)"),
-    ("ac", "sat_min_v", "Least signal-path margin (V)"),
+    ("margins", "sat_m1_iph_lo_v", "M1 margin at 2.5 uA (V)"),
+    ("margins", "sat_m2_iph_lo_v", "M2 margin at 2.5 uA (V)"),
+    ("margins", "sat_m6_v", "M6 margin (V)"),
 ]
 
 
@@ -57,6 +58,14 @@ def table(text):
             rows[cells[0]] = {"limit": cells[1], "value": cells[2], "unit": cells[3],
                               "status": cells[7]}
     return rows
+
+
+def printed_figure(found, where, bench, key):
+    """One printed figure; a figure that was not printed stops the record."""
+    value = found.get(bench, {}).get(key)
+    if value is None:
+        fail(f"{bench}.{key} was not printed at {where}; see build/crossings")
+    return value
 
 
 def command(args):
@@ -101,14 +110,14 @@ def main():
            "Edit the script and rerun the command, never this file.", "",
            "The locked corners pair slow transistors with high resistors and capacitors, and "
            "fast transistors with low ones. The crossings below pair them the other way. Each "
-           "block's shortest bench (ac, noise, thd, loop, biasloop and power) is run once at "
+           "block's shortest bench (ac, margins, noise, thd, loop, biasloop and power) is run once at "
            "each crossing, outside CI, on the schematic with estimated wire loads. "
            "The configuration is crossings/tia.toml, which adds the crossings to "
            "signoff/tia.toml, so that every row status below is signoff's own.", "",
            "## Run", "",
            "| Item | Value |", "|---|---|",
            "| Command | `make crossings` (`signoff sim crossings/tia.toml BENCHES --corner C "
-           "--samples 0` at each crossing, and the ac bench at the five corners) |",
+           "--samples 0` at each crossing, and the margins bench at the five corners) |",
            f"| Commit | {commit} ({state}) |",
            f"| Date | {stamp:%Y-%m-%d %H:%M} UTC |",
            f"| Tools | {tools} |", "",
@@ -175,25 +184,25 @@ def main():
     out += ["", "## Other figures", "",
             "| Figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     for bench, key, label in EXTRA:
-        values = [printed[name].get(bench, {}).get(key, "not printed") for name in names]
+        values = [printed_figure(printed[name], name, bench, key) for name in names]
         out.append(f"| {label} | " + " | ".join(values) + " |")
 
     # Bias saturation margin at the corners and the crossings
     out += ["", "## Saturation margin of the bias devices", "",
-            "The ac bench's sat_bias_min_v is the least VDS - Vdsat of the loop amplifier's tail "
-            "and output side (xmpt, xmb, xmnb), the replica sink and its cascode (xmsr, xm1r) and "
+            "The margins bench's sat_bias_min_v is the least VDS - Vdsat of the loop amplifier's tail "
+            "and output side (xmpt, xmb, xmnb), the replica's fingers of M2 and M1 (xmsr, xm1r) and "
             "the pfet mirror that feeds vcg (xmp1), and sat_min_v that of the signal path (M1 to "
             "M6). Each should keep at least 50 mV at every corner and crossing (architecture, "
             "DC plan).", "",
             "| Where | Kind | sat_bias_min_v (V) | sat_min_v (V) |", "|---|---|---|---|"]
     for name in corners:
-        ac = at_corners.get(name, {}).get("ac", {})
-        out.append(f"| {name} | corner | {ac.get('sat_bias_min_v', 'not printed')} | "
-                   f"{ac.get('sat_min_v', 'not printed')} |")
+        found = at_corners.get(name, {})
+        out.append(f"| {name} | corner | {printed_figure(found, name, 'margins', 'sat_bias_min_v')} | "
+                   f"{printed_figure(found, name, 'margins', 'sat_min_v')} |")
     for name in names:
-        ac = printed[name].get("ac", {})
-        out.append(f"| {name} | crossing | {ac.get('sat_bias_min_v', 'not printed')} | "
-                   f"{ac.get('sat_min_v', 'not printed')} |")
+        out.append(f"| {name} | crossing | "
+                   f"{printed_figure(printed[name], name, 'margins', 'sat_bias_min_v')} | "
+                   f"{printed_figure(printed[name], name, 'margins', 'sat_min_v')} |")
 
     with open(RECORD, "w") as handle:
         for line in out:
