@@ -14,7 +14,7 @@ crossings to signoff/tia.toml, so that every row status below is signoff's own.
 | Item | Value |
 |---|---|
 | Command | `make crossings` (`signoff sim crossings/tia.toml BENCHES --corner C --samples 0` at each crossing, and the margins bench at the five corners) |
-| Commit | a78d8bf (with uncommitted changes) |
+| Commit | c10971b (clean) |
 | Date | 2026-12-22 22:43 UTC |
 | Tools | signoff 1.6c, ngspice-45 |
 
@@ -68,9 +68,9 @@ thd_mismatch (mismatch, at the typical corner), eye_model (bench model not run h
 ## Saturation margin of the bias devices
 
 The margins bench's sat_bias_min_v is the least VDS - Vdsat of the loop amplifier's tail and output
-side (xmpt, xmb, xmnb), the replica sink and its cascode (xmsr, xm1r) and the pfet mirror that feeds
-vcg (xmp1), and sat_min_v that of the signal path (M1 to M6). Each should keep at least 50 mV at
-every corner and crossing (architecture, DC plan).
+side (xmpt, xmb, xmnb), the replica's fingers of M2 and M1 (xmsr, xm1r) and the pfet mirror that
+feeds vcg (xmp1), and sat_min_v that of the signal path (M1 to M6). Each should keep at least 50 mV
+at every corner and crossing (architecture, DC plan).
 
 | Where | Kind | sat_bias_min_v (V) | sat_min_v (V) |
 |---|---|---|---|
