@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""Vertical eye opening of the TIA output from an ngspice PRBS transient.
-
-The deck writes $SIGNOFF_DIR/prbs.txt (wrdata: header `time v(out)`, rows of
-floats). The bits file from tools/prbs.py gives the pattern, its length N and
-the time t0 at which bit 0 starts.
-
-For each latency d = 0, UI/phases, ... , max_latency*UI the output is sampled
-once per bit of one pattern period, bits k in [p*N, (p+1)*N):
-
-    v_k(d)       = v(t0 + k*UI + d)
-    opening(d)   = min(v_k | bit 1) - max(v_k | bit 0)
-    eye          = max over d of opening(d)
-    swing        = mean(v_k | bit 1) - mean(v_k | bit 0)      at the best d
-
-A '1' is the larger photocurrent and must give the higher output: an inverted
-output reads a negative opening, and eye_pct keeps that sign (the swing enters
-as a magnitude).
-"""
+"""Vertical eye opening of the TIA output from a PRBS transient."""
 import argparse
 import os
 import sys
@@ -87,9 +70,13 @@ def measure(a):
         raise Fail(f"{a.file}: record {t[0]:.6g}..{t[-1]:.6g} s does not cover "
                    f"{need_lo:.6g}..{need_hi:.6g} s (period {a.period_index} "
                    f"plus {a.max_latency_ui:g} UI latency)")
+    # Sample once a bit at each latency d: opening(d) = min(v | 1) - max(v | 0), best over d.
+    # A '1' is the larger photocurrent, so an inverted output reads a negative opening.
     vs = np.interp(d[:, None] + tk[None, :], t, v)      # (latencies, bits)
     opening = vs[:, b].min(axis=1) - vs[:, ~b].max(axis=1)
     best = int(np.argmax(opening))
+
+    # Swing between the means of ones and zeros at the best latency; eye_pct keeps the sign
     swing = vs[best, b].mean() - vs[best, ~b].mean()
     if abs(swing) < 1e-12:
         raise Fail(f"{a.file}: no swing between ones and zeros")

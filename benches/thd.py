@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""Harmonic distortion of the TIA output from an ngspice transient.
-
-The deck writes $SIGNOFF_DIR/thd.txt with wr_singlescale, wr_vecnames and
-numdgt=9 after linearize: one header line of vector names starting with
-`time`, then rows of floats.
-
-Over exactly the last `periods` periods of f0 the record is resampled to
-periods*128 uniform points, the mean removed and transformed. The fundamental
-sits in bin `periods`, harmonic k in bin k*periods, so no window is needed:
-
-    A_k  = 2 |X[k*periods]| / n
-    THD  = sqrt(A_2^2 + ... + A_hmax^2) / A_1
-    HD2  = A_2 / A_1                      (for the output and each other column)
-
-Prints thd_pct, hd2_out_pct, hd2_<node>_pct for every other column and
-fund_out_mvpp = 2 A_1 of the output in mV. Anything it cannot measure exits
-non-zero with the reason on stderr.
-"""
+"""Harmonic distortion of the TIA output from a sine transient."""
 import argparse
 import os
 import re
@@ -46,6 +29,8 @@ def harmonics(t, v, f0, periods, hmax):
     if t_start < t[0] - 1e-9 * span:
         raise Fail(f"record lasts {t[-1] - t[0]:.6g} s, shorter than {periods} periods "
                    f"of {f0:.6g} Hz ({span:.6g} s)")
+    # Resample exactly `periods` periods: f0 sits in bin `periods`, harmonic k in bin
+    # k*periods, so no window is needed; A_k = 2 |X[k*periods]| / n
     n = periods * POINTS_PER_PERIOD
     tu = t_start + np.arange(n) * (span / n)
     vu = np.interp(tu, t, v)
@@ -78,6 +63,7 @@ def measure(a):
             raise Fail(f"{a.file}: column '{name}' has no fundamental "
                        f"({amp[0]:.3g} V at {a.f0:.6g} Hz)")
         fund[key] = amp
+    # THD = sqrt(A_2^2 + ... + A_hmax^2) / A_1 at the output; HD2 = A_2 / A_1 at every column
     amp = fund.pop("out")
     result["thd_pct"] = 100.0 * np.sqrt(np.sum(amp[1:] ** 2)) / amp[0]
     result["hd2_out_pct"] = 100.0 * amp[1] / amp[0]

@@ -1,8 +1,4 @@
-"""Reading ngspice wrdata files for the measurement scripts (thd.py, eye.py).
-
-The decks write with wr_singlescale, wr_vecnames and numdgt=9 (after linearize): one header line
-of vector names starting with `time`, then rows of floats. Anything unreadable raises Fail.
-"""
+"""ngspice wrdata reader for the measurement scripts."""
 import os
 import sys
 
@@ -14,7 +10,8 @@ class Fail(Exception):
 
 
 def read_wrdata(path):
-    """Header names and an (rows, columns) array from an ngspice wrdata file."""
+    """Header names and an (rows, columns) array from an ngspice wrdata file written with
+    wr_singlescale and wr_vecnames after linearize: a header starting with `time`, then floats."""
     if not os.path.isfile(path):
         raise Fail(f"{path}: no such file")
     with open(path) as f:

@@ -1,28 +1,13 @@
 #!/usr/bin/env python3
-"""gm/ID, intrinsic gain and transit-frequency tables for the sky130 devices of abbey-peak.
-
-Usage (from the repository root): python3 tables/gmid.py
-  -> writes tables/nfet_01v8.csv, tables/pfet_01v8_lvt.csv, tables/nfet_01v8_lvt.csv and
-     tables/gmid.md
-
-Kit:    $PDK_ROOT/sky130A, combined model library, corner tt, 27 C, ngspice in batch mode,
-        one deck per device with all lengths side by side on the same gate and drain nodes.
-Device: W = 10 um as nf = 2 fingers, ad = as = 0.29*W um^2, pd = ps = 2*(W + 0.29) um,
-        body tied to source.  Per-um figures scale with W.
-Bias:   |VDS| = 0.3 and 0.6 V, |VGS| = 0 .. 1.2 V in 10 mV.  PFET values are magnitudes.
-Columns: id_per_um = |ID|/W (A/um), gm_id = gm/|ID| (1/V), gm_gds = gm/gds,
-        ft_ghz = gm/(2 pi Cgg), vdsat and vth (V), all from the BSIM4 operating point of
-        the inner device (@m.xN.m<model>[..]) saved across the DC sweep.
-gm and gds hold at the internal source/drain nodes: gm sits 1-5 % above the terminal
-dID/dVGS (most in strong inversion), the drop across the diffusion resistance.
-Cgg = [cgg] + [cgso] + [cgdo] + [cgbo]: the BSIM4 [cgg] is the intrinsic term only and
-leaves out the overlap capacitance (about 40 % of the gate capacitance of the nfet at
-L = 0.15 um).  The deck checks this sum against the AC gate admittance at one bias.
-Any missing tool, failed run, unparsed line or insane value stops with a non-zero exit.
-"""
+"""gm/ID, intrinsic gain and transit-frequency tables for the devices of abbey-peak."""
 import os, re, subprocess, sys, tempfile, time
 import numpy as np
 
+# One deck a device, all lengths side by side, W = 10 um as 2 fingers, body at source, tt, 27 C;
+# |VDS| 0.3 and 0.6 V, |VGS| 0-1.2 V in 10 mV. Figures from the BSIM4 operating point of the inner
+# device. Cgg adds the overlap terms (cgso, cgdo, cgbo) to [cgg], which leaves them out (about 40%
+# of the nfet's gate capacitance at L = 0.15 um); the deck checks the sum against the AC gate
+# admittance at one bias. Any missing tool, failed run, unparsed line or insane value stops.
 HERE = os.path.dirname(os.path.abspath(__file__))
 W, NF, HDIF = 10.0, 2, 0.29            # um; HDIF = diffusion length used for ad/as/pd/ps
 VGS = np.round(np.arange(0, 121) * 0.01, 2)

@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""PRBS photocurrent stimulus: a bits file and a SPICE PWL current source.
-
-Fibonacci LFSR, seed all ones, the oldest bit is the output:
-
-    PRBS7:  a[n] = a[n-6] xor a[n-7]      (x^7 + x^6 + 1, period 127)
-    PRBS15: a[n] = a[n-14] xor a[n-15]    (x^15 + x^14 + 1, period 32767)
-
-so the pattern starts with `order` ones. Bit k lasts t0 + k*UI .. t0 + (k+1)*UI;
-the level of bit 0 is held from t = 0. Each change of level is a linear ramp
-of edge_10_90/0.8 centred on the bit boundary; runs of equal bits add no
-breakpoints. A '1' is the high current.
-
-Writes <outdir>/<name>.bits and <outdir>/<name>_src.sp. Deterministic.
-"""
+"""PRBS photocurrent stimulus: a bits file and a SPICE PWL current source."""
 import argparse
 import os
 import shlex
@@ -23,7 +10,8 @@ TAPS = {7: 6, 15: 14}
 
 
 def prbs(order, count):
-    """First `count` bits of PRBS<order>."""
+    """First `count` bits of PRBS<order>: a Fibonacci LFSR seeded with ones, the oldest bit out.
+    PRBS7 is a[n] = a[n-6] xor a[n-7], PRBS15 a[n] = a[n-14] xor a[n-15]."""
     a = [1] * order
     while len(a) < count:
         a.append(a[-order] ^ a[-TAPS[order]])
