@@ -1,16 +1,16 @@
 * tia_cg: common-gate input stage
 .subckt tia_cg in rl d1 vbn vcg vdd vss
 
-* RL: 3 x 1.01 kohm in parallel = 337 ohm; the 1/24 copy in tia_bias is 8 of the same unit in series
-xrl1 vdd rl vss sky130_fd_pr__res_high_po w=2 l=5
-xrl2 vdd rl vss sky130_fd_pr__res_high_po w=2 l=5
-xrl3 vdd rl vss sky130_fd_pr__res_high_po w=2 l=5
+* RL: 3 x 1.09 kohm in parallel = 362 ohm; the 1/24 copy in tia_bias is 8 of the same unit in series
+xrl1 vdd rl vss sky130_fd_pr__res_high_po w=2 l=5.45
+xrl2 vdd rl vss sky130_fd_pr__res_high_po w=2 l=5.45
+xrl3 vdd rl vss sky130_fd_pr__res_high_po w=2 l=5.45
 
-* M1: 24 x 4 um at L = 0.15, 2.1 mA, gm/ID ~ 11: gm1 + gmb1 ~ 28 mS against ~0.6 pF at in.
+* M1: 24 x 4 um at L = 0.15, 1.9 mA, gm/ID ~ 11: gm1 + gmb1 ~ 25 mS against ~0.6 pF at in.
 * Its replicas in tia_bias are one finger each.
 xm1 d1 vcg in vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=6.96 ps=15.54
 
-* M2: 25 x 5 um at L = 0.3, 2.3 mA = 24 x the replica sink's current + the photocurrent - Rf's
-* ~30 uA. gm/ID ~ 8.5 keeps its noise near 16 pA/rtHz; VDS ~ 0.35 V leaves ~0.17 V above Vdsat.
+* M2: 25 x 5 um at L = 0.3, 2.1 mA = 24 x the replica sink's current + the photocurrent.
+* gm/ID ~ 9 keeps its noise near 16 pA/rtHz; VDS ~ 0.37 V leaves ~0.2 V above Vdsat.
 xm2 in vbn vss vss sky130_fd_pr__nfet_01v8 w=125 l=0.3 nf=25 ad=18.85 as=18.85 pd=12.54 ps=12.54
 .ends tia_cg

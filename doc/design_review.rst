@@ -40,13 +40,16 @@ run" means ``make crossings`` as recorded in doc/crossings.md.
    * - R4
      - Stage HD2s add in phase to ~4% at tt
      - high
-     - Rs4 (31 ohm), Rs3 with the diode load; HD2 budgeted as a plain sum
+     - Rs4, and Rs3 with the diode load; HD2 budgeted as a plain sum. M3's square law is the
+       largest term, so M3 runs at 0.8 mA with Rs3 at 155 ohm (note 'THD doubled by the longer
+       Md-M4 mirror')
      - rows thd and thd_mismatch; the thd bench prints HD2 at d3 and d4
    * - R5
      - Peaking of 2.2-2.8 dB at ff_cold with L chosen at tt
      - high
-     - L chosen at ff_cold for at most 1.2 dB (12 nH, note 'Transformer inductance above the
-       plan'); bw at ss_hot kept at least 1.3 GHz
+     - L chosen at ff_cold for at most 1.2 dB (13.5 nH with RL at 362 ohm, notes 'Transformer
+       inductance above the plan' and 'Typical peaking lost again with RL at 354 ohm'); bw at
+       ss_hot kept at least 1.3 GHz
      - row peaking at every corner; crossings run
    * - R6
      - The Rf loop never reaches 0 dB, so a phase-margin measure fails and voids the run
@@ -70,7 +73,7 @@ run" means ``make crossings`` as recorded in doc/crossings.md.
    * - R9
      - Typical Zt of 52 dBohm becomes ~48.5 at ff_cold with plain resistor loads
      - high
-     - RL 337 ohm; CS1 and CS2 set by ratios (diode load, degenerated stages)
+     - RL 362 ohm; CS1 and CS2 set by ratios (diode load, degenerated stages)
      - rows zt and zt_mismatch
    * - F1
      - zt 49.55 dBohm at ff_hot (ff, 1.7 V, 85 C, res/cap low)
@@ -93,7 +96,8 @@ run" means ``make crossings`` as recorded in doc/crossings.md.
    * - F4
      - M6 has 45 mV of VDS - Vdsat at ss_hot, under the plan's 50 mV budget
      - medium
-     - The F1 repair raised out at ss_hot (the longer mirror copies less extra current into Rd4)
+     - The F1 repair raised out at ss_hot (the longer mirror copies less extra current into Rd4),
+       and M6 at 11 fingers lifts it to 0.36 V (138 mV of margin)
      - margins bench sat_m6_v at every corner; crossings run
    * - F5
      - The shunt-feedback loop gain is about -28 dB, so pm_deg = 180 by construction

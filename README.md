@@ -17,21 +17,21 @@ are not built yet (signoff/pending).
 ```
  vdd ------+--------------------------+---------------------+---------------------+
            |                          |                     |                     |
-      RL 337 ohm                 Rs3 31 ohm           Rd4 290 ohm          M5 nfet_01v8_lvt
+      RL 362 ohm                 Rs3 155 ohm          Rd4 253 ohm          M5 nfet_01v8_lvt
            | rl                       |                     |                 (follower)
-  tia_tf   L1 12 nH          g3 --| M3 pfet_01v8_lvt        | d4 -------------| gate
-  k = 0.64 | d1 --- L2 12 nH --- g3   | (CS1)               |                     +---- out
+  tia_tf   L1 13.5 nH        g3 --| M3 pfet_01v8_lvt        | d4 -------------| gate
+  k = 0.64 | d1 --- L2 13.5 nH - g3   | (CS1)               |                     +---- out
            |                          | d3                  |                     |   100 fF
-   vcg --| M1 nfet (CG)   fb -- Rf 5k +---- d3 ----| M4 nfet (CS2)         M6 nfet (sink,
+   vcg --| M1 nfet (CG)  fb -- Rf 39k +---- d3 ----| M4 nfet (CS2)         M6 nfet (sink,
            | in                       |                     |                gate vbs)
-  photodiode 250 fF          Md nfet, diode:             Rs4 31 ohm               |
+  photodiode 250 fF          Md nfet, diode:             Rs4 41 ohm               |
   pad 100 fF                 replica of M4 + Rs4            |                    vss
   160 uA into in                      |                    vss
    vbn --| M2 nfet (sink)            vss
            |
           vss
-  ibias (100 uA) -> tia_bias: NMOS mirror; replica loop (RL x 24, M1 / 24, M2 / 25 beside M3 / 16
-  with Rs3 x 16; pfet_01v8_lvt-input amplifier) sets vbn; RC filters on vbn and vbs; vcg from a
+  ibias (100 uA) -> tia_bias: NMOS mirror; replica loop (RL x 24, M1 / 24, M2 / 25 beside M3 / 8
+  with Rs3 x 8; pfet_01v8_lvt-input amplifier) sets vbn; RC filters on vbn and vbs; vcg from a
   replica of M1; MIM decoupling. fb is tied to g3 in tia.sp, outside the core (tia_core).
 ```
 
