@@ -14,8 +14,8 @@ crossings to signoff/tia.toml, so that every row status below is signoff's own.
 | Item | Value |
 |---|---|
 | Command | `make crossings` (`signoff sim crossings/tia.toml BENCHES --corner C --samples 0` at each crossing, and the margins bench at the five corners) |
-| Commit | c10971b (clean) |
-| Date | 2026-12-22 22:43 UTC |
+| Commit | 83b0ade (clean) |
+| Date | 2026-12-22 23:22 UTC |
 | Tools | signoff 1.6c, ngspice-45 |
 
 ## Crossings
@@ -30,15 +30,15 @@ crossings to signoff/tia.toml, so that every row status below is signoff's own.
 
 | Row | Limit | Unit | ss_cold_rc_low | ff_cold_rc_high | ss_hot_rc_low |
 |---|---|---|---|---|---|
-| zt | at least 50 | dBohm | 51.389 (met) | 56.328 (met) | 50.848 (met) |
-| bw | at least 1.2 | GHz | 2.0963 (met) | 1.5331 (met) | 1.9757 (met) |
-| peaking | at most 1.5 | dB | 0.7858 (met) | 0 (met) | 0.48715 (met) |
-| noise | at most 2 | uA | 1.1749 (met) | 1.0129 (met) | 1.2311 (met) |
-| thd | at most 3 | % | 0.81567 (met) | 1.0808 (met) | 0.6836 (met) |
-| power | at most 30 | mW | 16.857 (met) | 17.25 (met) | 16.427 (met) |
+| zt | at least 50 | dBohm | 52.133 (met) | 56.213 (met) | 51.646 (met) |
+| bw | at least 1.2 | GHz | 2.1756 (met) | 1.5892 (met) | 1.9995 (met) |
+| peaking | at most 1.5 | dB | 1.0276 (met) | 0 (met) | 0.51496 (met) |
+| noise | at most 2 | uA | 1.1357 (met) | 1.0083 (met) | 1.1947 (met) |
+| thd | at most 3 | % | 0.31472 (met) | 0.45707 (met) | 0.16902 (met) |
+| power | at most 30 | mW | 13.136 (met) | 12.606 (met) | 12.481 (met) |
 | stability | at least 45 | deg | 180 (met) | 180 (met) | 180 (met) |
-| stability_bias | at least 45 | deg | 71.554 (met) | 65.912 (met) | 73.172 (met) |
-| startup | at most 5 | % | 4.566e-05 (met) | 0.0015339 (met) | 3.84e-05 (met) |
+| stability_bias | at least 45 | deg | 69.246 (met) | 63.701 (met) | 71.159 (met) |
+| startup | at most 5 | % | 7.8006e-05 (met) | 0.001217 (met) | 5.3412e-05 (met) |
 
 No locked row would be missed at the crossings.
 
@@ -54,16 +54,16 @@ thd_mismatch (mismatch, at the typical corner), eye_model (bench model not run h
 
 | Figure | ss_cold_rc_low | ff_cold_rc_high | ss_hot_rc_low |
 |---|---|---|---|
-| Bias loop phase margin (deg) | 71.554 | 65.912 | 73.172 |
-| Bias loop crossover (MHz) | 131.7 | 134.46 | 101.26 |
-| Bias loop gain at 1 Hz (dB) | 34.792 | 38.336 | 32.946 |
-| Rf loop gain, largest (dB) | -24.499 | -27.409 | -25.396 |
-| d1 (V) | 0.82713 | 1.1975 | 0.91137 |
-| in (V) | 0.25824 | 0.44558 | 0.30142 |
-| out (V) | 0.39954 | 0.47809 | 0.3949 |
-| M1 margin at 2.5 uA (V) | 0.40005 | 0.62021 | 0.41749 |
-| M2 margin at 2.5 uA (V) | 0.069867 | 0.29581 | 0.073443 |
-| M6 margin (V) | 0.22418 | 0.31184 | 0.16986 |
+| Bias loop phase margin (deg) | 69.246 | 63.701 | 71.159 |
+| Bias loop crossover (MHz) | 138.16 | 136.55 | 105.76 |
+| Bias loop gain at 1 Hz (dB) | 35.66 | 38.714 | 33.881 |
+| Rf loop gain, largest (dB) | -38.839 | -42.726 | -39.873 |
+| d1 (V) | 0.84903 | 1.2257 | 0.95249 |
+| in (V) | 0.26842 | 0.45321 | 0.3146 |
+| out (V) | 0.44582 | 0.59012 | 0.46545 |
+| M1 margin at 2.5 uA (V) | 0.41012 | 0.63549 | 0.44575 |
+| M2 margin at 2.5 uA (V) | 0.086894 | 0.30696 | 0.096763 |
+| M6 margin (V) | 0.27033 | 0.42332 | 0.24016 |
 
 ## Saturation margin of the bias devices
 
@@ -74,11 +74,11 @@ at every corner and crossing (architecture, DC plan).
 
 | Where | Kind | sat_bias_min_v (V) | sat_min_v (V) |
 |---|---|---|---|
-| tt | corner | 0.1906 | 0.19669 |
-| ss_hot | corner | 0.1507 | 0.065249 |
-| ss_cold | corner | 0.15909 | 0.12946 |
-| ff_cold | corner | 0.1724 | 0.17238 |
-| ff_hot | corner | 0.15275 | 0.15471 |
-| ss_cold_rc_low | crossing | 0.07514 | 0.075916 |
-| ff_cold_rc_high | crossing | 0.21673 | 0.3051 |
-| ss_hot_rc_low | crossing | 0.078671 | 0.080382 |
+| tt | corner | 0.17161 | 0.21304 |
+| ss_hot | corner | 0.1507 | 0.13795 |
+| ss_cold | corner | 0.15708 | 0.17584 |
+| ff_cold | corner | 0.17237 | 0.19117 |
+| ff_hot | corner | 0.1777 | 0.18164 |
+| ss_cold_rc_low | crossing | 0.092404 | 0.093504 |
+| ff_cold_rc_high | crossing | 0.20949 | 0.31705 |
+| ss_hot_rc_low | crossing | 0.10188 | 0.10437 |
