@@ -1,0 +1,773 @@
+#!/usr/bin/env python3
+# tia_core layout
+import math
+import os
+import sys
+
+import gdstk
+
+# GDS layers of sky130A
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+POLYRES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+M1 = (68, 20)
+VIA1 = (68, 44)
+M2 = (69, 20)
+VIA2 = (69, 44)
+M3 = (70, 20)
+VIA3 = (70, 44)
+M4 = (71, 20)
+CAPM = (89, 44)
+RPM = (86, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LVTN = (125, 44)
+TEXT = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16)}
+
+# Cut sizes, spacings and the metal enclosure on the long side, per via layer
+CUTS = {
+    LICON: (0.17, 0.17, 0.08),
+    MCON: (0.17, 0.19, 0.06),
+    VIA1: (0.15, 0.17, 0.085),
+    VIA2: (0.20, 0.20, 0.085),
+    VIA3: (0.20, 0.20, 0.09),
+}
+STACK = [LI, M1, M2, M3, M4]
+STACK_CUTS = [MCON, VIA1, VIA2, VIA3]
+
+GRID = 0.005
+top = gdstk.Cell("tia_core")
+
+
+def snap(v):
+    return round(round(v / GRID) * GRID, 3)
+
+
+def rect(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+    return (x0, y0, x1, y1)
+
+
+def cuts(layer, x0, y0, x1, y1, margin=None):
+    """Fill a box with an array of cuts, centred, margin from its edges."""
+    size, space, enclosure = CUTS[layer]
+    margin = enclosure if margin is None else margin
+    pitch = size + space
+    nx = max(1, int((x1 - x0 - 2 * margin + space) / pitch + 1e-6))
+    ny = max(1, int((y1 - y0 - 2 * margin + space) / pitch + 1e-6))
+    sx = snap((x0 + x1 - nx * pitch + space) / 2)
+    sy = snap((y0 + y1 - ny * pitch + space) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            rect(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+
+
+def via_stack(x0, y0, x1, y1, lower, upper):
+    """Metal boxes on every layer from lower to upper, with cut arrays between them."""
+    a, b = STACK.index(lower), STACK.index(upper)
+    for k in range(a, b + 1):
+        rect(STACK[k], x0, y0, x1, y1)
+    for k in range(a, b):
+        cuts(STACK_CUTS[k], x0, y0, x1, y1)
+
+
+def label(layer, text, x0, y0, x1, y1):
+    rect(PIN[layer], x0, y0, x1, y1)
+    top.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=TEXT[layer][0],
+                        texttype=TEXT[layer][1]))
+
+
+# MOS row
+class Row:
+    """Where a drawn MOS row's terminals are: met2 tracks per source/drain net, met1 straps."""
+
+    def __init__(self):
+        self.tracks = {}
+        self.straps = {}
+        self.box = None
+
+
+def mos(kind, x, y, wf, l, islands, bulk, reach=(0.0, 0.0), local=(), reaches=None, top_tap=False):
+    """Fingers on one or more diffusion islands side by side, gates vertical, tap below.
+
+    islands: list of (gate nets, source/drain nets), one more source/drain than gates.
+    The gate net that most fingers carry is joined by a poly bar on top, a second gate net
+    by a poly bar below; gates on the bulk net (dummies) are contacted down to the tap.
+    Each source/drain net gets a met2 track across the row, reach (or its own entry in
+    reaches) beyond its ends; nets in local get a track over their own fingers only and share
+    its height with others. Strips of the bulk net are tied down to the tap in met1. Fingers
+    over 12 um long get a second tap above (top_tap), since every diffusion must lie within
+    15 um of a tap.
+    """
+    pmos = kind.startswith("pfet")
+    lvt = kind.endswith("lvt")
+    gap = 0.07
+    pitch = l + 0.17 + 2 * gap
+    end = 0.06 + 0.085
+    row = Row()
+    all_gates = [g for gates, _ in islands for g in gates]
+    signal = sorted(set(all_gates) - {bulk}, key=lambda n: (-all_gates.count(n), all_gates.index(n)))
+    sd_x = {}
+    gate_x = []
+    left = x
+    for gates, sds in islands:
+        nf = len(gates)
+        width = 2 * end + nf * pitch
+        rect(DIFF, left, y, left + width, y + wf)
+        rect(PSDM if pmos else NSDM, left - 0.125, y - 0.125, left + width + 0.125, y + wf + 0.125)
+        if lvt:
+            rect(LVTN, left + end - 0.18, y - 0.18, left + width - end + 0.18, y + wf + 0.18)
+        for i, net in enumerate(sds):
+            cx = left + end + i * pitch
+            sd_x.setdefault(net, []).append(cx)
+            cuts(LICON, cx - 0.085, y, cx + 0.085, y + wf, 0.06)
+            n = int((wf - 0.12 + 0.17) / 0.34)
+            span = n * 0.34 - 0.17
+            li0 = y + (wf - span) / 2 - 0.08
+            rect(LI, cx - 0.085, li0, cx + 0.085, li0 + span + 0.16)
+            m = int((span + 0.16 + 0.19) / 0.36)
+            mspan = m * 0.36 - 0.19
+            m0 = y + (wf - mspan) / 2
+            for j in range(m):
+                rect(MCON, cx - 0.085, m0 + j * 0.36, cx + 0.085, m0 + j * 0.36 + 0.17)
+            rect(M1, cx - 0.13, y, cx + 0.13, y + wf)
+        for i, net in enumerate(gates):
+            gate_x.append((left + end + 0.085 + gap + i * pitch, net))
+        left += width + 0.7
+    right = left - 0.7
+
+    # gates: the main net's bar on top, a second net's bar below, dummies to the tap
+    bars = {}
+    for k, net in enumerate(signal[:2]):
+        bars[net] = (y + wf + 0.35, y + wf + 0.68) if k == 0 else (y - 0.68, y - 0.35)
+    for gx, net in gate_x:
+        c = gx + l / 2
+        if net in bars:
+            b0, b1 = bars[net]
+            rect(POLY, gx, min(b0, y - 0.13), gx + l, max(b1, y + wf + 0.13))
+        elif net == bulk:
+            rect(POLY, gx, y - 0.35, gx + l, y + wf + 0.13)
+            rect(POLY, c - 0.165, y - 0.68, c + 0.165, y - 0.35)
+            rect(LICON, c - 0.085, y - 0.6, c + 0.085, y - 0.43)
+            rect(LI, c - 0.085, y - 1.29, c + 0.085, y - 0.35)
+        else:
+            raise ValueError("a third gate net in one row: " + net)
+    for net, (b0, b1) in bars.items():
+        xs = [gx for gx, n in gate_x if n == net]
+        c0, c1 = min(xs), max(xs) + l
+        if c1 - c0 < 0.43:
+            c0, c1 = (c0 + c1) / 2 - 0.215, (c0 + c1) / 2 + 0.215
+        rect(POLY, c0, b0, c1, b1)
+        cuts(LICON, c0, b0, c1, b1, 0.08)
+        if b0 > y:
+            rect(NPC, c0 - 0.05, b0 - 0.02, c1 + 0.05, b1 + 0.02)
+        rect(LI, c0, b0 + 0.08, c1, b1 - 0.08)
+        cuts(MCON, c0, b0 + 0.08, c1, b1 - 0.08, 0.0)
+        row.straps[net] = rect(M1, c0 - 0.05, b0 + 0.02, c1 + 0.05, b1 - 0.02)
+
+    if len(bars) > 1 or bulk in all_gates:
+        rect(NPC, x, y - 0.7, right, y - 0.33)
+
+    # tap below (and above), tied to the bulk
+    t0, t1 = y - 1.46, y - 1.05
+    taps = [("bulk", t0, t1)] + ([("bulk_top", y + wf + 1.05, y + wf + 1.46)] if top_tap else [])
+    for name, b0, b1 in taps:
+        rect(TAP, x - 0.2, b0, right + 0.2, b1)
+        rect(NSDM if pmos else PSDM, x - 0.325, b0 - 0.125, right + 0.325, b1 + 0.125)
+        cuts(LICON, x - 0.2, b0, right + 0.2, b1, 0.12)
+        rect(LI, x - 0.2, b0 + 0.12, right + 0.2, b1 - 0.12)
+        cuts(MCON, x - 0.14, b0 + 0.12, right + 0.14, b1 - 0.12, 0.0)
+        row.straps[name] = rect(M1, x - 0.2, b0 + 0.06, right + 0.2, b1 - 0.06)
+    if len(bars) < 2:
+        for cx in sd_x.get(bulk, []):
+            rect(M1, cx - 0.13, t1 - 0.1, cx + 0.13, y + 0.1)
+    if pmos:
+        rect(NWELL, x - 0.38, t0 - 0.18, right + 0.38, y + wf + (1.64 if top_tap else 0.8))
+
+    # met2 tracks over the fingers: every global net its own, local nets share
+    slots = []
+    for net in sd_x:
+        if net in local:
+            span = (min(sd_x[net]) - 0.13, max(sd_x[net]) + 0.13)
+        else:
+            r = (reaches or {}).get(net, reach)
+            span = (x - max(r[0], 0.1), right + max(r[1], 0.1))
+        for slot in slots:
+            if all(span[0] > s[1] + 0.3 or span[1] < s[0] - 0.3 for _, s in slot):
+                slot.append((net, span))
+                break
+        else:
+            slots.append([(net, span)])
+    k = len(slots)
+    height = (wf - 0.2 - (k - 1) * 0.3) / k
+    for i, slot in enumerate(slots):
+        ty0 = y + 0.1 + i * (height + 0.3)
+        for net, (s0, s1) in slot:
+            row.tracks[net] = rect(M2, s0, ty0, s1, ty0 + height)
+            for cx in sd_x[net]:
+                cuts(VIA1, cx - 0.13, ty0, cx + 0.13, ty0 + height, 0.055)
+    row.box = (x, t0, right, y + wf + (1.46 if top_tap else 0.68))
+    return row
+
+
+def resistor(kind, x, y, w, l, n, link=None):
+    """n straight vertical units of w by l side by side, the resistor body from y to y + l.
+
+    kind "high" is res_high_po (p+ implant, rpm, 0.19 by 2 um contact slots), kind "generic"
+    is res_generic_po (silicided poly under the resistor marker). link "series" joins the units
+    head to head in a meander and returns its two ends, "parallel" joins all low heads and all
+    high heads and returns the two bars, and None returns each unit's (low, high) met1 heads.
+    """
+    high = kind == "high"
+    head = 2.08 if high else 0.75
+    pitch = w + (1.0 if high else 0.6)
+    heads = []
+    for i in range(n):
+        x0 = x + i * pitch
+        x1 = x0 + w
+        p0, p1 = y - head, y + l + head
+        rect(POLY, x0, p0, x1, p1)
+        rect(POLYRES, x0, y, x1, y + l)
+        ends = []
+        for e0, e1 in ((p0, y), (y + l, p1)):
+            if high:
+                slots = max(1, int((w - 0.16 + 0.52) / 0.71 + 1e-6))
+                sx = x0 + (w - slots * 0.71 + 0.52) / 2
+                c0 = e0 + 0.08 if e0 == p0 else e0
+                for s in range(slots):
+                    rect(LICON, sx + s * 0.71, c0, sx + s * 0.71 + 0.19, c0 + 2.0)
+            else:
+                e0, e1 = (e0 + 0.08, e1 - 0.2) if e0 == p0 else (e0 + 0.2, e1 - 0.08)
+                cuts(LICON, x0, e0, x1, e1, 0.05)
+                rect(NPC, x0 - 0.1, e0 - 0.1, x1 + 0.1, e1 + 0.1)
+            rect(LI, x0, e0, x1, e1)
+            cuts(MCON, x0, e0, x1, e1, 0.08)
+            ends.append(rect(M1, x0, e0, x1, e1))
+        heads.append(tuple(ends))
+    if high:
+        x1 = x + (n - 1) * pitch + w
+        grow = max(0.2, (1.27 - (x1 - x)) / 2)
+        rect(RPM, x - grow, y - head - 0.2, x1 + grow, y + l + head + 0.2)
+        rect(NPC, x - 0.095, y - head - 0.095, x1 + 0.095, y + l + head + 0.095)
+        rect(PSDM, x - 0.775, y - head - 0.775, x1 + 0.775, y + l + head + 0.775)
+    if link == "series":
+        for i in range(n - 1):
+            a, b = heads[i][(i + 1) % 2], heads[i + 1][(i + 1) % 2]
+            rect(M1, a[0], a[1], b[2], a[3])
+        return heads[0][0], heads[-1][n % 2]
+    if link == "parallel":
+        low = rect(M1, heads[0][0][0], heads[0][0][1], heads[-1][0][2], heads[0][0][3])
+        hi = rect(M1, heads[0][1][0], heads[0][1][1], heads[-1][1][2], heads[0][1][3])
+        return low, hi
+    return heads
+
+
+def mim(x, y, w, l, lane):
+    """MIM capacitor cap_mim_m3_1 of w by l at (x, y), its top plate taken out to a met3 lane.
+
+    The caller draws the bottom plate (met3 0.2 um or more around the cap). Returns the
+    box where the lane meets the top plate's tab.
+    """
+    rect(CAPM, x, y, x + w, y + l)
+    cuts(VIA3, x, y, x + w, y + l, 0.3)
+    rect(M4, x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
+    yc = y + l / 2
+    rect(M4, lane - 0.3, yc - 1.0, x + 1.0, yc + 1.0)
+    via_stack(lane - 0.3, yc - 1.0, lane + 0.3, yc + 1.0, M3, M4)
+    return (lane - 0.3, yc - 1.0, lane + 0.3, yc + 1.0)
+
+
+# Wires
+def spine(x, y0, y1, width=0.6, layer=M3):
+    """A vertical wire centred on x."""
+    return rect(layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def drop(box, x, lower, upper=M3, width=0.6):
+    """Via stack from a horizontal wire (box on layer lower) up to upper, centred on x."""
+    x0, y0, x1, y1 = box
+    h = max(y1 - y0, 0.5)
+    yc = (y0 + y1) / 2
+    via_stack(x - width / 2, yc - h / 2, x + width / 2, yc + h / 2, lower, upper)
+
+
+def channel(y0, buses, ups, downs=(), left=None, right=None):
+    """Horizontal met4 buses stacked from y0, joined by met3 spines from below and above.
+
+    buses: list of (net, width), bottom first. ups: (net, x, y) spines rising from y to
+    their bus; downs: (net, x, y) spines falling from y to their bus. Returns the bus boxes.
+    """
+    box = {}
+    y = y0
+    for net, width in buses:
+        xs = [u[1] for u in list(ups) + list(downs) if u[0] == net]
+        x0 = min(xs + ([left] if left is not None else [])) - 0.6
+        x1 = max(xs + ([right] if right is not None else [])) + 0.6
+        box[net] = rect(M4, x0, y, x1, y + width)
+        y += width + 0.5
+    for net, x, ylow in ups:
+        b = box[net]
+        spine(x, ylow, b[3])
+        via_stack(x - 0.3, b[1], x + 0.3, b[3], M3, M4)
+    for net, x, yhigh in downs:
+        b = box[net]
+        spine(x, b[1], yhigh)
+        via_stack(x - 0.3, b[1], x + 0.3, b[3], M3, M4)
+    return box
+
+
+def span(fingers, l):
+    """Width of one island of fingers."""
+    return 0.29 + fingers * (l + 0.31)
+
+
+def alternate(a, b, fingers):
+    return [(a, b)[i % 2] for i in range(fingers + 1)]
+
+
+# tia_cg with its replicas from tia_bias (xm1v, xm1r, xmsr, the RL copy, Rv)
+M1_FINGERS, M1_W, M1_L = 24, 4, 0.15
+M2_FINGERS, M2_W, M2_L = 25, 5, 0.3
+RL_UNITS, RL_W, RL_L = 3, 2, 5
+RLCOPY_UNITS = 8
+RV_W, RV_L = 1, 11.6
+
+
+def block_cg(x, y):
+    """Returns the spines that rise to the channel and those that fall to the vss strap."""
+    ups, downs = [], []
+
+    # M2 and the replica sink beside it
+    m2_right = x + span(M2_FINGERS, M2_L)
+    xs = m2_right + 1.06
+    m2 = mos("nfet", x, y, M2_W, M2_L, [(["vbn"] * M2_FINGERS, alternate("vss", "in", M2_FINGERS))],
+             "vss", reaches={"in": (1.8, 0), "vss": (0, 1.2)})
+    msr = mos("nfet", xs, y, M2_W, M2_L, [(["vbno"], ["vss", "inr"])], "vss", reaches={"inr": (0, 1.5)})
+
+    # M1
+    y1 = y + M2_W + 2.5
+    m1 = mos("nfet", x, y1, M1_W, M1_L, [(["vcg"] * M1_FINGERS, alternate("in", "d1", M1_FINGERS))],
+             "vss", reaches={"in": (1.8, 0)})
+
+    # M1's replicas xm1v and xm1r, one finger each
+    y2 = y1 + M1_W + 2.5
+    xr0 = x + 4.5
+    xr1 = xr0 + 2 * span(1, M1_L) + 0.7
+    lanes = {"vss": x + 0.8, "vbn": x + 1.8, "vcg": x + 2.8, "d1": x + 3.8, "rl": x + 5.0,
+             "vdd": x + 6.2, "xr": x + 10.0, "vbno": xs + 0.45, "inr": xs + 1.5, "inv": x + 19.8 + RV_W / 2 - 0.5}
+    rep = mos("nfet", xr0, y2, M1_W, M1_L, [(["vcg"], ["inv", "vcg"]), (["vcg"], ["inr", "xr"])], "vss",
+              reaches={"vcg": (xr0 - lanes["vcg"] + 0.3, 0), "inv": (0, lanes["inv"] + 0.3 - xr1),
+                       "inr": (0, lanes["inr"] + 0.3 - xr1), "xr": (0, lanes["xr"] + 0.3 - xr1)})
+
+    # RL and its 1/24 copy, one array of units
+    yr = y2 + M1_W + 4.2
+    rl_low, rl_high = resistor("high", x, yr, RL_W, RL_L, RL_UNITS, link="parallel")
+    xc = x + RL_UNITS * (RL_W + 1.0)
+    copy_start, copy_end = resistor("high", xc, yr, RL_W, RL_L, RLCOPY_UNITS, link="series")
+    rect(RPM, xc - 1.2, yr - 2.28, xc + 0.2, yr + RL_L + 2.28)
+    # Rv beside the replica sink
+    rv = resistor("high", x + 19.3, y + 2.1, RV_W, RV_L, 1)[0]
+
+    # in: M1's source and M2's drain at the left edge
+    lane = x - 1.2
+    spine(lane, m2.tracks["in"][1], m1.tracks["in"][3])
+    drop(m2.tracks["in"], lane, M2)
+    drop(m1.tracks["in"], lane, M2)
+    label(M3, "in", lane - 0.3, m2.tracks["in"][1], lane + 0.3, m1.tracks["in"][3])
+
+    # vss
+    drop(m2.tracks["vss"], lanes["vss"], M2)
+    drop(m1.straps["bulk"], lanes["vss"], M1)
+    ups.append(("vss", lanes["vss"], y - 4))
+    downs.append(("vss", lanes["vss"], m1.straps["bulk"][3]))
+    drop(m1.straps["bulk"], x + 5.0, M1)
+    drop(rep.straps["bulk"], x + 5.0, M1)
+    spine(x + 5.0, m1.straps["bulk"][1] - 0.1, rep.straps["bulk"][3] + 0.1)
+    drop(rv[0], lanes["inv"], M1)
+    downs.append(("vss", lanes["inv"], rv[0][3]))
+
+    # gates
+    drop(m2.straps["vbn"], lanes["vbn"], M1)
+    ups.append(("vbn", lanes["vbn"], m2.straps["vbn"][1] - 0.2))
+    drop(m1.straps["vcg"], lanes["vcg"], M1)
+    drop(rep.tracks["vcg"], lanes["vcg"], M2)
+    drop(rect(M1, lanes["vcg"] - 0.3, rep.straps["vcg"][1], xr0 + 1.2, rep.straps["vcg"][3]), lanes["vcg"], M1)
+    ups.append(("vcg", lanes["vcg"], m1.straps["vcg"][1] - 0.2))
+    drop(msr.straps["vbno"], lanes["vbno"], M1)
+    ups.append(("vbno", lanes["vbno"], msr.straps["vbno"][1] - 0.2))
+
+    # drains and the replica nets
+    drop(m1.tracks["d1"], lanes["d1"], M2)
+    ups.append(("d1", lanes["d1"], m1.tracks["d1"][1]))
+    drop(msr.tracks["inr"], lanes["inr"], M2)
+    drop(rep.tracks["inr"], lanes["inr"], M2)
+    spine(lanes["inr"], msr.tracks["inr"][1], rep.tracks["inr"][3])
+    # Rv's head reaches the inv track, so one via stack serves both.
+    drop(rv[1], lanes["inv"], M1)
+    drop(rep.tracks["xr"], lanes["xr"], M2)
+    drop(copy_start, lanes["xr"], M1)
+    ups.append(("xr", lanes["xr"], rep.tracks["xr"][1]))
+
+    # RL
+    drop(rl_low, lanes["rl"], M1)
+    ups.append(("rl", lanes["rl"], rl_low[1]))
+    drop(rl_high, lanes["vdd"], M1)
+    ups.append(("vdd", lanes["vdd"], rl_high[1]))
+    lane = (copy_end[0] + copy_end[2]) / 2
+    drop(copy_end, lane, M1)
+    ups.append(("vdd", lane, copy_end[1]))
+    return ups, downs
+
+
+# tia_sf (M5, M6), tia_cs2 (M4 units, Rs4, Rd4) and Md from tia_cs1, interleaved with M4
+M5_FINGERS, M5_W, M5_L = 40, 4, 0.15
+M6_FINGERS, M6_W, M6_L = 25, 4, 0.3
+M4_UNITS, MD_UNITS, M4_FINGERS, M4_W, M4_L = 4, 3, 4, 8, 0.15
+RS4_W, RS4_L = 2, 5
+RD4_W, RD4_L = 4, 2.2
+
+
+def block_cs2(x, y):
+    """M6, M5, then the M4 and Md units in one row with their source resistors above."""
+    ups, downs = [], []
+
+    # M6 and M5
+    m6 = mos("nfet", x, y, M6_W, M6_L, [(["vbs"] * M6_FINGERS, alternate("vss", "out", M6_FINGERS))],
+             "vss", reaches={"vss": (0, 1.8)})
+    y5 = y + M6_W + 2.5
+    m5 = mos("nfet_lvt", x, y5, M5_W, M5_L, [(["d4"] * M5_FINGERS, alternate("out", "vdd", M5_FINGERS))],
+             "vss")
+
+    # M4 and Md units alternate, Md in the gaps
+    units = []
+    for i in range(M4_UNITS + MD_UNITS):
+        if i % 2 == 0:
+            units.append(("s4" + "abcdefgh"[i // 2], "d4"))
+        else:
+            units.append(("sd" + str(i // 2 + 1), "d3"))
+    y4 = y5 + M5_W + 3.0
+    pitch = span(M4_FINGERS, M4_L) + 0.7
+    islands = [(["d3"] * M4_FINGERS, alternate(s, d, M4_FINGERS)) for s, d in units]
+    m4 = mos("nfet", x, y4, M4_W, M4_L, islands, "vss", local=[s for s, _ in units],
+             reaches={"d4": (0, 3.0)})
+    centres = [x + i * pitch + span(M4_FINGERS, M4_L) / 2 for i in range(len(units))]
+    gaps = [c + pitch / 2 for c in centres]
+
+    # source resistors, one above each unit
+    yr = y4 + M4_W + 2.0
+    highs = []
+    for (s, _), c in zip(units, centres):
+        low, high = resistor("generic", c - RS4_W / 2, yr, RS4_W, RS4_L, 1)[0]
+        highs.append(high)
+        drop(m4.tracks[s], c, M2)
+        drop(low, c, M1)
+        spine(c, m4.tracks[s][1], low[3])
+    bar = rect(M1, highs[0][0], highs[0][1], highs[-1][2], highs[0][3])
+
+    # Rd4 beside M5
+    xd = x + span(M5_FINGERS, M5_L) + 1.8
+    rd_low, rd_high = resistor("high", xd, y + 2.2, RD4_W, RD4_L, 1)[0]
+
+    lanes = {"out": gaps[0], "vbs": gaps[1], "vdd": gaps[2], "d4": gaps[3], "d3": gaps[4], "vss": gaps[5]}
+    drop(m6.tracks["out"], lanes["out"], M2)
+    drop(m5.tracks["out"], lanes["out"], M2)
+    ups.append(("out", lanes["out"], m6.tracks["out"][1]))
+    drop(m6.straps["vbs"], lanes["vbs"], M1)
+    ups.append(("vbs", lanes["vbs"], m6.straps["vbs"][1] - 0.2))
+    drop(m5.tracks["vdd"], lanes["vdd"], M2)
+    ups.append(("vdd", lanes["vdd"], m5.tracks["vdd"][1]))
+    drop(m5.straps["d4"], lanes["d4"], M1)
+    drop(m4.tracks["d4"], lanes["d4"], M2)
+    spine(lanes["d4"], m5.straps["d4"][1] - 0.2, m4.tracks["d4"][3])
+    drop(m4.straps["d3"], lanes["d3"], M1)
+    drop(m4.tracks["d3"], lanes["d3"], M2)
+    ups.append(("d3", lanes["d3"], m4.tracks["d3"][1]))
+    drop(m6.tracks["vss"], lanes["vss"], M2)
+    drop(m5.straps["bulk"], lanes["vss"], M1)
+    drop(m4.straps["bulk"], lanes["vss"], M1)
+    drop(bar, lanes["vss"], M1)
+    ups.append(("vss", lanes["vss"], y - 4))
+    downs.append(("vss", lanes["vss"], bar[3]))
+
+    # Rd4 from vdd to d4
+    lane = rd_low[0] + 0.8
+    drop(rd_low, lane, M1)
+    drop(m4.tracks["d4"], lane, M2)
+    spine(lane, rd_low[1], m4.tracks["d4"][3])
+    lane = rd_high[2] - 0.8
+    drop(rd_high, lane, M1)
+    ups.append(("vdd", lane, rd_high[1]))
+    return ups, downs
+
+
+# tia_cs1 (M3, Rs3, Rf) with M3's replica from tia_bias (xm3r, its Rs3 copy)
+M3_FINGERS, M3_W, M3_L = 16, 9, 0.35
+RS3_UNITS, RS3_W, RS3_L = 4, 2, 5
+RS3COPY_UNITS = 4
+RF_W, RF_L = 1, 14
+
+
+def block_cs1(x, y):
+    """M3 with its replica on one row, the Rs3 units and their copy above, Rf beside."""
+    ups = []
+    xm = x + span(1, M3_L) + 0.7
+    lanes = {"x3r": x - 1.6, "s3r": x + 2.65, "d3": x + 4.0, "g3": x + 5.0}
+    m3 = mos("pfet_lvt", x, y, M3_W, M3_L,
+             [(["x3r"], ["s3r", "x3r"]), (["g3"] * M3_FINGERS, alternate("s3", "d3", M3_FINGERS))],
+             "vdd", reaches={"x3r": (1.9, 0), "s3": (0, 1.2)})
+
+    # Rs3 copy (series) beside Rs3 (parallel), the same unit
+    yr = y + M3_W + 2.6
+    pitch = RS3_W + 0.6
+    copy_start, copy_end = resistor("generic", xm, yr, RS3_W, RS3_L, RS3COPY_UNITS, link="series")
+    xs = xm + RS3COPY_UNITS * pitch
+    rs_low, rs_high = resistor("generic", xs, yr, RS3_W, RS3_L, RS3_UNITS, link="parallel")
+
+    # Rf beside
+    xf = xs + RS3_UNITS * pitch + 1.4
+    rf_low, rf_high = resistor("high", xf, y + 2.5, RF_W, RF_L, 1)[0]
+
+    # replica: gate and drain x3r, source s3r to the copy
+    drop(m3.tracks["x3r"], lanes["x3r"], M2)
+    gate = m3.straps["x3r"]
+    drop(rect(M1, lanes["x3r"] - 0.3, gate[1], gate[2], gate[3]), lanes["x3r"], M1)
+    ups.append(("x3r", lanes["x3r"], gate[1] - 0.2))
+    drop(m3.tracks["s3r"], lanes["s3r"], M2)
+    drop(copy_start, lanes["s3r"], M1)
+    spine(lanes["s3r"], m3.tracks["s3r"][1], copy_start[3])
+
+    # M3
+    drop(m3.tracks["d3"], lanes["d3"], M2)
+    ups.append(("d3", lanes["d3"], m3.tracks["d3"][1]))
+    drop(m3.straps["g3"], lanes["g3"], M1)
+    ups.append(("g3", lanes["g3"], m3.straps["g3"][1] - 0.2))
+    lane = xs + 1.0
+    drop(m3.tracks["s3"], lane, M2)
+    drop(rs_low, lane, M1)
+    spine(lane, m3.tracks["s3"][1], rs_low[3])
+
+    # vdd: the n-well tap, the copy's end and Rs3
+    lane = (copy_end[0] + copy_end[2]) / 2
+    drop(m3.straps["bulk"], lane, M1)
+    drop(copy_end, lane, M1)
+    ups.append(("vdd", lane, m3.straps["bulk"][1]))
+    lane = xs + 2.0
+    drop(rs_high, lane, M1)
+    ups.append(("vdd", lane, rs_high[1]))
+
+    # Rf from d3 to fb
+    lane = rf_high[0] + RF_W / 2
+    drop(rf_high, lane, M1)
+    ups.append(("fb", lane, rf_high[1]))
+    lane = rf_low[2] + 1.0
+    drop(rect(M1, rf_low[0], rf_low[1], lane + 0.3, rf_low[3]), lane, M1)
+    ups.append(("d3", lane, rf_low[1]))
+    return ups, []
+
+
+# tia_bias: reference mirror, loop amplifier, pfet mirror, vbn and vbs filters
+REF_W, REF_L = 4, 0.3
+MNA_W, MNA_L = 4, 0.5
+MP_FINGERS, MP_W, MP_L = 4, 8, 0.5
+MA_FINGERS, MA_W, MA_L = 4, 16, 0.35
+RFN_UNITS, RFS_UNITS, RFILTER_W, RFILTER_L = 10, 5, 0.35, 20
+
+
+def block_bias(x, y):
+    """One band of devices; returns spines down to the main channel and up to the MIM channel."""
+    down, up = [], []
+
+    def both(net, lane, box):
+        down.append((net, lane, box[3]))
+        up.append((net, lane, box[1]))
+
+    # vbs filter resistor
+    rfs_in, rfs_out = resistor("high", x, y, RFILTER_W, RFILTER_L, RFS_UNITS, link="series")
+    lane = x + RFILTER_W / 2
+    drop(rfs_in, lane, M1)
+    down.append(("ibias", lane, rfs_in[3]))
+    lane = rfs_out[0] + RFILTER_W / 2
+    drop(rfs_out, lane, M1)
+    both("vbs", lane, rfs_out)
+
+    # reference diode between its copies, dummies at the ends
+    xn = x + 8.0
+    ref = mos("nfet", xn, y, REF_W, REF_L,
+              [(["vss", "ibias"], ["vss", "vss", "x3r"]), (["ibias"], ["vss", "ibias"]),
+               (["ibias", "vss"], ["pd", "vss", "vss"])], "vss")
+    for k, net in enumerate(["x3r", "ibias", "pd", "vss"]):
+        lane = xn + 0.4 + k
+        box = ref.tracks[net]
+        drop(box, lane, M2)
+        if net == "ibias":
+            drop(ref.straps["ibias"], lane, M1)
+        if net == "pd":
+            up.append((net, lane, box[1]))
+        else:
+            down.append((net, lane, ref.straps["ibias"][3] if net == "ibias" else box[3]))
+
+    # loop amplifier's nfet mirror
+    xa = x + 15.0
+    mn = mos("nfet", xa, y, MNA_W, MNA_L, [(["vss", "oa"], ["vss", "vss", "oa"]), (["oa", "vss"], ["vbno", "vss", "vss"])],
+             "vss")
+    drop(mn.tracks["oa"], xa + 1.5, M2)
+    drop(mn.straps["oa"], xa + 1.5, M1)
+    up.append(("oa", xa + 1.5, mn.tracks["oa"][1]))
+    drop(mn.tracks["vbno"], xa + 2.5, M2)
+    both("vbno", xa + 2.5, mn.tracks["vbno"])
+    drop(mn.tracks["vss"], xa + 3.5, M2)
+    down.append(("vss", xa + 3.5, mn.tracks["vss"][3]))
+
+    # pfet mirror, 1:1:1 interdigitated, dummies at the ends
+    xp = x + 21.5
+    drains = ["pd", "vcg", "ptail"] * 2
+    sds = ["vdd", "vdd"]
+    for d in drains:
+        sds += [d, "vdd"]
+    sds.append("vdd")
+    pm = mos("pfet", xp, y, MP_W, MP_L, [(["vdd"] + ["pd"] * 2 * len(drains) + ["vdd"], sds)], "vdd")
+    drop(pm.tracks["vdd"], xp + 1.0, M2)
+    down.append(("vdd", xp + 1.0, pm.tracks["vdd"][3]))
+    drop(pm.tracks["pd"], xp + 2.0, M2)
+    drop(pm.straps["pd"], xp + 2.0, M1)
+    up.append(("pd", xp + 2.0, pm.tracks["pd"][1]))
+    drop(pm.tracks["vcg"], xp + 3.0, M2)
+    both("vcg", xp + 3.0, pm.tracks["vcg"])
+    drop(pm.tracks["ptail"], xp + 4.0, M2)
+    up.append(("ptail", xp + 4.0, pm.tracks["ptail"][1]))
+
+    # loop amplifier's input pair in its own n-well on ptail, ABBA with dummies
+    xq = x + 35.5
+    gates = ["ptail"] + ["xr", "xr", "x3r", "x3r"] * 2 + ["ptail"]
+    sds = ["ptail", "ptail", "oa", "ptail", "vbno", "ptail", "oa", "ptail", "vbno", "ptail", "ptail"]
+    pair = mos("pfet_lvt", xq, y, MA_W, MA_L, [(gates, sds)], "ptail", top_tap=True)
+    drop(pair.straps["bulk_top"], xq + 2.5, M1)
+    drop(pair.straps["xr"], xq + 1.5, M1)
+    down.append(("xr", xq + 1.5, pair.straps["xr"][3]))
+    drop(pair.straps["x3r"], xq + 5.5, M1)
+    down.append(("x3r", xq + 5.5, pair.straps["x3r"][3]))
+    drop(pair.tracks["ptail"], xq + 2.5, M2)
+    drop(pair.straps["bulk"], xq + 2.5, M1)
+    up.append(("ptail", xq + 2.5, pair.straps["bulk"][1]))
+    drop(pair.tracks["oa"], xq + 3.5, M2)
+    up.append(("oa", xq + 3.5, pair.tracks["oa"][1]))
+    drop(pair.tracks["vbno"], xq + 4.5, M2)
+    up.append(("vbno", xq + 4.5, pair.tracks["vbno"][1]))
+
+    # vbn filter resistor
+    xf = x + 45.0
+    rfn_in, rfn_out = resistor("high", xf, y, RFILTER_W, RFILTER_L, RFN_UNITS, link="series")
+    lane = xf + RFILTER_W / 2
+    drop(rfn_in, lane, M1)
+    up.append(("vbno", lane, rfn_in[1]))
+    lane = rfn_out[0] + RFILTER_W / 2
+    drop(rfn_out, lane, M1)
+    both("vbn", lane, rfn_out)
+    return down, up
+
+
+# MIM capacitors of tia_bias, two rows of columns on one vss plate each
+CC_W = 31
+CFN_W = 31
+CFS_W = 22
+CG_W = 31
+CAPS = [[("vbno", CC_W), ("vbn", CFN_W), ("vbs", CFS_W)], [("vcg", CG_W), ("vcg", CG_W)]]
+
+
+def block_mim(x, y, plate0):
+    """Caps from (x, y) up; each column's bottom plate reaches down to plate0 (the vss bus)."""
+    down = []
+    edge = x
+    pitch = max(CC_W, CFN_W, CFS_W, CG_W) + 5.0
+    row_pitch = max(CC_W, CFN_W, CFS_W, CG_W) + 3.0
+    columns = max(len(r) for r in CAPS)
+    for k in range(columns):
+        xc = x + 3.5 + k * pitch
+        top = y
+        width = 0
+        for r, row in enumerate(CAPS):
+            if k >= len(row):
+                continue
+            net, w = row[k]
+            yc = y + r * row_pitch
+            lane = xc - 1.8 - r
+            tab = mim(xc, yc, w, w, lane)
+            down.append((net, lane, tab[3]))
+            top = yc + w
+            width = max(width, w)
+        edge = rect(M3, xc - 0.2, plate0, xc + width + 0.2, top + 0.2)[2]
+        cuts(VIA3, xc - 0.2, plate0, xc + width + 0.2, plate0 + 3.0, 0.2)
+    return down, edge
+
+
+PORTS_LEFT = ["vdd", "ibias", "vss"]
+PORTS_RIGHT = ["rl", "d1", "g3", "fb", "out"]
+
+
+def crossings(ups, downs, buses):
+    """Pairs of rising and falling spines of the main channel that would touch."""
+    order = [n for n, _ in buses]
+    found = []
+    for nu, xu, _ in ups:
+        for nd, xd, _ in downs:
+            if abs(xu - xd) < 0.95 and order.index(nu) >= order.index(nd):
+                found.append((nu, xu, nd, xd))
+    return found
+
+
+def main(path, bias_x=6.5):
+    # signal path, left to right, on the bottom band
+    ups, downs = [], []
+    for block, x in ((block_cg, 0.0), (block_cs2, 36.0), (block_cs1, 64.0)):
+        u, d = block(x, 0.0)
+        ups += u
+        downs += d
+    channel(-6.0, [("vss", 3.0)], [], downs)
+    right = max(u[1] for u in ups) + 1.5
+    left = -2.5
+
+    # bias band above the main channel
+    ya = 31.5
+    buses = [("vdd", 3.0)] + [(n, 1.0) for n in ("rl", "d1", "g3", "fb", "out", "d3", "x3r", "xr", "vcg",
+                                                  "vbn", "vbno", "vbs", "ibias")] + [("vss", 3.0)]
+    height = sum(w for _, w in buses) + 0.5 * (len(buses) - 1)
+    yb = ya + height + 3.5
+    to_a, to_b = block_bias(bias_x, yb)
+    yc = yb + 24.0
+    to_a.append(("vss", bias_x + 7.0, yc + 12.0))
+    for c in crossings(ups, to_a, buses):
+        print("layout: spines cross in the main channel:", c)
+    main_bus = channel(ya, buses, ups, to_a, left=left, right=right)
+    for net in PORTS_LEFT:
+        b = main_bus[net]
+        label(M4, net, left - 0.6, b[1], left + 0.4, b[3])
+    for net in PORTS_RIGHT:
+        b = main_bus[net]
+        label(M4, net, right - 0.4, b[1], right + 0.6, b[3])
+
+    # MIM channel and caps
+    buses = [(n, 1.0) for n in ("pd", "ptail", "oa", "vbno", "vbn", "vbs", "vcg")] + [("vss", 3.0)]
+    height = sum(w for _, w in buses) + 0.5 * (len(buses) - 1)
+    caps, edge = block_mim(0.0, yc + height + 1.5, yc + height - 3.0)
+    for c in crossings(to_b, caps, buses):
+        print("layout: spines cross in the MIM channel:", c)
+    channel(yc, buses, to_b, caps, left=left, right=max(right, edge))
+
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    lib = gdstk.Library()
+    lib.add(top)
+    lib.write_gds(path)
+    print(f"layout: wrote {path}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/tia_core.gds")
