@@ -1,0 +1,18 @@
+abbey-peak core: 10 MHz transimpedance of the drawn core alone
+.include cells/tia_core.sp
+.include benches/frontend.sp
+* At 10 MHz the off-core transformer is a short, so rl, d1 and g3 are one node, with fb on g3.
+xdut in out ibias tf tf tf tf vdd 0 tia_core
+xfe in out ibias vdd frontend
+vdd vdd 0 {vdd}
+iph vdd in dc 160u ac 1
+.control
+set num_threads=1
+op
+let out_v = v(out)
+echo "out_v = $&out_v"
+ac lin 1 10e6 10e6
+let zt_dbohm = vdb(out)
+echo "zt_dbohm = $&zt_dbohm"
+.endc
+.end
