@@ -43,6 +43,8 @@ STACK = [LI, M1, M2, M3, M4]
 STACK_CUTS = [MCON, VIA1, VIA2, VIA3]
 
 GRID = 0.005
+# Contact to gate: 0.29 um source and drain regions, as the cells' ad, as, pd and ps assume
+GATE_GAP = 0.06
 top = gdstk.Cell("tia_core")
 
 
@@ -110,7 +112,7 @@ def mos(kind, x, y, wf, l, islands, bulk, reach=(0.0, 0.0), local=(), reaches=No
     """
     pmos = kind.startswith("pfet")
     lvt = kind.endswith("lvt")
-    gap = 0.07
+    gap = GATE_GAP
     pitch = l + 0.17 + 2 * gap
     end = 0.06 + 0.085
     row = Row()
@@ -303,8 +305,9 @@ def drop(box, x, lower, upper=M3, width=0.6):
 def channel(y0, buses, ups, downs=(), left=None, right=None):
     """Horizontal met4 buses stacked from y0, joined by met3 spines from below and above.
 
-    buses: list of (net, width), bottom first. ups: (net, x, y) spines rising from y to
-    their bus; downs: (net, x, y) spines falling from y to their bus. Returns the bus boxes.
+    buses: list of (net, width), bottom first. ups: (net, x, y[, width]) spines rising from y
+    to their bus; downs: (net, x, y[, width]) spines falling from y to their bus. Returns the
+    bus boxes.
     """
     box = {}
     y = y0
@@ -314,20 +317,22 @@ def channel(y0, buses, ups, downs=(), left=None, right=None):
         x1 = max(xs + ([right] if right is not None else [])) + 0.6
         box[net] = rect(M4, x0, y, x1, y + width)
         y += width + 0.5
-    for net, x, ylow in ups:
+    for net, x, ylow, *w in ups:
         b = box[net]
-        spine(x, ylow, b[3])
-        via_stack(x - 0.3, b[1], x + 0.3, b[3], M3, M4)
-    for net, x, yhigh in downs:
+        w = w[0] if w else 0.6
+        spine(x, ylow, b[3], w)
+        via_stack(x - w / 2, b[1], x + w / 2, b[3], M3, M4)
+    for net, x, yhigh, *w in downs:
         b = box[net]
-        spine(x, b[1], yhigh)
-        via_stack(x - 0.3, b[1], x + 0.3, b[3], M3, M4)
+        w = w[0] if w else 0.6
+        spine(x, b[1], yhigh, w)
+        via_stack(x - w / 2, b[1], x + w / 2, b[3], M3, M4)
     return box
 
 
 def span(fingers, l):
     """Width of one island of fingers."""
-    return 0.29 + fingers * (l + 0.31)
+    return 0.29 + fingers * (l + 0.17 + 2 * GATE_GAP)
 
 
 def alternate(a, b, fingers):
@@ -384,7 +389,11 @@ def block_cg(x, y):
     drop(m1.tracks["in"], lane, M2)
     label(M3, "in", lane - 0.3, m2.tracks["in"][1], lane + 0.3, m1.tracks["in"][3])
 
-    # vss
+    # vss: M2's sources straight down to the strap, the taps up
+    for k in range(int((m2_right - x - 2.0) / 2.0)):
+        lane = x + 2.8 + 2.0 * k
+        drop(m2.tracks["vss"], lane, M2)
+        downs.append(("vss", lane, m2.tracks["vss"][3]))
     drop(m2.tracks["vss"], lanes["vss"], M2)
     drop(m1.straps["bulk"], lanes["vss"], M1)
     ups.append(("vss", lanes["vss"], y - 4))
@@ -445,7 +454,7 @@ def block_cs2(x, y):
              "vss", reaches={"vss": (0, 1.8)})
     y5 = y + M6_W + 2.5
     m5 = mos("nfet_lvt", x, y5, M5_W, M5_L, [(["d4"] * M5_FINGERS, alternate("out", "vdd", M5_FINGERS))],
-             "vss")
+             "vss", reaches={"vdd": (0, 1.8 + RD4_W - 0.4)})
 
     # M4 and Md units alternate, Md in the gaps
     units = []
@@ -471,6 +480,8 @@ def block_cs2(x, y):
         drop(m4.tracks[s], c, M2)
         drop(low, c, M1)
         spine(c, m4.tracks[s][1], low[3])
+        drop(high, c, M1)
+        ups.append(("vss", c, high[1]))
     bar = rect(M1, highs[0][0], highs[0][1], highs[-1][2], highs[0][3])
 
     # Rd4 beside M5
@@ -483,20 +494,26 @@ def block_cs2(x, y):
     ups.append(("out", lanes["out"], m6.tracks["out"][1]))
     drop(m6.straps["vbs"], lanes["vbs"], M1)
     ups.append(("vbs", lanes["vbs"], m6.straps["vbs"][1] - 0.2))
-    drop(m5.tracks["vdd"], lanes["vdd"], M2)
-    ups.append(("vdd", lanes["vdd"], m5.tracks["vdd"][1]))
+    drop(m5.tracks["vdd"], lanes["vdd"], M2, width=1.2)
+    ups.append(("vdd", lanes["vdd"], m5.tracks["vdd"][1], 1.2))
     drop(m5.straps["d4"], lanes["d4"], M1)
     drop(m4.tracks["d4"], lanes["d4"], M2)
     spine(lanes["d4"], m5.straps["d4"][1] - 0.2, m4.tracks["d4"][3])
     drop(m4.straps["d3"], lanes["d3"], M1)
     drop(m4.tracks["d3"], lanes["d3"], M2)
     ups.append(("d3", lanes["d3"], m4.tracks["d3"][1]))
-    drop(m6.tracks["vss"], lanes["vss"], M2)
-    drop(m5.straps["bulk"], lanes["vss"], M1)
-    drop(m4.straps["bulk"], lanes["vss"], M1)
-    drop(bar, lanes["vss"], M1)
-    ups.append(("vss", lanes["vss"], y - 4))
-    downs.append(("vss", lanes["vss"], bar[3]))
+    for k in range(int((span(M6_FINGERS, M6_L) - 0.6) / 2.7)):
+        lane = x + 0.9 + 2.7 * k
+        if abs(lane - lanes["out"]) < 1.0:
+            lane += 1.0
+        drop(m6.tracks["vss"], lane, M2)
+        downs.append(("vss", lane, m6.tracks["vss"][3]))
+    drop(m6.tracks["vss"], lanes["vss"], M2, width=1.2)
+    drop(m5.straps["bulk"], lanes["vss"], M1, width=1.2)
+    drop(m4.straps["bulk"], lanes["vss"], M1, width=1.2)
+    drop(bar, lanes["vss"], M1, width=1.2)
+    ups.append(("vss", lanes["vss"], y - 4, 1.2))
+    downs.append(("vss", lanes["vss"], bar[3], 1.2))
 
     # Rd4 from vdd to d4
     lane = rd_low[0] + 0.8
@@ -505,6 +522,7 @@ def block_cs2(x, y):
     spine(lane, rd_low[1], m4.tracks["d4"][3])
     lane = rd_high[2] - 0.8
     drop(rd_high, lane, M1)
+    drop(m5.tracks["vdd"], lane, M2)
     ups.append(("vdd", lane, rd_high[1]))
     return ups, downs
 
@@ -523,7 +541,7 @@ def block_cs1(x, y):
     lanes = {"x3r": x - 1.6, "s3r": x + 2.65, "d3": x + 4.0, "g3": x + 5.0}
     m3 = mos("pfet_lvt", x, y, M3_W, M3_L,
              [(["x3r"], ["s3r", "x3r"]), (["g3"] * M3_FINGERS, alternate("s3", "d3", M3_FINGERS))],
-             "vdd", reaches={"x3r": (1.9, 0), "s3": (0, 1.2)})
+             "vdd", reaches={"x3r": (1.9, 0), "s3": (0, (RS3COPY_UNITS + RS3_UNITS) * (RS3_W + 0.6) + 0.6)})
 
     # Rs3 copy (series) beside Rs3 (parallel), the same unit
     yr = y + M3_W + 2.6
@@ -550,19 +568,21 @@ def block_cs1(x, y):
     ups.append(("d3", lanes["d3"], m3.tracks["d3"][1]))
     drop(m3.straps["g3"], lanes["g3"], M1)
     ups.append(("g3", lanes["g3"], m3.straps["g3"][1] - 0.2))
-    lane = xs + 1.0
-    drop(m3.tracks["s3"], lane, M2)
-    drop(rs_low, lane, M1)
-    spine(lane, m3.tracks["s3"][1], rs_low[3])
+    for k in range(RS3_UNITS):
+        lane = xs + RS3_W / 2 + k * pitch
+        drop(m3.tracks["s3"], lane, M2)
+        drop(rs_low, lane, M1)
+        spine(lane, m3.tracks["s3"][1], rs_low[3])
 
     # vdd: the n-well tap, the copy's end and Rs3
     lane = (copy_end[0] + copy_end[2]) / 2
     drop(m3.straps["bulk"], lane, M1)
     drop(copy_end, lane, M1)
     ups.append(("vdd", lane, m3.straps["bulk"][1]))
-    lane = xs + 2.0
-    drop(rs_high, lane, M1)
-    ups.append(("vdd", lane, rs_high[1]))
+    for k in range(RS3_UNITS):
+        lane = xs + RS3_W / 2 + k * pitch
+        drop(rs_high, lane, M1)
+        ups.append(("vdd", lane, rs_high[1]))
 
     # Rf from d3 to fb
     lane = rf_high[0] + RF_W / 2
@@ -714,12 +734,13 @@ PORTS_RIGHT = ["rl", "d1", "g3", "fb", "out"]
 
 
 def crossings(ups, downs, buses):
-    """Pairs of rising and falling spines of the main channel that would touch."""
+    """Pairs of rising and falling spines of a channel that would touch."""
     order = [n for n, _ in buses]
     found = []
-    for nu, xu, _ in ups:
-        for nd, xd, _ in downs:
-            if abs(xu - xd) < 0.95 and order.index(nu) >= order.index(nd):
+    for nu, xu, _, *wu in ups:
+        for nd, xd, _, *wd in downs:
+            reach = ((wu or [0.6])[0] + (wd or [0.6])[0]) / 2 + 0.35
+            if abs(xu - xd) < reach and order.index(nu) >= order.index(nd):
                 found.append((nu, xu, nd, xd))
     return found
 
@@ -731,14 +752,17 @@ def main(path, bias_x=6.5):
         u, d = block(x, 0.0)
         ups += u
         downs += d
+    for lane in (34.3, max(u[1] for u in ups) + 1.5):
+        ups.append(("vss", lane, -6.0, 1.2))
+        downs.append(("vss", lane, -3.0, 1.2))
     channel(-6.0, [("vss", 3.0)], [], downs)
     right = max(u[1] for u in ups) + 1.5
     left = -2.5
 
     # bias band above the main channel
     ya = 31.5
-    buses = [("vdd", 3.0)] + [(n, 1.0) for n in ("rl", "d1", "g3", "fb", "out", "d3", "x3r", "xr", "vcg",
-                                                  "vbn", "vbno", "vbs", "ibias")] + [("vss", 3.0)]
+    buses = [("vss", 3.0), ("vdd", 3.0)] + [(n, 1.0) for n in ("rl", "d1", "g3", "fb", "out", "d3", "x3r",
+                                                                "xr", "vcg", "vbn", "vbno", "vbs", "ibias")]
     height = sum(w for _, w in buses) + 0.5 * (len(buses) - 1)
     yb = ya + height + 3.5
     to_a, to_b = block_bias(bias_x, yb)
