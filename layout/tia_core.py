@@ -294,6 +294,13 @@ def spine(x, y0, y1, width=0.6, layer=M3):
     return rect(layer, x - width / 2, y0, x + width / 2, y1)
 
 
+def stretch(box, x, layer=M1):
+    """The box, drawn longer on layer if needed so that it reaches x."""
+    if x > box[2]:
+        return rect(layer, box[0], box[1], x, box[3])
+    return box
+
+
 def drop(box, x, lower, upper=M3, width=0.6):
     """Via stack from a horizontal wire (box on layer lower) up to upper, centred on x."""
     x0, y0, x1, y1 = box
@@ -367,8 +374,10 @@ def block_cg(x, y):
     y2 = y1 + M1_W + 2.5
     xr0 = x + 4.5
     xr1 = xr0 + 2 * span(1, M1_L) + 0.7
+    xc = x + RL_UNITS * (RL_W + 1.0)
+    xv = xs + 3.2
     lanes = {"vss": x + 0.8, "vbn": x + 1.8, "vcg": x + 2.8, "d1": x + 3.8, "rl": x + 5.0,
-             "vdd": x + 6.2, "xr": x + 10.0, "vbno": xs + 0.45, "inr": xs + 1.5, "inv": x + 19.8 + RV_W / 2 - 0.5}
+             "vdd": x + 6.2, "xr": xc + RL_W / 2, "vbno": xs + 0.45, "inr": xs + 1.5, "inv": xv + RV_W / 2}
     rep = mos("nfet", xr0, y2, M1_W, M1_L, [(["vcg"], ["inv", "vcg"]), (["vcg"], ["inr", "xr"])], "vss",
               reaches={"vcg": (xr0 - lanes["vcg"] + 0.3, 0), "inv": (0, lanes["inv"] + 0.3 - xr1),
                        "inr": (0, lanes["inr"] + 0.3 - xr1), "xr": (0, lanes["xr"] + 0.3 - xr1)})
@@ -376,11 +385,10 @@ def block_cg(x, y):
     # RL and its 1/24 copy, one array of units
     yr = y2 + M1_W + 4.2
     rl_low, rl_high = resistor("high", x, yr, RL_W, RL_L, RL_UNITS, link="parallel")
-    xc = x + RL_UNITS * (RL_W + 1.0)
     copy_start, copy_end = resistor("high", xc, yr, RL_W, RL_L, RLCOPY_UNITS, link="series")
     rect(RPM, xc - 1.2, yr - 2.28, xc + 0.2, yr + RL_L + 2.28)
-    # Rv beside the replica sink
-    rv = resistor("high", x + 19.3, y + 2.1, RV_W, RV_L, 1)[0]
+    # Rv beside the replica sink, its upper head across the replica row's inv track
+    rv = resistor("high", xv, y2 - 0.3 - RV_L, RV_W, RV_L, 1)[0]
 
     # in: M1's source and M2's drain at the left edge
     lane = x - 1.2
@@ -427,9 +435,9 @@ def block_cg(x, y):
     ups.append(("xr", lanes["xr"], rep.tracks["xr"][1]))
 
     # RL
-    drop(rl_low, lanes["rl"], M1)
+    drop(stretch(rl_low, lanes["rl"] + 0.3), lanes["rl"], M1)
     ups.append(("rl", lanes["rl"], rl_low[1]))
-    drop(rl_high, lanes["vdd"], M1)
+    drop(stretch(rl_high, lanes["vdd"] + 0.3), lanes["vdd"], M1)
     ups.append(("vdd", lanes["vdd"], rl_high[1]))
     lane = (copy_end[0] + copy_end[2]) / 2
     drop(copy_end, lane, M1)
@@ -457,12 +465,9 @@ def block_cs2(x, y):
              "vss", reaches={"vdd": (0, 1.8 + RD4_W - 0.4)})
 
     # M4 and Md units alternate, Md in the gaps
-    units = []
-    for i in range(M4_UNITS + MD_UNITS):
-        if i % 2 == 0:
-            units.append(("s4" + "abcdefgh"[i // 2], "d4"))
-        else:
-            units.append(("sd" + str(i // 2 + 1), "d3"))
+    order = sorted([((i + 0.5) / M4_UNITS, "s4" + str(i + 1), "d4") for i in range(M4_UNITS)] +
+                   [((i + 0.5) / MD_UNITS, "sd" + str(i + 1), "d3") for i in range(MD_UNITS)])
+    units = [(s, d) for _, s, d in order]
     y4 = y5 + M5_W + 3.0
     pitch = span(M4_FINGERS, M4_L) + 0.7
     islands = [(["d3"] * M4_FINGERS, alternate(s, d, M4_FINGERS)) for s, d in units]
@@ -731,6 +736,9 @@ def block_mim(x, y, plate0):
 
 PORTS_LEFT = ["vdd", "ibias", "vss"]
 PORTS_RIGHT = ["rl", "d1", "g3", "fb", "out"]
+# Where the bias band starts, or the nearest place to the right where none of its spines meets
+# one of the signal path or of the caps in a channel
+BIAS_X = 6.5
 
 
 def crossings(ups, downs, buses):
@@ -741,18 +749,45 @@ def crossings(ups, downs, buses):
         for nd, xd, _, *wd in downs:
             reach = ((wu or [0.6])[0] + (wd or [0.6])[0]) / 2 + 0.35
             if abs(xu - xd) < reach and order.index(nu) >= order.index(nd):
-                found.append((nu, xu, nd, xd))
+                found.append((nu, round(xu, 3), nd, round(xd, 3)))
     return found
 
 
-def main(path, bias_x=6.5):
+def place_bias(yb, ups, buses, mim_buses, mim_height):
+    """BIAS_X, or the first place right of it where the bias band's spines touch no others.
+
+    The bias band and the caps are drawn into a scratch cell for their spines only.
+    """
+    global top
+    drawn = top
+    top = gdstk.Cell("scratch")
+    caps, _ = block_mim(0.0, 0.0, 0.0)
+    try:
+        for k in range(80):
+            x = BIAS_X + 0.25 * k
+            to_a, to_b = block_bias(x, yb)
+            to_a.append(("vss", x + 7.0, yb))
+            clash = crossings(ups, to_a, buses) + crossings(to_b, caps, mim_buses)
+            if not clash:
+                return x
+        sys.exit(f"layout: no place for the bias band where its spines touch no others: {clash}")
+    finally:
+        top = drawn
+
+
+def main(path):
     # signal path, left to right, on the bottom band
     ups, downs = [], []
-    for block, x in ((block_cg, 0.0), (block_cs2, 36.0), (block_cs1, 64.0)):
+    x = 0.0
+    lanes = []
+    for block, gap in ((block_cg, 3.2), (block_cs2, 4.0), (block_cs1, 0.0)):
         u, d = block(x, 0.0)
         ups += u
         downs += d
-    for lane in (34.3, max(u[1] for u in ups) + 1.5):
+        edge = top.bounding_box()[1][0]
+        lanes.append(edge + gap / 2)
+        x = edge + gap
+    for lane in (lanes[0], max(u[1] for u in ups) + 1.5):
         ups.append(("vss", lane, -6.0, 1.2))
         downs.append(("vss", lane, -3.0, 1.2))
     channel(-6.0, [("vss", 3.0)], [], downs)
@@ -760,16 +795,17 @@ def main(path, bias_x=6.5):
     left = -2.5
 
     # bias band above the main channel
-    ya = 31.5
+    ya = top.bounding_box()[1][1] + 1.5
     buses = [("vss", 3.0), ("vdd", 3.0)] + [(n, 1.0) for n in ("rl", "d1", "g3", "fb", "out", "d3", "x3r",
                                                                 "xr", "vcg", "vbn", "vbno", "vbs", "ibias")]
     height = sum(w for _, w in buses) + 0.5 * (len(buses) - 1)
     yb = ya + height + 3.5
+    mim_buses = [(n, 1.0) for n in ("pd", "ptail", "oa", "vbno", "vbn", "vbs", "vcg")] + [("vss", 3.0)]
+    mim_height = sum(w for _, w in mim_buses) + 0.5 * (len(mim_buses) - 1)
+    bias_x = place_bias(yb, ups, buses, mim_buses, mim_height)
     to_a, to_b = block_bias(bias_x, yb)
-    yc = yb + 24.0
+    yc = top.bounding_box()[1][1] + 1.5
     to_a.append(("vss", bias_x + 7.0, yc + 12.0))
-    for c in crossings(ups, to_a, buses):
-        print("layout: spines cross in the main channel:", c)
     main_bus = channel(ya, buses, ups, to_a, left=left, right=right)
     for net in PORTS_LEFT:
         b = main_bus[net]
@@ -779,12 +815,8 @@ def main(path, bias_x=6.5):
         label(M4, net, right - 0.4, b[1], right + 0.6, b[3])
 
     # MIM channel and caps
-    buses = [(n, 1.0) for n in ("pd", "ptail", "oa", "vbno", "vbn", "vbs", "vcg")] + [("vss", 3.0)]
-    height = sum(w for _, w in buses) + 0.5 * (len(buses) - 1)
-    caps, edge = block_mim(0.0, yc + height + 1.5, yc + height - 3.0)
-    for c in crossings(to_b, caps, buses):
-        print("layout: spines cross in the MIM channel:", c)
-    channel(yc, buses, to_b, caps, left=left, right=max(right, edge))
+    caps, edge = block_mim(0.0, yc + mim_height + 1.5, yc + mim_height - 3.0)
+    channel(yc, mim_buses, to_b, caps, left=left, right=max(right, edge))
 
     os.makedirs(os.path.dirname(path), exist_ok=True)
     lib = gdstk.Library()
