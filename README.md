@@ -8,8 +8,9 @@ from transformer peaking in the load of the common-gate input stage: two equal c
 to the next gate. Everything else is transistors, resistors and capacitors of the kit, biased from
 a 100 uA reference.
 
-This release is the whole circuit at the first cut, simulated on schematics: every block is
-transistors, every bench runs at the four corners, and the model, the layout and the planted faults
+This release is the whole circuit at the first cut: every block is transistors and every bench
+runs at the four corners. The core (tia_core) is drawn and passes DRC and LVS, but the rows of
+signoff/tia.toml are still judged on schematics, and the model and two of the three planted faults
 are not built yet (signoff/pending).
 
 ## Block diagram
@@ -37,8 +38,9 @@ are not built yet (signoff/pending).
 
 Files: one block a file in cells/ (tia_bias, tia_cg, tia_tf, tia_cs1, tia_cs2, tia_sf; the levels
 tia_core and tia), benches in benches/ (ac, noise, thd, power, prbs, loop, ratio, with thd.py and
-eye.py), gm/ID tables in tables/ (`make tables`), the PRBS stimulus generator in tools/, design
-notes in docs/notes/, the review table in docs/review.md.
+eye.py, and core for the drawn core), gm/ID tables in tables/ (`make tables`), the PRBS stimulus
+generator in tools/, the layout script and its plot in layout/, design notes in docs/notes/, the
+review table in docs/review.md.
 
 ## Results
 
@@ -75,8 +77,8 @@ built yet.
 
 ## Use
 
-Needs: ngspice (45), the sky130A kit under `$PDK_ROOT`, python3 with numpy and scipy (pytest for
-the tests), make, and `signoff`, the project's sign-off command: it runs the benches at each corner
+Needs: ngspice (45), the sky130A kit under `$PDK_ROOT`, python3 with numpy and scipy (gdstk and
+matplotlib for the layout, pytest for the tests), make, and `signoff`, the project's sign-off command: it runs the benches at each corner
 and judges every figure against the specification's locked limits. The last line of a signoff run
 is its verdict, and only SIGNOFF PASS is signed off; with open items in signoff/pending the
 verdict is SIGNOFF OPEN, as it is now.
@@ -85,9 +87,45 @@ Simulate abbey-peak at typical and print its figures (every bench at tt):
 
     make sim
 
-Pass its tests (the unit tests of the measurement scripts and the stimulus generator, then
-`signoff run` whole on each configuration in signoff/):
+Draw the core (build/layout/tia_core.gds) and its plot (doc/layout.png):
+
+    make layout
+
+Pass its tests (the unit tests of the measurement scripts and the stimulus generator, the layout,
+then `signoff run` whole on each configuration in signoff/):
 
     make test
 
 `.ci/run` installs the Python packages into build/ci-venv and runs `make test`.
+
+## Layout
+
+The core is drawn by layout/tia_core.py, a gdstk script of four primitives (a row of MOS fingers
+with its taps, an array of straight poly resistor units, a MIM capacitor, a via stack) and one
+function for each group of devices. Every device size is a constant at the head of its group, so a
+changed size or count is a one-line edit; the script then places the bias band where its wires
+clear those of the signal path.
+
+![tia_core layout](doc/layout.png)
+
+The signal path runs along the bottom in the order of the signal: tia_cg at the input edge, then
+M6, M5 and the M4 and Md units, then tia_cs1. Each replica of tia_bias is placed beside what it
+copies, in the same unit and orientation: the RL copy in one array with RL, xm1v and xm1r in a row
+over M1, xmsr beside M2, xm3r in M3's row with the Rs3 copy beside Rs3, and Md between the M4
+units, each with its source resistor. The reference mirror and the pfet mirror are interdigitated
+with dummies at their ends. The rest of the bias lies above the main channel of met4 buses, and
+the MIM capacitors on top, each column of them on its own vss plate.
+
+| Port | Edge | Metal |
+|---|---|---|
+| in | left | met3 |
+| vdd, vss, ibias | left | met4 |
+| rl, d1, g3, fb | right, facing the transformer | met4 |
+| out | right | met4 |
+
+signoff/tia_core.toml checks the drawn core: DRC in the kit's KLayout deck and in Magic's rules,
+LVS against cells/tia_core.sp and its blocks, the capacitance extraction, the planted layout fault
+(a via stack left out, which lvs must catch) and one row on the extracted core alone. That row is
+the 10 MHz transimpedance with rl, d1, g3 and fb tied (benches/core.sp), at least 50 dBohm at tt,
+ss_hot and ff_hot.
+

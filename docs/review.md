@@ -15,7 +15,7 @@ extracted layout, and the crossings have not been run.
 | R5 | Peaking at ff_cold with L set at typical | L chosen at ff_cold for <= 1.2 dB (12 nH; design note 'Transformer inductance above the plan'); bw at ss_hot >= 1.3 GHz | met at the four corners; the fast crossings not run (pending: crossings) | peaking 0.94 dB ff_cold, 0.07 dB tt; bw 1.49 GHz ss_hot (CI run) |
 | R6 | The Rf loop may never reach 0 dB | loop bench computes the last 0 dB crossing of T from Tian's two runs; with none it prints pm_deg = 180 and loop_gain_max_db | met; |T| < 1 everywhere at the four corners | loop_gain_max_db -27.1 dB tt, -26.3 dB ff_cold; pm_deg 180 (CI run); the crossing ff 0 C 1.9 V res/cap high not run |
 | R7 | Stability bench would not see the core or the transformer | fb is a port of tia_core, tied to g3 in tia.sp; the loop deck instantiates tia_core, tia_tf and the wire estimates, probe between fb and g3 | met on the schematic; on the extracted core once drawn (pending: layout) | as R6 |
-| R8 | Two planned faults could never be caught | faults in level wiring (model_bw) and in the layout script (tia_core.toml, lvs) | not built (pending: faults, model, layout) | - |
+| R8 | Two planned faults could never be caught | faults in level wiring (model_bw) and in the layout script (tia_core.toml, lvs) | the layout-script fault is built and caught by lvs; the wiring fault is not built (pending: faults, model) | faults check of `signoff run signoff/tia_core.toml` |
 | R9 | Typical Zt cannot absorb the resistor spread | RL 337 ohm; CS1 and CS2 gains set by ratios (diode load, degenerated stages) | zt and zt_mismatch met; typical Zt 53.0 dBohm, at the foot of the plan's 53-55 dBohm target | zt 53.0 dBohm tt, 51.3 dBohm ff_cold; zt_mismatch 52.4 dBohm (CI run) |
 
 A further case from a second review of the plan, the supply-ramp check that passes when the bias
