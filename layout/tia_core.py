@@ -543,7 +543,7 @@ def block_cs1(x, y):
     """M3 with its replica on one row, the Rs3 units and their copy above, Rf beside."""
     ups = []
     xm = x + span(1, M3_L) + 0.7
-    lanes = {"x3r": x - 1.6, "s3r": x + 2.65, "d3": x + 4.0, "g3": x + 5.0}
+    lanes = {"x3r": x - 1.6, "s3r": x + 2.65, "d3": x + 4.0, "g3": x + 7.2}
     m3 = mos("pfet_lvt", x, y, M3_W, M3_L,
              [(["x3r"], ["s3r", "x3r"]), (["g3"] * M3_FINGERS, alternate("s3", "d3", M3_FINGERS))],
              "vdd", reaches={"x3r": (1.9, 0), "s3": (0, (RS3COPY_UNITS + RS3_UNITS) * (RS3_W + 0.6) + 0.6)})
@@ -796,8 +796,10 @@ def main(path):
 
     # bias band above the main channel
     ya = top.bounding_box()[1][1] + 1.5
-    buses = [("vss", 3.0), ("vdd", 3.0)] + [(n, 1.0) for n in ("rl", "d1", "g3", "fb", "out", "d3", "x3r",
-                                                                "xr", "vcg", "vbn", "vbno", "vbs", "ibias")]
+    # A supply or a bias net that feeds no signal device lies between each two signal buses, and
+    # vbn and vbs (M2's and M6's gates, high impedance behind their filters) lie away from all.
+    buses = [("vss", 3.0), ("rl", 1.0), ("vdd", 3.0)] + [(n, 1.0) for n in (
+        "d1", "vcg", "g3", "vbno", "fb", "ibias", "out", "xr", "d3", "x3r", "vbn", "vbs")]
     height = sum(w for _, w in buses) + 0.5 * (len(buses) - 1)
     yb = ya + height + 3.5
     mim_buses = [(n, 1.0) for n in ("pd", "ptail", "oa", "vbno", "vbn", "vbs", "vcg")] + [("vss", 3.0)]
