@@ -136,12 +136,6 @@ def mos(kind, x, y, wf, l, islands, bulk, reach=(0.0, 0.0), local=(), reaches=No
             span = n * 0.34 - 0.17
             li0 = y + (wf - span) / 2 - 0.08
             rect(LI, cx - 0.085, li0, cx + 0.085, li0 + span + 0.16)
-            m = int((span + 0.16 + 0.19) / 0.36)
-            mspan = m * 0.36 - 0.19
-            m0 = y + (wf - mspan) / 2
-            for j in range(m):
-                rect(MCON, cx - 0.085, m0 + j * 0.36, cx + 0.085, m0 + j * 0.36 + 0.17)
-            rect(M1, cx - 0.13, y, cx + 0.13, y + wf)
         for i, net in enumerate(gates):
             gate_x.append((left + end + 0.085 + gap + i * pitch, net))
         left += width + 0.7
@@ -189,9 +183,6 @@ def mos(kind, x, y, wf, l, islands, bulk, reach=(0.0, 0.0), local=(), reaches=No
         rect(LI, x - 0.2, b0 + 0.12, right + 0.2, b1 - 0.12)
         cuts(MCON, x - 0.14, b0 + 0.12, right + 0.14, b1 - 0.12, 0.0)
         row.straps[name] = rect(M1, x - 0.2, b0 + 0.06, right + 0.2, b1 - 0.06)
-    if len(bars) < 2:
-        for cx in sd_x.get(bulk, []):
-            rect(M1, cx - 0.13, t1 - 0.1, cx + 0.13, y + 0.1)
     if pmos:
         rect(NWELL, x - 0.38, t0 - 0.18, right + 0.38, y + wf + (1.64 if top_tap else 0.8))
 
@@ -209,14 +200,20 @@ def mos(kind, x, y, wf, l, islands, bulk, reach=(0.0, 0.0), local=(), reaches=No
                 break
         else:
             slots.append([(net, span)])
+    # Each source/drain strip of met1 covers only its own track, so that strips of different
+    # nets never run side by side; the local interconnect under them spans the whole finger.
     k = len(slots)
-    height = (wf - 0.2 - (k - 1) * 0.3) / k
+    height = (wf - 0.2 - (k - 1) * 0.4) / k
     for i, slot in enumerate(slots):
-        ty0 = y + 0.1 + i * (height + 0.3)
+        ty0 = y + 0.1 + i * (height + 0.4)
         for net, (s0, s1) in slot:
             row.tracks[net] = rect(M2, s0, ty0, s1, ty0 + height)
             for cx in sd_x[net]:
                 cuts(VIA1, cx - 0.13, ty0, cx + 0.13, ty0 + height, 0.055)
+                cuts(MCON, cx - 0.085, ty0, cx + 0.085, ty0 + height, 0.0)
+                strip = rect(M1, cx - 0.13, ty0 - 0.06, cx + 0.13, ty0 + height + 0.06)
+                if net == bulk and len(bars) < 2:
+                    rect(M1, cx - 0.13, t1 - 0.1, cx + 0.13, strip[1] + 0.1)
     row.box = (x, t0, right, y + wf + (1.46 if top_tap else 0.68))
     return row
 
@@ -309,21 +306,19 @@ def drop(box, x, lower, upper=M3, width=0.6):
     via_stack(x - width / 2, yc - h / 2, x + width / 2, yc + h / 2, lower, upper)
 
 
-def channel(y0, buses, ups, downs=(), left=None, right=None):
-    """Horizontal met4 buses stacked from y0, joined by met3 spines from below and above.
+def channel(y0, buses, ups, downs=(), ends=None, gap=0.5):
+    """Horizontal met4 buses stacked from y0, gap apart, joined by met3 spines from below and above.
 
     buses: list of (net, width), bottom first. ups: (net, x, y[, width]) spines rising from y
-    to their bus; downs: (net, x, y[, width]) spines falling from y to their bus. Returns the
-    bus boxes.
+    to their bus; downs: (net, x, y[, width]) spines falling from y to their bus. A bus spans its
+    spines, and whatever ends gives for its net (a port's edge). Returns the bus boxes.
     """
     box = {}
     y = y0
     for net, width in buses:
-        xs = [u[1] for u in list(ups) + list(downs) if u[0] == net]
-        x0 = min(xs + ([left] if left is not None else [])) - 0.6
-        x1 = max(xs + ([right] if right is not None else [])) + 0.6
-        box[net] = rect(M4, x0, y, x1, y + width)
-        y += width + 0.5
+        xs = [u[1] for u in list(ups) + list(downs) if u[0] == net] + list((ends or {}).get(net, ()))
+        box[net] = rect(M4, min(xs) - 0.6, y, max(xs) + 0.6, y + width)
+        y += width + gap
     for net, x, ylow, *w in ups:
         b = box[net]
         w = w[0] if w else 0.6
@@ -739,6 +734,8 @@ PORTS_RIGHT = ["rl", "d1", "g3", "fb", "out"]
 # Where the bias band starts, or the nearest place to the right where none of its spines meets
 # one of the signal path or of the caps in a channel
 BIAS_X = 6.5
+# Space between the main channel's buses: wider than the rule, for less coupling between nets
+BUS_GAP = 1.0
 
 
 def crossings(ups, downs, buses):
@@ -798,9 +795,9 @@ def main(path):
     ya = top.bounding_box()[1][1] + 1.5
     # A supply or a bias net that feeds no signal device lies between each two signal buses, and
     # vbn and vbs (M2's and M6's gates, high impedance behind their filters) lie away from all.
-    buses = [("vss", 3.0), ("rl", 1.0), ("vdd", 3.0)] + [(n, 1.0) for n in (
+    buses = [("vss", 3.0), ("rl", 0.6), ("vdd", 3.0)] + [(n, 0.6) for n in (
         "d1", "vcg", "g3", "vbno", "fb", "ibias", "out", "xr", "d3", "x3r", "vbn", "vbs")]
-    height = sum(w for _, w in buses) + 0.5 * (len(buses) - 1)
+    height = sum(w for _, w in buses) + BUS_GAP * (len(buses) - 1)
     yb = ya + height + 3.5
     mim_buses = [(n, 1.0) for n in ("pd", "ptail", "oa", "vbno", "vbn", "vbs", "vcg")] + [("vss", 3.0)]
     mim_height = sum(w for _, w in mim_buses) + 0.5 * (len(mim_buses) - 1)
@@ -808,17 +805,19 @@ def main(path):
     to_a, to_b = block_bias(bias_x, yb)
     yc = top.bounding_box()[1][1] + 1.5
     to_a.append(("vss", bias_x + 7.0, yc + 12.0))
-    main_bus = channel(ya, buses, ups, to_a, left=left, right=right)
+    ends = {net: (left,) for net in PORTS_LEFT}
+    ends.update({net: (right,) for net in PORTS_RIGHT})
+    main_bus = channel(ya, buses, ups, to_a, ends, BUS_GAP)
     for net in PORTS_LEFT:
         b = main_bus[net]
-        label(M4, net, left - 0.6, b[1], left + 0.4, b[3])
+        label(M4, net, b[0], b[1], b[0] + 1.0, b[3])
     for net in PORTS_RIGHT:
         b = main_bus[net]
-        label(M4, net, right - 0.4, b[1], right + 0.6, b[3])
+        label(M4, net, b[2] - 1.0, b[1], b[2], b[3])
 
     # MIM channel and caps
     caps, edge = block_mim(0.0, yc + mim_height + 1.5, yc + mim_height - 3.0)
-    channel(yc, mim_buses, to_b, caps, left=left, right=max(right, edge))
+    channel(yc, mim_buses, to_b, caps, {"vss": (0.0, edge)})
 
     os.makedirs(os.path.dirname(path), exist_ok=True)
     lib = gdstk.Library()
