@@ -535,23 +535,28 @@ RF_W, RF_L = 1, 14
 
 
 def block_cs1(x, y):
-    """M3 with its replica on one row, the Rs3 units and their copy above, Rf beside."""
+    """M3 with its replica on one row, the Rs3 copy and Rs3 in two rows above, Rf beside."""
     ups = []
     xm = x + span(1, M3_L) + 0.7
-    lanes = {"x3r": x - 1.6, "s3r": x + 2.65, "d3": x + 4.0, "g3": x + 7.2}
+    pitch = RS3_W + 0.6
+    centres = [xm + RS3_W / 2 + i * pitch for i in range(RS3COPY_UNITS)]
+    offsets = [c + pitch / 2 for c in centres[:RS3_UNITS]] + [
+        xm + RS3_W / 2 + (i + 0.5) * pitch for i in range(RS3COPY_UNITS, RS3_UNITS)]
+    right = xm + span(M3_FINGERS, M3_L)
+    xf = right + 1.8
+    lanes = {"x3r": x - 1.6, "s3r": centres[0], "d3": centres[1], "g3": centres[2], "rf": right + 0.6}
     m3 = mos("pfet_lvt", x, y, M3_W, M3_L,
              [(["x3r"], ["s3r", "x3r"]), (["g3"] * M3_FINGERS, alternate("s3", "d3", M3_FINGERS))],
-             "vdd", reaches={"x3r": (1.9, 0), "s3": (0, (RS3COPY_UNITS + RS3_UNITS) * (RS3_W + 0.6) + 0.6)})
+             "vdd", reaches={"x3r": (1.9, 0), "s3": (0, max(0.1, offsets[-1] + 0.4 - right)),
+                             "d3": (0, lanes["rf"] + 0.4 - right)})
 
-    # Rs3 copy (series) beside Rs3 (parallel), the same unit
+    # Rs3 copy (series) and, half a unit along, Rs3 (parallel) above it: the same unit
     yr = y + M3_W + 2.6
-    pitch = RS3_W + 0.6
     copy_start, copy_end = resistor("generic", xm, yr, RS3_W, RS3_L, RS3COPY_UNITS, link="series")
-    xs = xm + RS3COPY_UNITS * pitch
-    rs_low, rs_high = resistor("generic", xs, yr, RS3_W, RS3_L, RS3_UNITS, link="parallel")
+    yr2 = yr + RS3_L + 2.1
+    rs_low, rs_high = resistor("generic", xm + pitch / 2, yr2, RS3_W, RS3_L, RS3_UNITS, link="parallel")
 
-    # Rf beside
-    xf = xs + RS3_UNITS * pitch + 1.4
+    # Rf beside M3
     rf_low, rf_high = resistor("high", xf, y + 2.5, RF_W, RF_L, 1)[0]
 
     # replica: gate and drain x3r, source s3r to the copy
@@ -568,10 +573,9 @@ def block_cs1(x, y):
     ups.append(("d3", lanes["d3"], m3.tracks["d3"][1]))
     drop(m3.straps["g3"], lanes["g3"], M1)
     ups.append(("g3", lanes["g3"], m3.straps["g3"][1] - 0.2))
-    for k in range(RS3_UNITS):
-        lane = xs + RS3_W / 2 + k * pitch
+    for lane in offsets:
         drop(m3.tracks["s3"], lane, M2)
-        drop(rs_low, lane, M1)
+        drop(stretch(rs_low, lane + 0.3), lane, M1)
         spine(lane, m3.tracks["s3"][1], rs_low[3])
 
     # vdd: the n-well tap, the copy's end and Rs3
@@ -579,18 +583,18 @@ def block_cs1(x, y):
     drop(m3.straps["bulk"], lane, M1)
     drop(copy_end, lane, M1)
     ups.append(("vdd", lane, m3.straps["bulk"][1]))
-    for k in range(RS3_UNITS):
-        lane = xs + RS3_W / 2 + k * pitch
-        drop(rs_high, lane, M1)
+    for lane in offsets:
+        drop(stretch(rs_high, lane + 0.3), lane, M1)
         ups.append(("vdd", lane, rs_high[1]))
 
-    # Rf from d3 to fb
+    # Rf from d3 (M3's drain track) to fb
     lane = rf_high[0] + RF_W / 2
     drop(rf_high, lane, M1)
     ups.append(("fb", lane, rf_high[1]))
-    lane = rf_low[2] + 1.0
-    drop(rect(M1, rf_low[0], rf_low[1], lane + 0.3, rf_low[3]), lane, M1)
-    ups.append(("d3", lane, rf_low[1]))
+    lane = lanes["rf"]
+    drop(rect(M1, lane - 0.3, rf_low[1], rf_low[2], rf_low[3]), lane, M1)
+    drop(m3.tracks["d3"], lane, M2)
+    spine(lane, rf_low[1], m3.tracks["d3"][3])
     return ups, []
 
 
@@ -700,14 +704,15 @@ CC_W = 31
 CFN_W = 31
 CFS_W = 22
 CG_W = 31
-CAPS = [[("vbno", CC_W), ("vbn", CFN_W), ("vbs", CFS_W)], [("vcg", CG_W), ("vcg", CG_W)]]
+# Rows from the bottom: two columns, so that the caps are no wider than the signal path
+CAPS = [[("vbno", CC_W), ("vbn", CFN_W)], [("vcg", CG_W), ("vcg", CG_W)], [("vbs", CFS_W)]]
 
 
 def block_mim(x, y, plate0):
     """Caps from (x, y) up; each column's bottom plate reaches down to plate0 (the vss bus)."""
     down = []
     edge = x
-    pitch = max(CC_W, CFN_W, CFS_W, CG_W) + 5.0
+    pitch = max(CC_W, CFN_W, CFS_W, CG_W) + 3.0 + len(CAPS)
     row_pitch = max(CC_W, CFN_W, CFS_W, CG_W) + 3.0
     columns = max(len(r) for r in CAPS)
     for k in range(columns):

@@ -109,12 +109,12 @@ clear those of the signal path.
 ![tia_core layout](doc/layout.png)
 
 The signal path runs along the bottom in the order of the signal: tia_cg at the input edge, then
-M6, M5 and the M4 and Md units, then tia_cs1. Each replica of tia_bias is placed beside what it
+M6, M5 and the M4 and Md units, then tia_cs1 beside the transformer ports. Each replica of tia_bias is placed beside what it
 copies, in the same unit and orientation: the RL copy in one array with RL, xm1v and xm1r in a row
 over M1, xmsr beside M2, xm3r in M3's row with the Rs3 copy beside Rs3, and Md between the M4
 units, each with its source resistor. The reference mirror and the pfet mirror are interdigitated
 with dummies at their ends. The rest of the bias lies above the main channel of met4 buses, and
-the MIM capacitors on top, each column of them on its own vss plate.
+the MIM capacitors on top in two columns, each on its own vss plate.
 
 | Port | Edge | Metal |
 |---|---|---|
