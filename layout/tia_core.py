@@ -543,8 +543,8 @@ def block_cs1(x, y):
     offsets = [c + pitch / 2 for c in centres[:RS3_UNITS]] + [
         xm + RS3_W / 2 + (i + 0.5) * pitch for i in range(RS3COPY_UNITS, RS3_UNITS)]
     right = xm + span(M3_FINGERS, M3_L)
-    xf = right + 1.8
-    lanes = {"x3r": x - 1.6, "s3r": centres[0], "d3": centres[1], "g3": centres[2], "rf": right + 0.6}
+    xf = max(right, centres[-1] + RS3_W / 2, offsets[-1] + RS3_W / 2) + 1.8
+    lanes = {"x3r": x - 1.6, "s3r": centres[0], "d3": centres[1], "g3": centres[2], "rf": xf - 1.2}
     m3 = mos("pfet_lvt", x, y, M3_W, M3_L,
              [(["x3r"], ["s3r", "x3r"]), (["g3"] * M3_FINGERS, alternate("s3", "d3", M3_FINGERS))],
              "vdd", reaches={"x3r": (1.9, 0), "s3": (0, max(0.1, offsets[-1] + 0.4 - right)),
