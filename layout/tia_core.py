@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 # tia_core layout
-import math
 import os
 import sys
 
@@ -95,7 +94,6 @@ class Row:
     def __init__(self):
         self.tracks = {}
         self.straps = {}
-        self.box = None
 
 
 def mos(kind, x, y, wf, l, islands, bulk, reach=(0.0, 0.0), local=(), reaches=None, top_tap=False):
@@ -106,9 +104,9 @@ def mos(kind, x, y, wf, l, islands, bulk, reach=(0.0, 0.0), local=(), reaches=No
     by a poly bar below; gates on the bulk net (dummies) are contacted down to the tap.
     Each source/drain net gets a met2 track across the row, reach (or its own entry in
     reaches) beyond its ends; nets in local get a track over their own fingers only and share
-    its height with others. Strips of the bulk net are tied down to the tap in met1. Fingers
-    over 12 um long get a second tap above (top_tap), since every diffusion must lie within
-    15 um of a tap.
+    its height with others. Strips of the bulk net are tied down to the tap in met1. top_tap
+    adds a second tap above, for fingers too long for the 15 um that any diffusion may lie from
+    a tap.
     """
     pmos = kind.startswith("pfet")
     lvt = kind.endswith("lvt")
@@ -214,7 +212,6 @@ def mos(kind, x, y, wf, l, islands, bulk, reach=(0.0, 0.0), local=(), reaches=No
                 strip = rect(M1, cx - 0.13, ty0 - 0.06, cx + 0.13, ty0 + height + 0.06)
                 if net == bulk and len(bars) < 2:
                     rect(M1, cx - 0.13, t1 - 0.1, cx + 0.13, strip[1] + 0.1)
-    row.box = (x, t0, right, y + wf + (1.46 if top_tap else 0.68))
     return row
 
 
@@ -607,7 +604,8 @@ RFN_UNITS, RFS_UNITS, RFILTER_W, RFILTER_L = 10, 5, 0.35, 20
 
 
 def block_bias(x, y):
-    """One band of devices; returns spines down to the main channel and up to the MIM channel."""
+    """One band of devices. Returns the spines down to the main channel and up to the MIM
+    channel, and a free place for a vss spine that joins the two channels."""
     down, up = [], []
 
     def both(net, lane, box):
@@ -624,7 +622,8 @@ def block_bias(x, y):
     both("vbs", lane, rfs_out)
 
     # reference diode between its copies, dummies at the ends
-    xn = x + 8.0
+    riser = rfs_out[2] + 0.775 + 0.75
+    xn = riser + 1.0
     ref = mos("nfet", xn, y, REF_W, REF_L,
               [(["vss", "ibias"], ["vss", "vss", "x3r"]), (["ibias"], ["vss", "ibias"]),
                (["ibias", "vss"], ["pd", "vss", "vss"])], "vss")
@@ -640,7 +639,7 @@ def block_bias(x, y):
             down.append((net, lane, ref.straps["ibias"][3] if net == "ibias" else box[3]))
 
     # loop amplifier's nfet mirror
-    xa = x + 15.0
+    xa = xn + 2 * span(2, REF_L) + span(1, REF_L) + 1.4 + 1.7
     mn = mos("nfet", xa, y, MNA_W, MNA_L, [(["vss", "oa"], ["vss", "vss", "oa"]), (["oa", "vss"], ["vbno", "vss", "vss"])],
              "vss")
     drop(mn.tracks["oa"], xa + 1.5, M2)
@@ -652,8 +651,8 @@ def block_bias(x, y):
     down.append(("vss", xa + 3.5, mn.tracks["vss"][3]))
 
     # pfet mirror, 1:1:1 interdigitated, dummies at the ends
-    xp = x + 21.5
-    drains = ["pd", "vcg", "ptail"] * 2
+    xp = xa + 2 * span(2, MNA_L) + 0.7 + 2.0
+    drains = ["pd", "vcg", "ptail"] * (MP_FINGERS // 2)
     sds = ["vdd", "vdd"]
     for d in drains:
         sds += [d, "vdd"]
@@ -670,9 +669,9 @@ def block_bias(x, y):
     up.append(("ptail", xp + 4.0, pm.tracks["ptail"][1]))
 
     # loop amplifier's input pair in its own n-well on ptail, ABBA with dummies
-    xq = x + 35.5
-    gates = ["ptail"] + ["xr", "xr", "x3r", "x3r"] * 2 + ["ptail"]
-    sds = ["ptail", "ptail", "oa", "ptail", "vbno", "ptail", "oa", "ptail", "vbno", "ptail", "ptail"]
+    xq = xp + span(3 * MP_FINGERS + 2, MP_L) + 2.4
+    gates = ["ptail"] + ["xr", "xr", "x3r", "x3r"] * (MA_FINGERS // 2) + ["ptail"]
+    sds = ["ptail"] + ["ptail", "oa", "ptail", "vbno"] * (MA_FINGERS // 2) + ["ptail", "ptail"]
     pair = mos("pfet_lvt", xq, y, MA_W, MA_L, [(gates, sds)], "ptail", top_tap=True)
     drop(pair.straps["bulk_top"], xq + 2.5, M1)
     drop(pair.straps["xr"], xq + 1.5, M1)
@@ -688,7 +687,7 @@ def block_bias(x, y):
     up.append(("vbno", xq + 4.5, pair.tracks["vbno"][1]))
 
     # vbn filter resistor
-    xf = x + 45.0
+    xf = xq + span(2 * MA_FINGERS + 2, MA_L) + 2.6
     rfn_in, rfn_out = resistor("high", xf, y, RFILTER_W, RFILTER_L, RFN_UNITS, link="series")
     lane = xf + RFILTER_W / 2
     drop(rfn_in, lane, M1)
@@ -696,7 +695,7 @@ def block_bias(x, y):
     lane = rfn_out[0] + RFILTER_W / 2
     drop(rfn_out, lane, M1)
     both("vbn", lane, rfn_out)
-    return down, up
+    return down, up, riser
 
 
 # MIM capacitors of tia_bias, two rows of columns on one vss plate each
@@ -767,8 +766,8 @@ def place_bias(yb, ups, buses, mim_buses, mim_height):
     try:
         for k in range(80):
             x = BIAS_X + 0.25 * k
-            to_a, to_b = block_bias(x, yb)
-            to_a.append(("vss", x + 7.0, yb))
+            to_a, to_b, riser = block_bias(x, yb)
+            to_a.append(("vss", riser, yb))
             clash = crossings(ups, to_a, buses) + crossings(to_b, caps, mim_buses)
             if not clash:
                 return x
@@ -807,9 +806,9 @@ def main(path):
     mim_buses = [(n, 1.0) for n in ("pd", "ptail", "oa", "vbno", "vbn", "vbs", "vcg")] + [("vss", 3.0)]
     mim_height = sum(w for _, w in mim_buses) + 0.5 * (len(mim_buses) - 1)
     bias_x = place_bias(yb, ups, buses, mim_buses, mim_height)
-    to_a, to_b = block_bias(bias_x, yb)
+    to_a, to_b, riser = block_bias(bias_x, yb)
     yc = top.bounding_box()[1][1] + 1.5
-    to_a.append(("vss", bias_x + 7.0, yc + 12.0))
+    to_a.append(("vss", riser, yc + mim_height - 1.5))
     ends = {net: (left,) for net in PORTS_LEFT}
     ends.update({net: (right,) for net in PORTS_RIGHT})
     main_bus = channel(ya, buses, ups, to_a, ends, BUS_GAP)
