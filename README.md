@@ -129,3 +129,8 @@ LVS against cells/tia_core.sp and its blocks, the capacitance extraction, the pl
 the 10 MHz transimpedance with rl, d1, g3 and fb tied (benches/core.sp), at least 50 dBohm at tt,
 ss_hot and ff_hot.
 
+The wiring of the drawn core costs bandwidth that the schematic does not show: with the extracted
+core in the ac bench, the bandwidth at ss_hot is 1.25 GHz against 1.52 GHz on the schematic (design
+note 'Bandwidth lost to the first drawn core's wiring'). signoff/tia.toml does not take the layout
+yet, so its rows are still judged on the schematic.
+
