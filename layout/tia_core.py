@@ -782,6 +782,7 @@ def main(path):
     x = 0.0
     lanes = []
     for block, gap in ((block_cg, 3.2), (block_cs2, 4.0), (block_cs1, 0.0)):
+        print(f"layout: {block.__name__[6:]} at x = {x:.2f} um")
         u, d = block(x, 0.0)
         ups += u
         downs += d
@@ -806,6 +807,7 @@ def main(path):
     mim_buses = [(n, 1.0) for n in ("pd", "ptail", "oa", "vbno", "vbn", "vbs", "vcg")] + [("vss", 3.0)]
     mim_height = sum(w for _, w in mim_buses) + 0.5 * (len(mim_buses) - 1)
     bias_x = place_bias(yb, ups, buses, mim_buses, mim_height)
+    print(f"layout: bias at x = {bias_x:.2f} um")
     to_a, to_b, riser = block_bias(bias_x, yb)
     yc = top.bounding_box()[1][1] + 1.5
     to_a.append(("vss", riser, yc + mim_height - 1.5))
@@ -820,6 +822,7 @@ def main(path):
         label(M4, net, b[2] - 1.0, b[1], b[2], b[3])
 
     # MIM channel and caps
+    print("layout: MIM capacitors")
     caps, edge = block_mim(0.0, yc + mim_height + 1.5, yc + mim_height - 3.0)
     channel(yc, mim_buses, to_b, caps, {"vss": (0.0, edge)})
 
