@@ -5,13 +5,4 @@ xcg in rl d1 vbn vcg vdd vss tia_cg
 xcs1 g3 fb d3 vdd vss tia_cs1
 xcs2 d3 d4 vdd vss tia_cs2
 xsf d4 out vbs vdd vss tia_sf
-
-* wire estimates until the core is extracted: 10 fF between blocks, 5 fF on bias nets
-cw_in in vss 10f
-cw_d3 d3 vss 10f
-cw_d4 d4 vss 10f
-cw_out out vss 10f
-cw_vbn vbn vss 5f
-cw_vbs vbs vss 5f
-cw_vcg vcg vss 5f
 .ends tia_core
