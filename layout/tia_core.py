@@ -96,7 +96,8 @@ class Row:
         self.straps = {}
 
 
-def mos(kind, x, y, wf, l, islands, bulk, reach=(0.0, 0.0), local=(), reaches=None, top_tap=False):
+def mos(kind, x, y, wf, l, islands, bulk, reach=(0.0, 0.0), local=(), reaches=None, top_tap=False,
+        island_gap=0.7):
     """Fingers on one or more diffusion islands side by side, gates vertical, tap below.
 
     islands: list of (gate nets, source/drain nets), one more source/drain than gates.
@@ -136,8 +137,8 @@ def mos(kind, x, y, wf, l, islands, bulk, reach=(0.0, 0.0), local=(), reaches=No
             rect(LI, cx - 0.085, li0, cx + 0.085, li0 + span + 0.16)
         for i, net in enumerate(gates):
             gate_x.append((left + end + 0.085 + gap + i * pitch, net))
-        left += width + 0.7
-    right = left - 0.7
+        left += width + island_gap
+    right = left - island_gap
 
     # gates: the main net's bar on top, a second net's bar below, dummies to the tap
     bars = {}
@@ -341,7 +342,7 @@ def alternate(a, b, fingers):
 # tia_cg with its replicas from tia_bias (xm1v, xm1r, xmsr, the RL copy, Rv)
 M1_FINGERS, M1_W, M1_L = 24, 4, 0.15
 M2_FINGERS, M2_W, M2_L = 25, 5, 0.3
-RL_UNITS, RL_W, RL_L = 3, 2, 5
+RL_UNITS, RL_W, RL_L = 3, 2, 5.45
 RLCOPY_UNITS = 8
 RV_W, RV_L = 1, 11.6
 
@@ -439,10 +440,11 @@ def block_cg(x, y):
 
 # tia_sf (M5, M6), tia_cs2 (M4 units, Rs4, Rd4) and Md from tia_cs1, interleaved with M4
 M5_FINGERS, M5_W, M5_L = 40, 4, 0.15
-M6_FINGERS, M6_W, M6_L = 25, 4, 0.3
-M4_UNITS, MD_UNITS, M4_FINGERS, M4_W, M4_L = 4, 3, 4, 8, 0.15
+M6_FINGERS, M6_W, M6_L = 11, 4, 0.3
+M4_UNITS, MD_UNITS, M4_FINGERS, M4_W, M4_L = 3, 1, 4, 6, 0.25
+M4_GAP = 2.4
 RS4_W, RS4_L = 2, 5
-RD4_W, RD4_L = 4, 2.2
+RD4_W, RD4_L = 4, 1.85
 
 
 def block_cs2(x, y):
@@ -450,8 +452,10 @@ def block_cs2(x, y):
     ups, downs = [], []
 
     # M6 and M5
+    m4_pitch = span(M4_FINGERS, M4_L) + M4_GAP
+    vss_lane = x + span(M4_FINGERS, M4_L) / 2 + 2.5 * m4_pitch + 0.6
     m6 = mos("nfet", x, y, M6_W, M6_L, [(["vbs"] * M6_FINGERS, alternate("vss", "out", M6_FINGERS))],
-             "vss", reaches={"vss": (0, 1.8)})
+             "vss", reaches={"vss": (0, max(1.8, vss_lane + 1.0 - x - span(M6_FINGERS, M6_L)))})
     y5 = y + M6_W + 2.5
     m5 = mos("nfet_lvt", x, y5, M5_W, M5_L, [(["d4"] * M5_FINGERS, alternate("out", "vdd", M5_FINGERS))],
              "vss", reaches={"vdd": (0, 1.8 + RD4_W - 0.4)})
@@ -461,12 +465,17 @@ def block_cs2(x, y):
                    [((i + 0.5) / MD_UNITS, "sd" + str(i + 1), "d3") for i in range(MD_UNITS)])
     units = [(s, d) for _, s, d in order]
     y4 = y5 + M5_W + 3.0
-    pitch = span(M4_FINGERS, M4_L) + 0.7
+    pitch = span(M4_FINGERS, M4_L) + M4_GAP
     islands = [(["d3"] * M4_FINGERS, alternate(s, d, M4_FINGERS)) for s, d in units]
+    rd_lane = x + span(M5_FINGERS, M5_L) + 1.8 + 0.8
     m4 = mos("nfet", x, y4, M4_W, M4_L, islands, "vss", local=[s for s, _ in units],
-             reaches={"d4": (0, 3.0)})
+             reaches={"d4": (0, max(3.0, rd_lane + 0.6 - x - len(units) * pitch + M4_GAP))},
+             island_gap=M4_GAP)
     centres = [x + i * pitch + span(M4_FINGERS, M4_L) / 2 for i in range(len(units))]
-    gaps = [c + pitch / 2 for c in centres]
+
+    # two lanes in each gap between units, the first two over M6
+    slots = sorted(c + pitch / 2 + side for c in centres for side in (-0.6, 0.6))
+    lanes = dict(zip(["out", "vbs", "vdd", "d4", "d3", "vss"], slots))
 
     # source resistors, one above each unit
     yr = y4 + M4_W + 2.0
@@ -485,7 +494,6 @@ def block_cs2(x, y):
     xd = x + span(M5_FINGERS, M5_L) + 1.8
     rd_low, rd_high = resistor("high", xd, y + 2.2, RD4_W, RD4_L, 1)[0]
 
-    lanes = {"out": gaps[0], "vbs": gaps[1], "vdd": gaps[2], "d4": gaps[3], "d3": gaps[4], "vss": gaps[5]}
     drop(m6.tracks["out"], lanes["out"], M2)
     drop(m5.tracks["out"], lanes["out"], M2)
     ups.append(("out", lanes["out"], m6.tracks["out"][1]))
@@ -501,8 +509,8 @@ def block_cs2(x, y):
     ups.append(("d3", lanes["d3"], m4.tracks["d3"][1]))
     for k in range(int((span(M6_FINGERS, M6_L) - 0.6) / 2.7)):
         lane = x + 0.9 + 2.7 * k
-        if abs(lane - lanes["out"]) < 1.0:
-            lane += 1.0
+        if min(abs(lane - lanes[n]) for n in ("out", "vbs")) < 1.0:
+            continue
         drop(m6.tracks["vss"], lane, M2)
         downs.append(("vss", lane, m6.tracks["vss"][3]))
     drop(m6.tracks["vss"], lanes["vss"], M2, width=1.2)
@@ -513,7 +521,7 @@ def block_cs2(x, y):
     downs.append(("vss", lanes["vss"], bar[3], 1.2))
 
     # Rd4 from vdd to d4
-    lane = rd_low[0] + 0.8
+    lane = rd_lane
     drop(rd_low, lane, M1)
     drop(m4.tracks["d4"], lane, M2)
     spine(lane, rd_low[1], m4.tracks["d4"][3])
@@ -525,10 +533,10 @@ def block_cs2(x, y):
 
 
 # tia_cs1 (M3, Rs3, Rf) with M3's replica from tia_bias (xm3r, its Rs3 copy)
-M3_FINGERS, M3_W, M3_L = 16, 9, 0.35
-RS3_UNITS, RS3_W, RS3_L = 4, 2, 5
+M3_FINGERS, M3_W, M3_L = 8, 18, 0.35
+RS3_UNITS, RS3_W, RS3_L = 2, 2, 12.5
 RS3COPY_UNITS = 4
-RF_W, RF_L = 1, 14
+RF_UNITS, RF_W, RF_L = 5, 1, 24
 
 
 def block_cs1(x, y):
@@ -545,16 +553,16 @@ def block_cs1(x, y):
     m3 = mos("pfet_lvt", x, y, M3_W, M3_L,
              [(["x3r"], ["s3r", "x3r"]), (["g3"] * M3_FINGERS, alternate("s3", "d3", M3_FINGERS))],
              "vdd", reaches={"x3r": (1.9, 0), "s3": (0, max(0.1, offsets[-1] + 0.4 - right)),
-                             "d3": (0, lanes["rf"] + 0.4 - right)})
+                             "d3": (0, lanes["rf"] + 0.4 - right)}, top_tap=M3_W > 14)
 
     # Rs3 copy (series) and, half a unit along, Rs3 (parallel) above it: the same unit
-    yr = y + M3_W + 2.6
+    yr = y + M3_W + (3.2 if M3_W > 14 else 2.6)
     copy_start, copy_end = resistor("generic", xm, yr, RS3_W, RS3_L, RS3COPY_UNITS, link="series")
     yr2 = yr + RS3_L + 2.1
     rs_low, rs_high = resistor("generic", xm + pitch / 2, yr2, RS3_W, RS3_L, RS3_UNITS, link="parallel")
 
     # Rf beside M3
-    rf_low, rf_high = resistor("high", xf, y + 2.5, RF_W, RF_L, 1)[0]
+    rf_low, rf_high = resistor("high", xf, y + 2.5, RF_W, RF_L, RF_UNITS, link="series")
 
     # replica: gate and drain x3r, source s3r to the copy
     drop(m3.tracks["x3r"], lanes["x3r"], M2)
@@ -568,7 +576,7 @@ def block_cs1(x, y):
     # M3
     drop(m3.tracks["d3"], lanes["d3"], M2)
     ups.append(("d3", lanes["d3"], m3.tracks["d3"][1]))
-    drop(m3.straps["g3"], lanes["g3"], M1)
+    drop(stretch(m3.straps["g3"], lanes["g3"] + 0.3), lanes["g3"], M1)
     ups.append(("g3", lanes["g3"], m3.straps["g3"][1] - 0.2))
     for lane in offsets:
         drop(m3.tracks["s3"], lane, M2)
@@ -577,7 +585,7 @@ def block_cs1(x, y):
 
     # vdd: the n-well tap, the copy's end and Rs3
     lane = (copy_end[0] + copy_end[2]) / 2
-    drop(m3.straps["bulk"], lane, M1)
+    drop(stretch(m3.straps["bulk"], lane + 0.3), lane, M1)
     drop(copy_end, lane, M1)
     ups.append(("vdd", lane, m3.straps["bulk"][1]))
     for lane in offsets:
@@ -704,7 +712,7 @@ CFN_W = 31
 CFS_W = 22
 CG_W = 31
 # Rows from the bottom: two columns, so that the caps are no wider than the signal path
-CAPS = [[("vbno", CC_W), ("vbn", CFN_W)], [("vcg", CG_W), ("vcg", CG_W)], [("vbs", CFS_W)]]
+CAPS = [[("vbno", CC_W), ("vbn", CFN_W)], [("vcg", CG_W), ("vcg", CG_W)], [("vbs", CFS_W), ("vbno", CC_W)]]
 
 
 def block_mim(x, y, plate0):
