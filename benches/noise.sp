@@ -1,4 +1,4 @@
-abbey-peak noise: input-referred noise over 10 MHz to 1.2 GHz, and its largest contributors
+abbey-peak noise: input-referred noise over 10 MHz to 1.2 GHz
 .include cells/tia_core.sp
 .include cells/tia.sp
 .include benches/frontend.sp
@@ -14,21 +14,5 @@ let irn_ua = inoise_total*1e6
 let onoise_uv = onoise_total*1e6
 echo "irn_ua = $&irn_ua"
 echo "onoise_uv = $&onoise_uv"
-* Largest contributors, input-referred rms over the same band in uA (design review, R3): M2 and
-* its vbn filter resistor, RL (three units), M1, M3, Md (one unit) and M4 (three equal units).
-let n_m2 = inoise_total.m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8*1e6
-let n_rfn = inoise_total_r.xdut.xcore.xbias.xrfn.rbody*1e6
-let n_rl = sqrt(3)*sqrt(inoise_total_r.xdut.xcore.xcg.xrl1.rbody^2 + inoise_total_r.xdut.xcore.xcg.xrl1.rhead^2)*1e6
-let n_m1 = inoise_total.m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8*1e6
-let n_m3 = inoise_total.m.xdut.xcore.xcs1.xm3.msky130_fd_pr__pfet_01v8_lvt*1e6
-let n_md = inoise_total.m.xdut.xcore.xcs1.xmd1.msky130_fd_pr__nfet_01v8*1e6
-let n_m4 = sqrt(3)*inoise_total.m.xdut.xcore.xcs2.xm4a.msky130_fd_pr__nfet_01v8*1e6
-echo "irn_m2_ua = $&n_m2"
-echo "irn_rfn_ua = $&n_rfn"
-echo "irn_rl_ua = $&n_rl"
-echo "irn_m1_ua = $&n_m1"
-echo "irn_m3_ua = $&n_m3"
-echo "irn_md_ua = $&n_md"
-echo "irn_m4_ua = $&n_m4"
 .endc
 .end

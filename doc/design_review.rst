@@ -90,9 +90,10 @@ run" means ``make crossings`` as recorded in doc/crossings.md.
    * - F3
      - The ac bench's @m margin lines void the run on the extracted core
      - high
-     - The ac bench reads node voltages only; the margins are printed by the margins bench,
-       which builds the core from its leaf schematics
-     - ac bench on the extracted core at every corner
+     - The ac bench reads node voltages only. The margins and the noise contributors, which
+       name devices inside the core, are printed by the margins and noiseparts benches, which
+       build the core from its leaf schematics; the noise bench prints the total only
+     - ac and noise benches on the extracted core at every corner
    * - F4
      - M6 has 45 mV of VDS - Vdsat at ss_hot, under the plan's 50 mV budget
      - medium
