@@ -42,6 +42,8 @@ STACK = [LI, M1, M2, M3, M4]
 STACK_CUTS = [MCON, VIA1, VIA2, VIA3]
 
 GRID = 0.005
+# Bottom edge of the core: the vss strap and the ports that face the transformer
+BOTTOM = -6.0
 # Contact to gate: 0.29 um source and drain regions, as the cells' ad, as, pd and ps assume
 GATE_GAP = 0.06
 top = gdstk.Cell("tia_core")
@@ -290,10 +292,18 @@ def spine(x, y0, y1, width=0.6, layer=M3):
 
 
 def stretch(box, x, layer=M1):
-    """The box, drawn longer on layer if needed so that it reaches x."""
+    """The box, drawn longer on layer if needed so that it reaches x on either side."""
     if x > box[2]:
         return rect(layer, box[0], box[1], x, box[3])
+    if x < box[0]:
+        return rect(layer, x, box[1], box[2], box[3])
     return box
+
+
+def port_down(net, x, y):
+    """A met3 spine from y down to the bottom edge, labelled there as the port net."""
+    spine(x, BOTTOM, y)
+    label(M3, net, x - 0.3, BOTTOM, x + 0.3, BOTTOM + 1.0)
 
 
 def drop(box, x, lower, upper=M3, width=0.6):
@@ -345,6 +355,8 @@ M2_FINGERS, M2_W, M2_L = 25, 5, 0.3
 RL_UNITS, RL_W, RL_L = 3, 2, 5.45
 RLCOPY_UNITS = 8
 RV_W, RV_L = 1, 11.6
+# in's tracks reach past the d1 and rl lanes to the left edge
+IN_REACH = 4.1
 
 
 def block_cg(x, y):
@@ -355,13 +367,13 @@ def block_cg(x, y):
     m2_right = x + span(M2_FINGERS, M2_L)
     xs = m2_right + 1.06
     m2 = mos("nfet", x, y, M2_W, M2_L, [(["vbn"] * M2_FINGERS, alternate("vss", "in", M2_FINGERS))],
-             "vss", reaches={"in": (1.8, 0), "vss": (0, 1.2)})
+             "vss", reaches={"in": (IN_REACH, 0), "vss": (0, 1.2)})
     msr = mos("nfet", xs, y, M2_W, M2_L, [(["vbno"], ["vss", "inr"])], "vss", reaches={"inr": (0, 1.5)})
 
     # M1
     y1 = y + M2_W + 2.5
     m1 = mos("nfet", x, y1, M1_W, M1_L, [(["vcg"] * M1_FINGERS, alternate("in", "d1", M1_FINGERS))],
-             "vss", reaches={"in": (1.8, 0)})
+             "vss", reaches={"in": (IN_REACH, 0), "d1": (0.9, 0)})
 
     # M1's replicas xm1v and xm1r, one finger each
     y2 = y1 + M1_W + 2.5
@@ -369,7 +381,7 @@ def block_cg(x, y):
     xr1 = xr0 + 2 * span(1, M1_L) + 0.7
     xc = x + RL_UNITS * (RL_W + 1.0)
     xv = xs + 3.2
-    lanes = {"vss": x + 0.8, "vbn": x + 1.8, "vcg": x + 2.8, "d1": x + 3.8, "rl": x + 5.0,
+    lanes = {"vss": x + 0.8, "vbn": x + 1.8, "vcg": x + 2.8, "d1": x - 0.6, "rl": x - 2.2,
              "vdd": x + 6.2, "xr": xc + RL_W / 2, "vbno": xs + 0.45, "inr": xs + 1.5, "inv": xv + RV_W / 2}
     rep = mos("nfet", xr0, y2, M1_W, M1_L, [(["vcg"], ["inv", "vcg"]), (["vcg"], ["inr", "xr"])], "vss",
               reaches={"vcg": (xr0 - lanes["vcg"] + 0.3, 0), "inv": (0, lanes["inv"] + 0.3 - xr1),
@@ -383,8 +395,8 @@ def block_cg(x, y):
     # Rv beside the replica sink, its upper head across the replica row's inv track
     rv = resistor("high", xv, y2 - 0.3 - RV_L, RV_W, RV_L, 1)[0]
 
-    # in: M1's source and M2's drain at the left edge
-    lane = x - 1.2
+    # in: M1's source and M2's drain at the left edge, beyond the rl and d1 lanes
+    lane = x + 0.3 - IN_REACH
     spine(lane, m2.tracks["in"][1], m1.tracks["in"][3])
     drop(m2.tracks["in"], lane, M2)
     drop(m1.tracks["in"], lane, M2)
@@ -417,7 +429,7 @@ def block_cg(x, y):
 
     # drains and the replica nets
     drop(m1.tracks["d1"], lanes["d1"], M2)
-    ups.append(("d1", lanes["d1"], m1.tracks["d1"][1]))
+    port_down("d1", lanes["d1"], m1.tracks["d1"][3])
     drop(msr.tracks["inr"], lanes["inr"], M2)
     drop(rep.tracks["inr"], lanes["inr"], M2)
     spine(lanes["inr"], msr.tracks["inr"][1], rep.tracks["inr"][3])
@@ -428,13 +440,18 @@ def block_cg(x, y):
     ups.append(("xr", lanes["xr"], rep.tracks["xr"][1]))
 
     # RL
-    drop(stretch(rl_low, lanes["rl"] + 0.3), lanes["rl"], M1)
-    ups.append(("rl", lanes["rl"], rl_low[1]))
+    drop(stretch(rl_low, lanes["rl"] - 0.3), lanes["rl"], M1)
+    port_down("rl", lanes["rl"], rl_low[3])
     drop(stretch(rl_high, lanes["vdd"] + 0.3), lanes["vdd"], M1)
     ups.append(("vdd", lanes["vdd"], rl_high[1]))
     lane = (copy_end[0] + copy_end[2]) / 2
     drop(copy_end, lane, M1)
     ups.append(("vdd", lane, copy_end[1]))
+
+    # vss riser from the strap to the channel, right of Rv
+    lane = xv + RV_W + 1.2
+    ups.append(("vss", lane, BOTTOM, 1.2))
+    downs.append(("vss", lane, BOTTOM + 3.0, 1.2))
     return ups, downs
 
 
@@ -445,6 +462,8 @@ M4_UNITS, MD_UNITS, M4_FINGERS, M4_W, M4_L = 3, 1, 4, 6, 0.25
 M4_GAP = 2.4
 RS4_W, RS4_L = 2, 5
 RD4_W, RD4_L = 4, 1.85
+# d3's wire from M3 and Rf to Md and M4 runs on met4 just above M4's gate strap
+D3_Y = M6_W + 2.5 + M5_W + 3.0 + M4_W + 0.9
 
 
 def block_cs2(x, y):
@@ -541,7 +560,7 @@ RF_UNITS, RF_W, RF_L = 5, 1, 24
 
 def block_cs1(x, y):
     """M3 with its replica on one row, the Rs3 copy and Rs3 in two rows above, Rf beside."""
-    ups = []
+    ups, downs = [], []
     xm = x + span(1, M3_L) + 0.7
     pitch = RS3_W + 0.6
     centres = [xm + RS3_W / 2 + i * pitch for i in range(RS3COPY_UNITS)]
@@ -549,7 +568,7 @@ def block_cs1(x, y):
         xm + RS3_W / 2 + (i + 0.5) * pitch for i in range(RS3COPY_UNITS, RS3_UNITS)]
     right = xm + span(M3_FINGERS, M3_L)
     xf = max(right, centres[-1] + RS3_W / 2, offsets[-1] + RS3_W / 2) + 1.8
-    lanes = {"x3r": x - 1.6, "s3r": centres[0], "d3": centres[1], "g3": centres[2], "rf": xf - 1.2}
+    lanes = {"x3r": x - 1.6, "g3": x - 3.4, "s3r": centres[0], "rf": xf - 1.2}
     m3 = mos("pfet_lvt", x, y, M3_W, M3_L,
              [(["x3r"], ["s3r", "x3r"]), (["g3"] * M3_FINGERS, alternate("s3", "d3", M3_FINGERS))],
              "vdd", reaches={"x3r": (1.9, 0), "s3": (0, max(0.1, offsets[-1] + 0.4 - right)),
@@ -561,8 +580,8 @@ def block_cs1(x, y):
     yr2 = yr + RS3_L + 2.1
     rs_low, rs_high = resistor("generic", xm + pitch / 2, yr2, RS3_W, RS3_L, RS3_UNITS, link="parallel")
 
-    # Rf beside M3
-    rf_low, rf_high = resistor("high", xf, y + 2.5, RF_W, RF_L, RF_UNITS, link="series")
+    # Rf beside M3, its fb end at the bottom edge
+    rf_low, rf_high = resistor("high", xf, BOTTOM + 2.1, RF_W, RF_L, RF_UNITS, link="series")
 
     # replica: gate and drain x3r, source s3r to the copy
     drop(m3.tracks["x3r"], lanes["x3r"], M2)
@@ -573,11 +592,9 @@ def block_cs1(x, y):
     drop(copy_start, lanes["s3r"], M1)
     spine(lanes["s3r"], m3.tracks["s3r"][1], copy_start[3])
 
-    # M3
-    drop(m3.tracks["d3"], lanes["d3"], M2)
-    ups.append(("d3", lanes["d3"], m3.tracks["d3"][1]))
-    drop(stretch(m3.straps["g3"], lanes["g3"] + 0.3), lanes["g3"], M1)
-    ups.append(("g3", lanes["g3"], m3.straps["g3"][1] - 0.2))
+    # M3's gate down the row's left side, beyond the replica's lane, to the g3 port
+    drop(stretch(m3.straps["g3"], lanes["g3"] - 0.3), lanes["g3"], M1)
+    port_down("g3", lanes["g3"], m3.straps["g3"][3])
     for lane in offsets:
         drop(m3.tracks["s3"], lane, M2)
         drop(stretch(rs_low, lane + 0.3), lane, M1)
@@ -592,15 +609,16 @@ def block_cs1(x, y):
         drop(stretch(rs_high, lane + 0.3), lane, M1)
         ups.append(("vdd", lane, rs_high[1]))
 
-    # Rf from d3 (M3's drain track) to fb
-    lane = rf_high[0] + RF_W / 2
-    drop(rf_high, lane, M1)
-    ups.append(("fb", lane, rf_high[1]))
-    lane = lanes["rf"]
-    drop(rect(M1, lane - 0.3, rf_low[1], rf_low[2], rf_low[3]), lane, M1)
-    drop(m3.tracks["d3"], lane, M2)
-    spine(lane, rf_low[1], m3.tracks["d3"][3])
-    return ups, []
+    # Rf from fb (the bottom edge) to d3; M3's drain and Rf's top end rise to d3's wire
+    lane = rf_low[0] + RF_W / 2
+    drop(rf_low, lane, M1)
+    port_down("fb", lane, rf_low[3])
+    drop(m3.tracks["d3"], lanes["rf"], M2)
+    ups.append(("d3", lanes["rf"], m3.tracks["d3"][1]))
+    lane = rf_high[2] + 1.0
+    drop(stretch(rf_high, lane + 0.3), lane, M1)
+    downs.append(("d3", lane, rf_high[3]))
+    return ups, downs
 
 
 # tia_bias: reference mirror, loop amplifier, pfet mirror, vbn and vbs filters
@@ -742,7 +760,7 @@ def block_mim(x, y, plate0):
 
 
 PORTS_LEFT = ["vdd", "ibias", "vss"]
-PORTS_RIGHT = ["rl", "d1", "g3", "fb", "out"]
+PORTS_RIGHT = ["out"]
 # Where the bias band starts, or the nearest place to the right where none of its spines meets
 # one of the signal path or of the caps in a channel
 BIAS_X = 6.5
@@ -788,28 +806,35 @@ def main(path):
     # signal path, left to right, on the bottom band
     ups, downs = [], []
     x = 0.0
-    lanes = []
-    for block, gap in ((block_cg, 3.2), (block_cs2, 4.0), (block_cs1, 0.0)):
-        print(f"layout: {block.__name__[6:]} at x = {x:.2f} um")
+    starts = {}
+    for block, gap in ((block_cg, 4.5), (block_cs1, 2.0), (block_cs2, 0.0)):
+        name = block.__name__[6:]
+        print(f"layout: {name} at x = {x:.2f} um")
+        starts[name] = x
         u, d = block(x, 0.0)
         ups += u
         downs += d
-        edge = top.bounding_box()[1][0]
-        lanes.append(edge + gap / 2)
-        x = edge + gap
-    for lane in (lanes[0], max(u[1] for u in ups) + 1.5):
-        ups.append(("vss", lane, -6.0, 1.2))
-        downs.append(("vss", lane, -3.0, 1.2))
-    channel(-6.0, [("vss", 3.0)], [], downs)
+        x = top.bounding_box()[1][0] + gap
+
+    # d3 on its own short wire, clear of the main channel
+    channel(D3_Y, [("d3", 0.6)], [u for u in ups if u[0] == "d3"], [d for d in downs if d[0] == "d3"])
+    ups = [u for u in ups if u[0] != "d3"]
+    downs = [d for d in downs if d[0] != "d3"]
+
+    # vss strap under tia_cg and under tia_cs2, none under the ports of tia_cs1
     right = max(u[1] for u in ups) + 1.5
-    left = -2.5
+    ups.append(("vss", right, BOTTOM, 1.2))
+    downs.append(("vss", right, BOTTOM + 3.0, 1.2))
+    channel(BOTTOM, [("vss", 3.0)], [], [d for d in downs if d[1] < starts["cs1"]])
+    channel(BOTTOM, [("vss", 3.0)], [], [d for d in downs if d[1] > starts["cs2"]])
+    left = top.bounding_box()[0][0]
 
     # bias band above the main channel
     ya = top.bounding_box()[1][1] + 1.5
-    # A supply or a bias net that feeds no signal device lies between each two signal buses, and
-    # vbn and vbs (M2's and M6's gates, high impedance behind their filters) lie away from all.
-    buses = [("vss", 3.0), ("rl", 0.6), ("vdd", 3.0)] + [(n, 0.6) for n in (
-        "d1", "vcg", "g3", "vbno", "fb", "ibias", "out", "xr", "d3", "x3r", "vbn", "vbs")]
+    # out is the one signal net here. vbn and vbs (M2's and M6's gates, high impedance behind
+    # their filters) lie away from it.
+    buses = [("vss", 3.0), ("vdd", 3.0)] + [(n, 0.6) for n in (
+        "vcg", "vbno", "ibias", "out", "xr", "x3r", "vbn", "vbs")]
     height = sum(w for _, w in buses) + BUS_GAP * (len(buses) - 1)
     yb = ya + height + 3.5
     mim_buses = [(n, 1.0) for n in ("pd", "ptail", "oa", "vbno", "vbn", "vbs", "vcg")] + [("vss", 3.0)]
