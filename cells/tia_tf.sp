@@ -1,9 +1,9 @@
 * tia_tf: peaking transformer, lumped model (off-core)
 .subckt tia_tf rl d1 g3
 
-* 13.5 nH windings, k = 0.64, Q = 8 at 1.2 GHz as series loss. Dotted ends rl (L1) and d1 (L2):
+* 15 nH windings, k = 0.64, Q = 8 at 1.2 GHz as series loss. Dotted ends rl (L1) and d1 (L2):
 * the path rl - d1 - g3 runs through both windings in one sense, which extends the bandwidth.
-.param ltf=13.5n
+.param ltf=15n
 .param rtf={2*3.14159265*1.2e9*ltf/8}
 l1 rl n1 {ltf}
 r1 n1 d1 {rtf}

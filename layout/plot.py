@@ -33,10 +33,17 @@ def main(gds, png):
         ax.add_collection(PolyCollection(polys, facecolors=colour, edgecolors="none", alpha=0.45))
 
     # port names beside the edge where they are labelled, spread apart
-    (x0, _), (x1, _) = cell.bounding_box()
+    (x0, y0), (x1, _) = cell.bounding_box()
+    bottom = [t for t in cell.labels if t.origin[1] < y0 + 1.5]
+    last = None
+    for text in sorted(bottom, key=lambda t: t.origin[0]):
+        x = text.origin[0] if last is None else max(text.origin[0], last + 6)
+        last = x
+        ax.annotate(text.text, text.origin, (x, y0 - 8), fontsize=7, ha="center", va="top",
+                    arrowprops=dict(arrowstyle="-", lw=0.5))
     for side, sign in ((x0, -1), (x1, 1)):
-        ports = sorted((t for t in cell.labels if (t.origin[0] - (x0 + x1) / 2) * sign > 0),
-                       key=lambda t: t.origin[1])
+        ports = sorted((t for t in cell.labels if (t.origin[0] - (x0 + x1) / 2) * sign > 0
+                        and t not in bottom), key=lambda t: t.origin[1])
         last = None
         for text in ports:
             y = text.origin[1] if last is None else max(text.origin[1], last + 5)
@@ -48,7 +55,8 @@ def main(gds, png):
     ax.set_aspect("equal")
     ax.set_xlabel("x (um)")
     ax.set_ylabel("y (um)")
-    ax.set_title("tia_core: signal path (bottom), bias band, MIM capacitors (top)", fontsize=9)
+    ax.set_title("tia_core: signal path (bottom), bias band, MIM capacitors (top); "
+                 "transformer ports on the bottom edge", fontsize=9)
     ax.legend(handles=[Patch(color=c, alpha=0.6, label=n) for _, c, n in LAYERS], fontsize=6,
               loc="upper right", framealpha=0.9)
     fig.tight_layout()

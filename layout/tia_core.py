@@ -581,7 +581,7 @@ def block_cs1(x, y):
     rs_low, rs_high = resistor("generic", xm + pitch / 2, yr2, RS3_W, RS3_L, RS3_UNITS, link="parallel")
 
     # Rf beside M3, its fb end at the bottom edge
-    rf_low, rf_high = resistor("high", xf, BOTTOM + 2.1, RF_W, RF_L, RF_UNITS, link="series")
+    rf_low, rf_high = resistor("high", xf, BOTTOM + 3.0, RF_W, RF_L, RF_UNITS, link="series")
 
     # replica: gate and drain x3r, source s3r to the copy
     drop(m3.tracks["x3r"], lanes["x3r"], M2)
