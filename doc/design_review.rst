@@ -47,9 +47,10 @@ run" means ``make crossings`` as recorded in doc/crossings.md.
    * - R5
      - Peaking of 2.2-2.8 dB at ff_cold with L chosen at tt
      - high
-     - L chosen at ff_cold for at most 1.2 dB (13.5 nH with RL at 362 ohm, notes 'Transformer
-       inductance above the plan' and 'Typical peaking lost again with RL at 354 ohm'); bw at
-       ss_hot kept at least 1.3 GHz
+     - L chosen at ff_cold and ss_cold_rc_low for at most 1.2 dB on the extracted core (15 nH
+       with RL at 362 ohm, notes 'Transformer inductance above the plan', 'Typical peaking lost
+       again with RL at 354 ohm' and 'Bandwidth lost to the drawn core's wiring'); bw at ss_hot
+       kept at least 1.3 GHz
      - row peaking at every corner; crossings run
    * - R6
      - The Rf loop never reaches 0 dB, so a phase-margin measure fails and voids the run

@@ -559,7 +559,11 @@ RF_UNITS, RF_W, RF_L = 5, 1, 24
 
 
 def block_cs1(x, y):
-    """M3 with its replica on one row, the Rs3 copy and Rs3 in two rows above, Rf beside."""
+    """M3 with its replica on one row, the Rs3 copy and Rs3 in two rows above, Rf beside.
+
+    Returns the spines that rise to the channel and, as ups and downs of net d3, those that meet
+    d3's own wire.
+    """
     ups, downs = [], []
     xm = x + span(1, M3_L) + 0.7
     pitch = RS3_W + 0.6

@@ -9,9 +9,9 @@ to the next gate. Everything else is transistors, resistors and capacitors of th
 a 100 uA reference.
 
 This release is the whole circuit at the first cut: every block is transistors and every bench
-runs at the four corners. The core (tia_core) is drawn and passes DRC and LVS, but the rows of
-signoff/tia.toml are still judged on schematics, and the model and two of the three planted faults
-are not built yet (signoff/pending).
+runs at the four corners. The core (tia_core) is drawn and passes DRC and LVS, and every bench of
+signoff/tia.toml that instantiates it simulates its extracted netlist. The model and two of the
+three planted faults are not built yet (signoff/pending).
 
 ## Block diagram
 
@@ -20,8 +20,8 @@ are not built yet (signoff/pending).
            |                          |                     |                     |
       RL 362 ohm                 Rs3 155 ohm          Rd4 253 ohm          M5 nfet_01v8_lvt
            | rl                       |                     |                 (follower)
-  tia_tf   L1 13.5 nH        g3 --| M3 pfet_01v8_lvt        | d4 -------------| gate
-  k = 0.64 | d1 --- L2 13.5 nH - g3   | (CS1)               |                     +---- out
+  tia_tf   L1 15 nH          g3 --| M3 pfet_01v8_lvt        | d4 -------------| gate
+  k = 0.64 | d1 --- L2 15 nH --- g3   | (CS1)               |                     +---- out
            |                          | d3                  |                     |   100 fF
    vcg --| M1 nfet (CG)  fb -- Rf 39k +---- d3 ----| M4 nfet (CS2)         M6 nfet (sink,
            | in                       |                     |                gate vbs)
@@ -107,19 +107,35 @@ clear those of the signal path.
 
 ![tia_core layout](doc/layout.png)
 
-The signal path runs along the bottom in the order of the signal: tia_cg at the input edge, then
-M6, M5 and the M4 and Md units, then tia_cs1 beside the transformer ports. Each replica of tia_bias is placed beside what it
-copies, in the same unit and orientation: the RL copy in one array with RL, xm1v and xm1r in a row
-over M1, xmsr beside M2, xm3r in M3's row with the Rs3 copy beside Rs3, and Md between the M4
-units, each with its source resistor. The reference mirror and the pfet mirror are interdigitated
-with dummies at their ends. The rest of the bias lies above the main channel of met4 buses, and
-the MIM capacitors on top in two columns, each on its own vss plate.
+The signal path runs along the bottom in the order of the signal: tia_cg at the left edge, tia_cs1
+beside it, then tia_cs2 and tia_sf (the M4 and Md units, M5 and M6) towards out at the right. The
+transformer ports lie on the bottom edge, each under the device it serves: rl and d1 under the left
+ends of RL and M1, g3 at the left of M3's row, and fb under the far end of Rf, which stands beside
+M3 with that end down. Each of these four nets is one met3 spine from its device straight down to
+the edge, and no bus or strap lies beside it. d3 runs on its own met4 wire from M3's drain and the
+near end of Rf to Md and M4, just above M4's gate strap. The vss strap along the bottom is drawn
+under tia_cg and tia_cs2 only, so that the ports of tia_cs1 face the transformer with nothing in
+between. The main channel of met4 buses above the signal path carries the supplies, the bias nets
+and out.
+
+The bottom edge was chosen because RL, M1's drain, M3's gate and Rf's far end all lie in the
+bottom band of tia_cg and tia_cs1, so each transformer port is reached by the shortest straight
+wire. The input stays on a short met3 lane at the left edge, where M1's source and M2's drain
+meet. It is the least sensitive node of the path (30 fF there costs 0.01 GHz at ss_hot, because
+the photodiode and pad already put 350 fF on it), so it can share the lower left corner with rl
+and d1.
+
+Each replica of tia_bias is placed beside what it copies, in the same unit and orientation: the RL
+copy in one array with RL, xm1v and xm1r in a row over M1, xmsr beside M2, xm3r in M3's row with
+the Rs3 copy beside Rs3, and Md between the M4 units, each with its source resistor. The reference
+mirror and the pfet mirror are interdigitated with dummies at their ends. The rest of the bias lies
+above the main channel, and the MIM capacitors on top in two columns, each on its own vss plate.
 
 | Port | Edge | Metal |
 |---|---|---|
+| rl, d1, g3, fb | bottom, facing the transformer | met3 |
 | in | left | met3 |
 | vdd, vss, ibias | left | met4 |
-| rl, d1, g3, fb | right, facing the transformer | met4 |
 | out | right | met4 |
 
 signoff/tia_core.toml checks the drawn core: DRC in the kit's KLayout deck and in Magic's rules,
@@ -128,8 +144,15 @@ LVS against cells/tia_core.sp and its blocks, the capacitance extraction, the pl
 the 10 MHz transimpedance with rl, d1, g3 and fb tied (benches/core.sp), at least 50 dBohm at tt,
 ss_hot and ff_hot.
 
-The wiring of the drawn core costs bandwidth that the schematic does not show: with the extracted
-core in the ac bench, the bandwidth at ss_hot is 1.25 GHz against 1.52 GHz on the schematic (design
-note 'Bandwidth lost to the first drawn core's wiring'). signoff/tia.toml does not take the layout
-yet, so its rows are still judged on the schematic.
+signoff/tia.toml takes the layout, so every bench that instantiates tia_core simulates the
+extracted core. With the present floorplan and 15 nH windings, `signoff sim signoff/tia.toml ac
+--corner C --samples 0` gives the figures below (design note 'Bandwidth lost to the drawn core's
+wiring'). The first floorplan gave 1.09 GHz at ss_hot with 13.5 nH.
 
+| Corner | Bandwidth (GHz) | Peaking (dB) | Transimpedance at 10 MHz (dBohm) |
+|---|---|---|---|
+| tt | 1.70 | 0.01 | 54.41 |
+| ss_hot | 1.31 | 0 | 55.07 |
+| ss_cold | 1.49 | 0 | 55.64 |
+| ff_cold | 1.99 | 1.11 | 52.96 |
+| ff_hot | 1.81 | 0.47 | 51.81 |
