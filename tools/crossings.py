@@ -111,7 +111,9 @@ def main():
            "The locked corners pair slow transistors with high resistors and capacitors, and "
            "fast transistors with low ones. The crossings below pair them the other way. Each "
            "block's shortest bench (ac, margins, noise, thd, loop, biasloop and power) is run once at "
-           "each crossing, outside CI, on the schematic with estimated wire loads. "
+           "each crossing, outside CI, with the extracted core (the layout key of tia_core in "
+           "signoff/tia.toml) and the lumped transformer; the margins and biasloop benches build "
+           "the core from its leaf schematics. "
            "The configuration is crossings/tia.toml, which adds the crossings to "
            "signoff/tia.toml, so that every row status below is signoff's own.", "",
            "## Run", "",

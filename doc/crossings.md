@@ -14,8 +14,8 @@ crossings to signoff/tia.toml, so that every row status below is signoff's own.
 | Item | Value |
 |---|---|
 | Command | `make crossings` (`signoff sim crossings/tia.toml BENCHES --corner C --samples 0` at each crossing, and the margins bench at the five corners) |
-| Commit | 83b0ade (clean) |
-| Date | 2026-12-22 23:22 UTC |
+| Commit | 33c1c21 (clean) |
+| Date | 2026-12-23 00:13 UTC |
 | Tools | signoff 1.6c, ngspice-45 |
 
 ## Crossings
@@ -30,15 +30,15 @@ crossings to signoff/tia.toml, so that every row status below is signoff's own.
 
 | Row | Limit | Unit | ss_cold_rc_low | ff_cold_rc_high | ss_hot_rc_low |
 |---|---|---|---|---|---|
-| zt | at least 50 | dBohm | 52.133 (met) | 56.213 (met) | 51.646 (met) |
-| bw | at least 1.2 | GHz | 2.1756 (met) | 1.5892 (met) | 1.9995 (met) |
-| peaking | at most 1.5 | dB | 1.0276 (met) | 0 (met) | 0.51496 (met) |
-| noise | at most 2 | uA | 1.1357 (met) | 1.0083 (met) | 1.1947 (met) |
-| thd | at most 3 | % | 0.31472 (met) | 0.45707 (met) | 0.16902 (met) |
-| power | at most 30 | mW | 13.136 (met) | 12.606 (met) | 12.481 (met) |
+| zt | at least 50 | dBohm | 52.116 (met) | 56.242 (met) | 51.642 (met) |
+| bw | at least 1.2 | GHz | 2.0146 (met) | 1.4827 (met) | 1.8549 (met) |
+| peaking | at most 1.5 | dB | 1.1147 (met) | 0 (met) | 0.58043 (met) |
+| noise | at most 2 | uA | 1.1229 (met) | 1.0071 (met) | 1.1834 (met) |
+| thd | at most 3 | % | 0.38054 (met) | 0.36665 (met) | 0.23488 (met) |
+| power | at most 30 | mW | 12.928 (met) | 12.926 (met) | 12.318 (met) |
 | stability | at least 45 | deg | 180 (met) | 180 (met) | 180 (met) |
 | stability_bias | at least 45 | deg | 69.246 (met) | 63.701 (met) | 71.159 (met) |
-| startup | at most 5 | % | 7.8006e-05 (met) | 0.001217 (met) | 5.3412e-05 (met) |
+| startup | at most 5 | % | 3.5953e-05 (met) | 0.0056271 (met) | 5.6222e-05 (met) |
 
 No locked row would be missed at the crossings.
 
@@ -57,13 +57,13 @@ thd_mismatch (mismatch, at the typical corner), eye_model (bench model not run h
 | Bias loop phase margin (deg) | 69.246 | 63.701 | 71.159 |
 | Bias loop crossover (MHz) | 138.16 | 136.55 | 105.76 |
 | Bias loop gain at 1 Hz (dB) | 35.66 | 38.714 | 33.881 |
-| Rf loop gain, largest (dB) | -38.839 | -42.726 | -39.873 |
-| d1 (V) | 0.84903 | 1.2257 | 0.95249 |
-| in (V) | 0.26842 | 0.45321 | 0.3146 |
-| out (V) | 0.44582 | 0.59012 | 0.46545 |
-| M1 margin at 2.5 uA (V) | 0.41012 | 0.63549 | 0.44575 |
-| M2 margin at 2.5 uA (V) | 0.086894 | 0.30696 | 0.096763 |
-| M6 margin (V) | 0.27033 | 0.42332 | 0.24016 |
+| Rf loop gain, largest (dB) | -40.22 | -43.019 | -41.165 |
+| d1 (V) | 0.85575 | 1.2119 | 0.95816 |
+| in (V) | 0.26708 | 0.45387 | 0.31314 |
+| out (V) | 0.45404 | 0.56869 | 0.47131 |
+| M1 margin at 2.5 uA (V) | 0.40638 | 0.63318 | 0.44251 |
+| M2 margin at 2.5 uA (V) | 0.086731 | 0.3068 | 0.096634 |
+| M6 margin (V) | 0.26511 | 0.41972 | 0.23618 |
 
 ## Saturation margin of the bias devices
 
@@ -74,11 +74,11 @@ at every corner and crossing (architecture, DC plan).
 
 | Where | Kind | sat_bias_min_v (V) | sat_min_v (V) |
 |---|---|---|---|
-| tt | corner | 0.17161 | 0.21304 |
-| ss_hot | corner | 0.1507 | 0.13795 |
-| ss_cold | corner | 0.15708 | 0.17584 |
-| ff_cold | corner | 0.17237 | 0.19117 |
-| ff_hot | corner | 0.1777 | 0.18164 |
-| ss_cold_rc_low | crossing | 0.092404 | 0.093504 |
-| ff_cold_rc_high | crossing | 0.20949 | 0.31705 |
-| ss_hot_rc_low | crossing | 0.10188 | 0.10437 |
+| tt | corner | 0.17161 | 0.21291 |
+| ss_hot | corner | 0.1507 | 0.13454 |
+| ss_cold | corner | 0.15708 | 0.17138 |
+| ff_cold | corner | 0.17237 | 0.19102 |
+| ff_hot | corner | 0.1777 | 0.1815 |
+| ss_cold_rc_low | crossing | 0.092404 | 0.093355 |
+| ff_cold_rc_high | crossing | 0.20949 | 0.31692 |
+| ss_hot_rc_low | crossing | 0.10188 | 0.10425 |
