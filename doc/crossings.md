@@ -5,16 +5,18 @@ and rerun the command, never this file.
 
 The locked corners pair slow transistors with high resistors and capacitors, and fast transistors
 with low ones. The crossings below pair them the other way. Each block's shortest bench (ac,
-margins, noise, thd, loop, biasloop and power) is run once at each crossing, outside CI, on the
-schematic with estimated wire loads. The configuration is crossings/tia.toml, which adds the
-crossings to signoff/tia.toml, so that every row status below is signoff's own.
+margins, noise, thd, loop, biasloop and power) is run once at each crossing, outside CI, with the
+extracted core (the layout key of tia_core in signoff/tia.toml) and the lumped transformer; the
+margins and biasloop benches build the core from its leaf schematics. The configuration is
+crossings/tia.toml, which adds the crossings to signoff/tia.toml, so that every row status below is
+signoff's own.
 
 ## Run
 
 | Item | Value |
 |---|---|
 | Command | `make crossings` (`signoff sim crossings/tia.toml BENCHES --corner C --samples 0` at each crossing, and the margins bench at the five corners) |
-| Commit | 33c1c21 (clean) |
+| Commit | f408d60 (clean) |
 | Date | 2026-12-23 00:13 UTC |
 | Tools | signoff 1.6c, ngspice-45 |
 
