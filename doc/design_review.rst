@@ -36,7 +36,8 @@ run" means ``make crossings`` as recorded in doc/crossings.md.
      - The bias mirror's noise reaches the input unfiltered (1.7-5 uA rms against 2 uA)
      - high
      - 200 kohm and 2 pF on vbn, 100 kohm and 1 pF on vbs
-     - row noise at every corner; the noise bench prints M2's and the filter resistor's parts
+     - row noise at every corner; the noiseparts bench prints M2's and the filter resistor's
+       parts
    * - R4
      - Stage HD2s add in phase to ~4% at tt
      - high
@@ -70,7 +71,8 @@ run" means ``make crossings`` as recorded in doc/crossings.md.
      - medium
      - The model fault goes in the wiring of a level above; the layout fault goes in
        signoff/tia_core.toml (kind analog)
-     - signoff's faults check (layout fault now; the model fault comes with the model)
+     - signoff's faults check: the layout fault (a via stack left out of the script) fails lvs
+       in signoff/tia_core.toml; the model fault comes with the model
    * - R9
      - Typical Zt of 52 dBohm becomes ~48.5 at ff_cold with plain resistor loads
      - high
@@ -81,7 +83,8 @@ run" means ``make crossings`` as recorded in doc/crossings.md.
      - high
      - Cause found stage by stage (note 'Transimpedance under 50 dBohm at ff_hot'): RL and Rd4
        follow the resistor corner, while the short-channel Md-M4 mirror lost gain to output
-       conductance at the fast process and low supply. Md and M4 are now L = 0.25
+       conductance at the fast process and low supply. Md and M4 are now L = 0.25; the later
+       THD repair of CS1 kept the gain (51.8 dBohm at ff_hot on the extracted core)
      - row zt at ff_hot; the ac bench prints the stage gains; crossings run
    * - F2
      - The replica bias loop, a feedback amplifier, had no stability run
@@ -104,7 +107,8 @@ run" means ``make crossings`` as recorded in doc/crossings.md.
    * - F5
      - The shunt-feedback loop gain is about -28 dB, so pm_deg = 180 by construction
      - low
-     - Not a fault against a row; the loop gain is stated beside the margin
+     - Not a fault against a row; the loop gain is stated beside the margin. With Rf at 39 kohm
+       it is now about -40 dB
      - loop bench prints loop_gain_dc_db and loop_gain_max_db
    * - S1
      - The supply-ramp check passes when the bias never starts (a dead state draws a few mW)
