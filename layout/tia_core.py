@@ -642,14 +642,17 @@ def block_bias(x, y):
         down.append((net, lane, box[3]))
         up.append((net, lane, box[1]))
 
+    def filter_resistor(x0, units):
+        """Series units from x0; each end dropped to met3 on its lane. Returns (lane, box) twice."""
+        ends = resistor("high", x0, y, RFILTER_W, RFILTER_L, units, link="series")
+        for box in ends:
+            drop(box, box[0] + RFILTER_W / 2, M1)
+        return [(box[0] + RFILTER_W / 2, box) for box in ends]
+
     # vbs filter resistor
-    rfs_in, rfs_out = resistor("high", x, y, RFILTER_W, RFILTER_L, RFS_UNITS, link="series")
-    lane = x + RFILTER_W / 2
-    drop(rfs_in, lane, M1)
-    down.append(("ibias", lane, rfs_in[3]))
-    lane = rfs_out[0] + RFILTER_W / 2
-    drop(rfs_out, lane, M1)
-    both("vbs", lane, rfs_out)
+    (lane_in, rfs_in), (lane_out, rfs_out) = filter_resistor(x, RFS_UNITS)
+    down.append(("ibias", lane_in, rfs_in[3]))
+    both("vbs", lane_out, rfs_out)
 
     # reference diode between its copies, dummies at the ends
     riser = rfs_out[2] + 0.775 + 0.75
@@ -718,13 +721,9 @@ def block_bias(x, y):
 
     # vbn filter resistor
     xf = xq + span(2 * MA_FINGERS + 2, MA_L) + 2.6
-    rfn_in, rfn_out = resistor("high", xf, y, RFILTER_W, RFILTER_L, RFN_UNITS, link="series")
-    lane = xf + RFILTER_W / 2
-    drop(rfn_in, lane, M1)
-    up.append(("vbno", lane, rfn_in[1]))
-    lane = rfn_out[0] + RFILTER_W / 2
-    drop(rfn_out, lane, M1)
-    both("vbn", lane, rfn_out)
+    (lane_in, rfn_in), (lane_out, rfn_out) = filter_resistor(xf, RFN_UNITS)
+    up.append(("vbno", lane_in, rfn_in[1]))
+    both("vbn", lane_out, rfn_out)
     return down, up, riser
 
 

@@ -8,10 +8,10 @@ from transformer peaking in the load of the common-gate input stage: two equal c
 to the next gate. Everything else is transistors, resistors and capacitors of the kit, biased from
 a 100 uA reference.
 
-This release is the whole circuit at the first cut: every block is transistors and every bench
-runs at the four corners. The core (tia_core) is drawn and passes DRC and LVS, and every bench of
-signoff/tia.toml that instantiates it simulates its extracted netlist. The model and two of the
-three planted faults are not built yet (signoff/pending).
+This release is the whole circuit with its core drawn: every block is transistors, the core
+(tia_core) is laid out by one gdstk script and passes DRC and LVS, and every row of
+signoff/tia.toml is judged with the extracted core at the five locked corners. The Python model,
+its agreement row and two of the three planted faults are not built yet (signoff/pending).
 
 ## Block diagram
 
@@ -36,10 +36,12 @@ three planted faults are not built yet (signoff/pending).
   replica of M1; MIM decoupling. fb is tied to g3 in tia.sp, outside the core (tia_core).
 ```
 
-Files: one block a file in cells/ (tia_bias, tia_cg, tia_tf, tia_cs1, tia_cs2, tia_sf; the levels
-tia_core and tia), benches in benches/ (ac, noise, thd, power, prbs, loop, biasloop, ratio, with
-thd.py and eye.py), gm/ID tables in tables/ (`make tables`), the PRBS stimulus generator in tools/,
-design notes in docs/notes/, the review table in docs/review.md.
+Files: one block a file in cells/ (tia_bias, tia_cg, tia_tf, tia_cs1, tia_cs2, tia_sf, and the
+levels tia_core and tia); benches in benches/ (ac, margins, noise, noiseparts, thd, power, prbs,
+loop, biasloop, ratio, core, with thd.py and eye.py); the layout script and its plot in layout/;
+gm/ID tables in tables/ (`make tables`); the PRBS stimulus generator and the crossings record's
+writer in tools/; the review table (doc/design_review.rst), the crossings record
+(doc/crossings.md) and the design notes (doc/notes/) in doc/.
 
 ## Results
 
