@@ -10,7 +10,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 BENCHES := ac margins noise noiseparts thd power prbs loop biasloop ratio
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/tia.toml,$(wildcard signoff/*.toml)) signoff/tia.toml
 GDS     := build/layout/tia_core.gds
 
 .PHONY: sim test test-unit layout signoff tables cases crossings clean
@@ -27,7 +27,8 @@ layout:
 	$(PYTHON) layout/tia_core.py $(GDS)
 	$(PYTHON) layout/plot.py $(GDS) doc/layout.png
 
-# Each configuration whole; the last line printed is the verdict of the last one.
+# Each configuration whole, the whole product (tia.toml) last, so that the last line printed is
+# the product's verdict.
 signoff: layout
 	@for c in $(CONFIGS); do $(SIGNOFF) run $$c || exit 1; done
 
