@@ -45,42 +45,58 @@ writer in tools/; the review table (doc/design_review.rst), the crossings record
 
 ## Results
 
-From `.ci/run` (which runs `make test`: the unit tests, then `signoff run signoff/tia.toml`) on a
-clean clone of commit 2d1dbf1, 2026-12-22, signoff 1.6c; the table is that run's
-build/signoff/tia/spec/table.md. Worst is over the corners tt, ss_hot, ss_cold and ff_cold (and the
-10 mismatch samples at tt where stated); every figure is from the schematic, with estimated wire
-loads, not from an extracted layout.
+These figures come from `.ci/run` (which runs `make test`: the unit tests, the layout, then
+`signoff run` on signoff/tia_core.toml and signoff/tia.toml) on a clean clone of commit d0ef62f,
+2026-12-23, signoff 1.6c. The table is that run's build/signoff/tia/spec/table.md. Worst is over
+the five locked corners tt, ss_hot, ss_cold, ff_cold and ff_hot, and over 10 mismatch samples at
+tt where stated.
+
+Which view each figure comes from:
+- Every row but stability_bias is simulated with the extracted core (Magic, capacitance only, from
+  layout/tia_core.py) and the lumped transformer tia_tf. signoff marks these rows "on the
+  schematic" because tia_tf, which is never drawn, is a schematic cell.
+- stability_bias (the biasloop bench) opens the replica loop inside tia_core, so it builds the core
+  from the leaf schematics, as do the margins and noiseparts benches, which read device names.
+- No figure comes from the model yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Low-frequency transimpedance (at 10 MHz) | at least 50 | 51.276 | dBohm | ff_cold | 51.276 | 54.786 | met on the schematic |
-| -3 dB bandwidth of the transimpedance | at least 1.2 | 1.4906 | GHz | ss_hot | 1.4906 | 2.1451 | met on the schematic |
-| In-band peaking above the 10 MHz transimpedance | at most 1.5 | 0.93916 | dB | ff_cold | 0 | 0.93916 | met on the schematic |
-| Input-referred noise, rms over 10 MHz to 1.2 GHz, photodiode and pad in place | at most 2 | 1.1383 | uA | ff_cold | 1.0408 | 1.1383 | met on the schematic |
-| THD at 315 uA pp and 200 MHz on 160 uA average, on transistors | at most 3 | 0.592 | % | ss_hot | 0.31308 | 0.592 | met on the schematic |
-| Power from the 1.8 V supply, bias reference included | at most 30 | 17.215 | mW | tt | 17.215 | 17.215 | met on the schematic |
+| Low-frequency transimpedance (at 10 MHz) | at least 50 | 51.813 | dBohm | ff_hot | 51.813 | 55.638 | met on the schematic |
+| -3 dB bandwidth of the transimpedance | at least 1.2 | 1.305 | GHz | ss_hot | 1.305 | 1.9933 | met on the schematic |
+| In-band peaking above the 10 MHz transimpedance | at most 1.5 | 1.1072 | dB | ff_cold | 0 | 1.1072 | met on the schematic |
+| Input-referred noise, rms over 10 MHz to 1.2 GHz, photodiode and pad in place | at most 2 | 1.1615 | uA | ff_hot | 1.0292 | 1.1615 | met on the schematic |
+| THD at 315 uA pp and 200 MHz on 160 uA average, on transistors | at most 3 | 0.52612 | % | ff_cold | 0.19074 | 0.52612 | met on the schematic |
+| Power from the 1.8 V supply, bias reference included | at most 30 | 12.636 | mW | tt | 12.636 | 12.636 | met on the schematic |
 | Model bandwidth against the transistors' at the same corner | at most 10 |  | % |  |  |  | not measured |
 | Phase margin of the shunt-feedback loop | at least 45 | 180 | deg | tt | 180 | 180 | met on the schematic |
-| Vertical eye opening at 2.5 Gb/s, PRBS7 on transistors, typical corner | at least 50 | 139.39 | mV | tt | 139.39 | 139.39 | met on the schematic |
-| Vertical eye opening at 2.5 Gb/s, PRBS7 on transistors | at least 50 | 111.79 | mV | ff_cold | 111.79 | 170.81 | met on the schematic |
-| Transimpedance under mismatch, mean less 3 sigma | at least 50 | 52.442 | dBohm | tt, 3sigma of 10 samples | 52.442 | 53.659 | met on the schematic |
-| Bandwidth under mismatch, mean less 3 sigma | at least 1.2 | 1.8326 | GHz | tt, 3sigma of 10 samples | 1.8326 | 1.8727 | met on the schematic |
-| Peaking under mismatch, mean plus 3 sigma | at most 1.5 | 0.083686 | dB | tt, 3sigma of 10 samples | 0.047421 | 0.083686 | met on the schematic |
-| THD under mismatch, mean plus 3 sigma | at most 3 | 0.85766 | % | tt, 3sigma of 10 samples | 0.22484 | 0.85766 | met on the schematic |
+| Phase margin of the replica bias loop | at least 45 | 63.063 | deg | ss_cold | 63.063 | 71.725 | met on the schematic |
+| Start-up from a supply ramp: largest settled difference from the working point | at most 5 | 0.0034757 | % | ss_cold | 2.7304e-05 | 0.0034757 | met on the schematic |
+| Vertical eye opening at 2.5 Gb/s, PRBS7 on transistors, typical corner | at least 50 | 162.8 | mV | tt | 162.8 | 162.8 | met on the schematic |
+| Vertical eye opening at 2.5 Gb/s, PRBS7 on transistors | at least 50 | 120.08 | mV | ff_hot | 120.08 | 187.69 | met on the schematic |
+| Transimpedance under mismatch, mean less 3 sigma | at least 50 | 53.633 | dBohm | tt, 3sigma of 10 samples | 53.633 | 55.135 | met on the schematic |
+| Bandwidth under mismatch, mean less 3 sigma | at least 1.2 | 1.6644 | GHz | tt, 3sigma of 10 samples | 1.6644 | 1.7445 | met on the schematic |
+| Peaking under mismatch, mean plus 3 sigma | at most 1.5 | 0.051417 | dB | tt, 3sigma of 10 samples | -0.019542 | 0.051417 | met on the schematic |
+| THD under mismatch, mean plus 3 sigma | at most 3 | 0.85898 | % | tt, 3sigma of 10 samples | -0.166 | 0.85898 | met on the schematic |
 | Vertical eye opening of the model at 2.5 Gb/s, long PRBS | at least 70 |  | % |  |  |  | not measured (stretch) |
-| Bandwidth over that of the same circuit with the inductors shorted | at least 1.4 | 1.5302 |  | ss_hot | 1.5302 | 1.6222 | met on the schematic (stretch) |
-| Start-up from a 1 us supply ramp: largest settled difference from the working point | at most 5 | 0.00068482 | % | ss_cold | 4.6694e-05 | 0.00068482 | met on the schematic |
+| Bandwidth over that of the same circuit with the inductors shorted | at least 1.4 | 1.6059 |  | ss_hot | 1.6059 | 1.797 | met on the schematic (stretch) |
 
-Typical corner (tt, 1.8 V, 27 C), same run: 53.0 dBohm, 1.85 GHz, 0.07 dB peaking, 1.10 uA rms
-input noise, 0.56% THD (HD2 0.37% at d3, 0.78% at d4), 17.2 mW, eye 139 mV (99% open), bandwidth
-1.62 times that with the inductors shorted. The model's rows are not measured: the model is not
-built yet.
+Typical corner (tt, 1.8 V, 27 C), same run: 54.4 dBohm, 1.70 GHz, 0.01 dB peaking, 1.07 uA rms
+input noise, 0.45% THD (HD2 0.44% at out, 0.57% at d4), 12.6 mW, eye 163 mV (98% of the swing),
+bandwidth 1.78 times that with the inductors shorted. The shunt-feedback loop gain is at most
+-40.7 dB (ff_cold) to -42.8 dB (ss_hot), so |T| never reaches 1 and pm_deg reads 180. The bias
+loop crosses over near 0.13 GHz with 66.6 deg of margin at tt.
+
+At the three crossings of transistors against passives (ss 0 C and ss 85 C at 1.7 V with low
+resistors, ff 0 C 1.9 V with high resistors) no locked row is missed; the least transimpedance there
+is 51.6 dBohm and the largest peaking 1.11 dB (doc/crossings.md, `make crossings` on commit
+f408d60, the same circuit and layout).
 
 ## Use
 
-Needs: ngspice (45), the sky130A kit under `$PDK_ROOT`, python3 with numpy and scipy (gdstk and
-matplotlib for the layout, pytest for the tests), make, and `signoff`, the project's sign-off command: it runs the benches at each corner
-and judges every figure against the specification's locked limits. The last line of a signoff run
+Needs: ngspice (45), Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT`, python3 with
+numpy and scipy (gdstk and matplotlib for the layout, pytest for the tests), make, and `signoff`,
+the project's sign-off command: it runs the benches at each corner, checks the drawn core, and
+judges every figure against the specification's locked limits. The last line of a signoff run
 is its verdict, and only SIGNOFF PASS is signed off; with open items in signoff/pending the
 verdict is SIGNOFF OPEN, as it is now.
 
@@ -97,7 +113,15 @@ then `signoff run` whole on each configuration in signoff/):
 
     make test
 
-`.ci/run` installs the Python packages into build/ci-venv and runs `make test`.
+`.ci/run` installs the Python packages into build/ci-venv and runs `make test`. The core's own
+configuration (signoff/tia_core.toml) runs first and ends in SIGNOFF PASS; the product's
+(signoff/tia.toml) runs last, so its verdict, SIGNOFF OPEN until the model is built, is the last
+line.
+
+Run each block's shortest bench once at the three crossings, outside CI, and write the record
+doc/crossings.md:
+
+    make crossings
 
 ## Layout
 
