@@ -2,11 +2,7 @@ abbey-peak biasloop: loop gain of the replica bias loop by Tian's method, probe 
 .include benches/core_leaves.sp
 .include benches/frontend.sp
 * the core from its leaf blocks with vbno and vbr apart (tia_core joins them), in tia.sp's wiring
-xdut in out ibias rl d1 g3 g3 vbno vbr vdd 0 core_leaves
-xtf rl d1 g3 tia_tf
-cw_rl rl 0 20f
-cw_d1 d1 0 20f
-cw_g3 g3 0 20f
+xdut in out ibias vbno vbr vdd 0 tia_leaves
 xfe in out ibias vdd frontend
 vdd vdd 0 {vdd}
 iph vdd in dc 160u

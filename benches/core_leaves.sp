@@ -15,3 +15,12 @@ cw_vbn vbn vss 5f
 cw_vbs vbs vss 5f
 cw_vcg vcg vss 5f
 .ends core_leaves
+
+* tia.sp's wiring around core_leaves: the transformer, fb on g3, the wires to the windings
+.subckt tia_leaves in out ibias vbno vbr vdd vss
+xcore in out ibias rl d1 g3 g3 vbno vbr vdd vss core_leaves
+xtf rl d1 g3 tia_tf
+cw_rl rl vss 20f
+cw_d1 d1 vss 20f
+cw_g3 g3 vss 20f
+.ends tia_leaves

@@ -1,8 +1,7 @@
 abbey-peak margins: VDS - Vdsat of the core's devices, on the leaf schematics
 .include benches/core_leaves.sp
 .include benches/frontend.sp
-xdut in out ibias rl d1 g3 g3 vbno vbno vdd 0 core_leaves
-xtf rl d1 g3 tia_tf
+xdut in out ibias vbno vbno vdd 0 tia_leaves
 xfe in out ibias vdd frontend
 vdd vdd 0 {vdd}
 iph vdd in dc 160u
@@ -10,12 +9,12 @@ iph vdd in dc 160u
 set num_threads=1
 op
 * VDS - Vdsat of each signal-path device, the first of repeated units (magnitudes for pfets)
-let s_m1 = @m.xdut.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let s_m2 = @m.xdut.xcg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let s_m3 = @m.xdut.xcs1.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcs1.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let s_m4 = @m.xdut.xcs2.xm4a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcs2.xm4a.msky130_fd_pr__nfet_01v8[vdsat]
-let s_m5 = @m.xdut.xsf.xm5.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xsf.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let s_m6 = @m.xdut.xsf.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsf.xm6.msky130_fd_pr__nfet_01v8[vdsat]
+let s_m1 = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let s_m2 = @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let s_m3 = @m.xdut.xcore.xcs1.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xcs1.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let s_m4 = @m.xdut.xcore.xcs2.xm4a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcs2.xm4a.msky130_fd_pr__nfet_01v8[vdsat]
+let s_m5 = @m.xdut.xcore.xsf.xm5.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xsf.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let s_m6 = @m.xdut.xcore.xsf.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xsf.xm6.msky130_fd_pr__nfet_01v8[vdsat]
 echo "sat_m1_v = $&s_m1"
 echo "sat_m2_v = $&s_m2"
 echo "sat_m3_v = $&s_m3"
@@ -32,12 +31,12 @@ let s_all[5] = s_m6
 let sat_min_v = vecmin(s_all)
 echo "sat_min_v = $&sat_min_v"
 * bias devices that must saturate: loop amplifier tail and output side, replicas, pfet mirror
-let b_tail = @m.xdut.xbias.xmpt.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbias.xmpt.msky130_fd_pr__pfet_01v8[vdsat]
-let b_ob = @m.xdut.xbias.xmb.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xbias.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let b_op = @m.xdut.xbias.xmnb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmnb.msky130_fd_pr__nfet_01v8[vdsat]
-let b_sr = @m.xdut.xbias.xmsr.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmsr.msky130_fd_pr__nfet_01v8[vdsat]
-let b_1r = @m.xdut.xbias.xm1r.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xm1r.msky130_fd_pr__nfet_01v8[vdsat]
-let b_p1 = @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
+let b_tail = @m.xdut.xcore.xbias.xmpt.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xbias.xmpt.msky130_fd_pr__pfet_01v8[vdsat]
+let b_ob = @m.xdut.xcore.xbias.xmb.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xbias.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let b_op = @m.xdut.xcore.xbias.xmnb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xmnb.msky130_fd_pr__nfet_01v8[vdsat]
+let b_sr = @m.xdut.xcore.xbias.xmsr.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xmsr.msky130_fd_pr__nfet_01v8[vdsat]
+let b_1r = @m.xdut.xcore.xbias.xm1r.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xm1r.msky130_fd_pr__nfet_01v8[vdsat]
+let b_p1 = @m.xdut.xcore.xbias.xmp1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
 let b_all = vector(6)
 let b_all[0] = b_tail
 let b_all[1] = b_ob
@@ -50,14 +49,14 @@ echo "sat_bias_min_v = $&sat_bias_min_v"
 * M1 and M2 at the photocurrent's extremes, the levels of the PRBS bits
 alter iph dc=2.5u
 op
-let m1_lo = @m.xdut.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let m2_lo = @m.xdut.xcg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let m1_lo = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let m2_lo = @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 echo "sat_m1_iph_lo_v = $&m1_lo"
 echo "sat_m2_iph_lo_v = $&m2_lo"
 alter iph dc=317.5u
 op
-let m1_hi = @m.xdut.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let m2_hi = @m.xdut.xcg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let m1_hi = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let m2_hi = @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 echo "sat_m1_iph_hi_v = $&m1_hi"
 echo "sat_m2_iph_hi_v = $&m2_hi"
 .endc

@@ -1,11 +1,7 @@
 abbey-peak noiseparts: the largest input noise contributors, on the leaf schematics
 .include benches/core_leaves.sp
 .include benches/frontend.sp
-xdut in out ibias rl d1 g3 g3 vbno vbno vdd 0 core_leaves
-xtf rl d1 g3 tia_tf
-cw_rl rl 0 20f
-cw_d1 d1 0 20f
-cw_g3 g3 0 20f
+xdut in out ibias vbno vbno vdd 0 tia_leaves
 xfe in out ibias vdd frontend
 vdd vdd 0 {vdd}
 iph vdd in dc 160u ac 1
@@ -16,13 +12,13 @@ setplot noise2
 let irn_ua = inoise_total*1e6
 echo "irn_schematic_ua = $&irn_ua"
 * largest contributors, input-referred rms over the band in uA; repeated units counted once each
-let n_m2 = inoise_total.m.xdut.xcg.xm2.msky130_fd_pr__nfet_01v8*1e6
-let n_rfn = inoise_total_r.xdut.xbias.xrfn.rbody*1e6
-let n_rl = sqrt(3)*sqrt(inoise_total_r.xdut.xcg.xrl1.rbody^2 + inoise_total_r.xdut.xcg.xrl1.rhead^2)*1e6
-let n_m1 = inoise_total.m.xdut.xcg.xm1.msky130_fd_pr__nfet_01v8*1e6
-let n_m3 = inoise_total.m.xdut.xcs1.xm3.msky130_fd_pr__pfet_01v8_lvt*1e6
-let n_md = inoise_total.m.xdut.xcs1.xmd1.msky130_fd_pr__nfet_01v8*1e6
-let n_m4 = sqrt(3)*inoise_total.m.xdut.xcs2.xm4a.msky130_fd_pr__nfet_01v8*1e6
+let n_m2 = inoise_total.m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8*1e6
+let n_rfn = inoise_total_r.xdut.xcore.xbias.xrfn.rbody*1e6
+let n_rl = sqrt(3)*sqrt(inoise_total_r.xdut.xcore.xcg.xrl1.rbody^2 + inoise_total_r.xdut.xcore.xcg.xrl1.rhead^2)*1e6
+let n_m1 = inoise_total.m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8*1e6
+let n_m3 = inoise_total.m.xdut.xcore.xcs1.xm3.msky130_fd_pr__pfet_01v8_lvt*1e6
+let n_md = inoise_total.m.xdut.xcore.xcs1.xmd1.msky130_fd_pr__nfet_01v8*1e6
+let n_m4 = sqrt(3)*inoise_total.m.xdut.xcore.xcs2.xm4a.msky130_fd_pr__nfet_01v8*1e6
 echo "irn_m2_ua = $&n_m2"
 echo "irn_rfn_ua = $&n_rfn"
 echo "irn_rl_ua = $&n_rl"
