@@ -38,7 +38,8 @@ its agreement row and two of the three planted faults are not built yet (signoff
 
 Files: one block a file in cells/ (tia_bias, tia_cg, tia_tf, tia_cs1, tia_cs2, tia_sf, and the
 levels tia_core and tia); benches in benches/ (ac, margins, noise, noiseparts, thd, power, prbs,
-loop, biasloop, ratio, core, with thd.py and eye.py); the layout script and its plot in layout/;
+loop, biasloop, ratio, core, with thd.py, eye.py and core_leaves.sp, which the benches on the leaf
+schematics share); the layout script and its plot in layout/;
 gm/ID tables in tables/ (`make tables`); the PRBS stimulus generator and the crossings record's
 writer in tools/; the review table (doc/design_review.rst), the crossings record
 (doc/crossings.md) and the design notes (doc/notes/) in doc/.
@@ -46,7 +47,7 @@ writer in tools/; the review table (doc/design_review.rst), the crossings record
 ## Results
 
 These figures come from `.ci/run` (which runs `make test`: the unit tests, the layout, then
-`signoff run` on signoff/tia_core.toml and signoff/tia.toml) on a clean clone of commit d0ef62f,
+`signoff run` on signoff/tia_core.toml and signoff/tia.toml) on a clean clone of commit 614f0a4,
 2026-12-23, signoff 1.6c. The table is that run's build/signoff/tia/spec/table.md. Worst is over
 the five locked corners tt, ss_hot, ss_cold, ff_cold and ff_hot, and over 10 mismatch samples at
 tt where stated.
