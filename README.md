@@ -174,7 +174,7 @@ ss_hot and ff_hot.
 signoff/tia.toml takes the layout, so every bench that instantiates tia_core simulates the
 extracted core. With the present floorplan and 15 nH windings, the ac bench gives the figures
 below (`signoff sim signoff/tia.toml ac --corner C --samples 0` on commit 69819e9; the CI run of
-614f0a4 gives the same worst figures) (design note 'Bandwidth lost to the drawn core's
+0623a28 gives the same figures) (design note 'Bandwidth lost to the drawn core's
 wiring'). The first floorplan gave 1.09 GHz at ss_hot with 13.5 nH.
 
 | Corner | Bandwidth (GHz) | Peaking (dB) | Transimpedance at 10 MHz (dBohm) |
