@@ -9,7 +9,7 @@
 #                   recorded in doc/crossings.md
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-BENCHES := ac margins noise noiseparts thd power prbs loop biasloop ratio
+BENCHES := ac margins noise noiseparts thd power prbs loop biasloop ratio model
 CONFIGS := $(filter-out %.limits.toml signoff/tia.toml,$(wildcard signoff/*.toml)) signoff/tia.toml
 GDS     := build/layout/tia_core.gds
 

@@ -1,0 +1,104 @@
+"""The model's signal chain: each block's run with its next stage as load."""
+
+# Stages in signal order: input net, output net, the instances of the stage, and the
+# instance prefixes whose noise the stage owns (the bias feeds the CG stage and the follower).
+STAGES = [
+    ("cg", "in", "g3",
+     ["iph vdd in dc {iph} ac 1",
+      "cpd in vdd 250f",
+      "cpad in 0 100f",
+      "xcg in rl d1 vbn vcg vdd 0 tia_cg",
+      "xtf rl d1 g3 tia_tf",
+      "cwrl rl 0 {wire}",
+      "cwd1 d1 0 {wire}",
+      "cwg3 g3 0 {wire}"],
+     ["xcg.", "xtf.", "xbias."]),
+    ("cs1", "g3", "d3",
+     ["xcs1 g3 g3 d3 vdd 0 tia_cs1"],
+     ["xcs1."]),
+    ("cs2", "d3", "d4",
+     ["xcs2 d3 d4 vdd 0 tia_cs2"],
+     ["xcs2."]),
+    ("sf", "d4", "out",
+     ["xsf d4 out vbs vdd 0 tia_sf",
+      "cload out 0 100f"],
+     ["xsf.", "xbias."]),
+]
+
+BIAS = ["iref vdd ibias 100u",
+        "xbias ibias vbn vbs vcg vbno vbno vdd 0 tia_bias"]
+
+# Nets that the core joins outside its blocks: fb on g3, vss on ground.
+JOINED = {"fb": "g3", "vss": "0"}
+
+PHOTOCURRENT = 160e-6
+WIRE = 20e-15          # each wire from the core's edge to a winding
+
+
+def nets(lines):
+    """Nets named on instance lines (the subcircuit name and values dropped)."""
+    found = set()
+    for ln in lines:
+        f = ln.split()
+        if f[0][0] == "x":
+            found.update(f[1:-1])
+        elif f[0][0] in "ci":
+            found.update(f[1:3])
+    return found
+
+
+def wires(caps, present):
+    """Extracted capacitors placed on the run's nets; a far end that the run lacks is ground."""
+    lines = []
+    for k, (a, b, c) in enumerate(caps):
+        a, b = (JOINED.get(n, n) for n in (a, b))
+        a, b = (n if n in present else "0" for n in (a, b))
+        if a != b:
+            lines.append(f"cx{k} {a} {b} {c:.6g}")
+    return lines
+
+
+def deck(k, root, header, netlist, caps, source_dc, sweep):
+    """Deck of stage k loaded by the next stage: operating point, .ac of the output over the
+    input, .noise, and the DC transfer over `sweep` (low, high, points)."""
+    name, net_in, net_out, _, _ = STAGES[k]
+    lines = []
+    for stage in STAGES[k:k + 2]:
+        lines += stage[3]
+    lines = [ln.format(iph=source_dc, wire=WIRE) for ln in lines]
+    if k > 0:
+        lines.insert(0, f"vin {net_in} 0 dc {source_dc:.9g} ac 1")
+    source = "iph" if k == 0 else "vin"
+    present = nets(lines + BIAS) | {"0"}
+    low, high, points = sweep
+    step = (high - low) / (points - 1)
+    return "\n".join(
+        [f"model block {name}", f".include {header}", f".include {netlist}",
+         "vdd vdd 0 {vdd}"] + BIAS + lines + wires(caps, present) +
+        [".control",
+         "set num_threads=1",
+         "op",
+         *[f"let op_{n} = v({n})" for n in sorted(present - {"0"})],
+         *[f'echo "op_{n} = $&op_{n}"' for n in sorted(present - {"0"})],
+         "ac dec 50 1e6 20e9",
+         "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+         f"let h = v({net_out})",
+         "wrdata ac.txt h",
+         f"noise v({net_out}) {source} dec 20 10e6 1.2e9 1",
+         "setplot noise1",
+         "wrdata noise.txt all",
+         f"dc {source} {low:.9g} {high:.9g} {step:.9g}",
+         f"wrdata dc.txt v({net_out})",
+         ".endc", ".end", ""])
+
+
+def whole(root, header, netlist):
+    """Deck of the whole circuit (tia.sp over the core) for the transistors' .ac."""
+    return "\n".join(
+        ["model comparison: the whole circuit", f".include {header}", f".include {netlist}",
+         f".include {root}/cells/tia.sp", f".include {root}/benches/frontend.sp",
+         "xdut in out ibias vdd 0 tia", "xfe in out ibias vdd frontend",
+         "vdd vdd 0 {vdd}", f"iph vdd in dc {PHOTOCURRENT:g} ac 1",
+         ".control", "set num_threads=1", "ac dec 50 1e6 20e9",
+         "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+         "let h = v(out)", "wrdata whole.txt h", ".endc", ".end", ""])

@@ -1,0 +1,75 @@
+"""Pole-zero fits of block responses and the band figures of their product."""
+import numpy as np
+
+from spice import Fail
+
+F0 = 1e9               # frequency scale of the fit, Hz
+
+
+class PoleZero:
+    """H(s) = gain * prod(s - zeros) / prod(s - poles), s in rad/s."""
+
+    def __init__(self, gain, zeros, poles):
+        self.gain, self.zeros, self.poles = gain, np.asarray(zeros), np.asarray(poles)
+
+    def __call__(self, f):
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        h = np.full(s.shape, self.gain, dtype=complex)
+        for z in self.zeros:
+            h *= s - z
+        for p in self.poles:
+            h /= s - p
+        return h
+
+    def __mul__(self, other):
+        return PoleZero(self.gain * other.gain, np.concatenate([self.zeros, other.zeros]),
+                        np.concatenate([self.poles, other.poles]))
+
+
+def fit(f, h, poles, zeros, iterations=40):
+    """Sanathanan-Koerner fit of N(s)/D(s), D(0) = 1, to the samples h at f, weighted to
+    relative error; returns a PoleZero."""
+    f, h = np.asarray(f, dtype=float), np.asarray(h, dtype=complex)
+    s = 1j * f / F0
+    weight = 1.0 / np.abs(h)
+    for _ in range(iterations):
+        columns = [s ** k for k in range(zeros + 1)] + [-h * s ** k for k in range(1, poles + 1)]
+        a = np.array(columns).T * weight[:, None]
+        b = h * weight
+        x, *_ = np.linalg.lstsq(np.vstack([a.real, a.imag]), np.concatenate([b.real, b.imag]),
+                                rcond=None)
+        num, den = x[:zeros + 1], np.concatenate([[1.0], x[zeros + 1:]])
+        weight = 1.0 / np.abs(h * np.polyval(den[::-1], s))
+    scale = 2 * np.pi * F0
+    gain = num[-1] / den[-1] * scale ** (poles - zeros)
+    return PoleZero(gain, np.roots(num[::-1]) * scale, np.roots(den[::-1]) * scale)
+
+
+def fit_block(name, f, h, orders, tolerance):
+    """The first (poles, zeros) order whose fit is stable and within `tolerance` rms
+    relative error; fails when none is."""
+    tried = []
+    for poles, zeros in orders:
+        model = fit(f, h, poles, zeros)
+        error = np.sqrt(np.mean(np.abs(model(f) / h - 1) ** 2))
+        tried.append(f"{poles}p{zeros}z {error:.2%}")
+        if np.all(model.poles.real < 0) and error <= tolerance:
+            return model, error
+    raise Fail(f"{name}: no stable fit within {tolerance:.1%} ({', '.join(tried)})")
+
+
+def band(f, h, f_low=10e6):
+    """Low-frequency value (dB of |h|), -3 dB bandwidth (Hz) and peaking (dB), as the ac
+    bench measures them: the first fall below the low-frequency value less 3 dB,
+    interpolated in log frequency, and the largest value up to it."""
+    f = np.asarray(f, dtype=float)
+    db = 20 * np.log10(np.abs(h))
+    k0 = int(np.argmin(np.abs(f - f_low)))
+    below = np.nonzero(db[k0:] < db[k0] - 3)[0]
+    if len(below) == 0:
+        raise Fail("no -3 dB crossing in the frequency range")
+    k = k0 + below[0] - 1
+    frac = (db[k0] - 3 - db[k]) / (db[k + 1] - db[k])
+    bw = np.exp(np.log(f[k]) + frac * (np.log(f[k + 1]) - np.log(f[k])))
+    peak = db[k0:k + 1].max() - db[k0]
+    return db[k0], bw, peak
