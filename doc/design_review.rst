@@ -71,8 +71,10 @@ run" means ``make crossings`` as recorded in doc/crossings.md.
      - medium
      - The model fault goes in the wiring of a level above; the layout fault goes in
        signoff/tia_core.toml (kind analog)
-     - signoff's faults check: the layout fault (a via stack left out of the script) fails lvs
-       in signoff/tia_core.toml; the model fault comes with the model
+     - signoff's faults check: g3_wire_200f (the g3 wire estimate in tia.sp ten times too
+       large) fails model_bw at every corner; tf_winding_reversed (tia_tf's second winding
+       reversed) fails bw; m5_gate_via (a via stack left out of the script) fails lvs in
+       signoff/tia_core.toml
    * - R9
      - Typical Zt of 52 dBohm becomes ~48.5 at ff_cold with plain resistor loads
      - high
