@@ -9,9 +9,10 @@ class Fail(Exception):
     pass
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """Header names and an (rows, columns) array from an ngspice wrdata file written with
-    wr_singlescale and wr_vecnames after linearize: a header starting with `time`, then floats."""
+    wr_singlescale and wr_vecnames (after linearize for a transient): a header starting with
+    `scale` (time, or frequency for .ac and .noise), then floats."""
     if not os.path.isfile(path):
         raise Fail(f"{path}: no such file")
     with open(path) as f:
@@ -20,8 +21,8 @@ def read_wrdata(path):
     if not lines:
         raise Fail(f"{path}: empty file")
     names = [n.lower() for n in lines[0]]
-    if names[0] != "time":
-        raise Fail(f"{path}: header must start with 'time', got '{lines[0][0]}'"
+    if names[0] != scale:
+        raise Fail(f"{path}: header must start with '{scale}', got '{lines[0][0]}'"
                    " (wr_vecnames and wr_singlescale set?)")
     if len(names) < 2:
         raise Fail(f"{path}: fewer than 2 columns")
@@ -41,7 +42,7 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         raise Fail(f"{path}: NaN or infinite values")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise Fail(f"{path}: time does not increase strictly")
+        raise Fail(f"{path}: {scale} does not increase strictly")
     return names, data
 
 

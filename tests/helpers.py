@@ -17,11 +17,12 @@ def write(path, names, cols):
             f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
 
 
-def run(script, rundir, *args, signoff=True):
-    """Run a script from the root, as signoff does, with SIGNOFF_DIR = rundir (or unset); the
-    completed process and its figures ({} unless it exited 0)."""
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
+def run(script, rundir, *args, signoff=True, env=None):
+    """Run a script from the root, as signoff does, with SIGNOFF_DIR = rundir (or unset) and the
+    SIGNOFF_ variables of env; the completed process and its figures ({} unless it exited 0)."""
+    given = env or {}
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    env.update(given)
     if signoff:
         env["SIGNOFF_DIR"] = str(rundir)
     p = subprocess.run([sys.executable, str(script), *args], cwd=ROOT, env=env,

@@ -12,8 +12,8 @@ THD = ROOT / "benches" / "thd.py"
 F0 = 200e6
 
 
-def run(rundir, *args, signoff=True):
-    return helpers.run(THD, rundir, *args, signoff=signoff)
+def run(rundir, *args, signoff=True, env=None):
+    return helpers.run(THD, rundir, *args, signoff=signoff, env=env)
 
 
 def timebase(periods=10, f0=F0):
@@ -55,11 +55,12 @@ def test_known_thd_and_side_columns(tmp_path, order, hd_a, hd_b):
     assert p.returncode == 0, p.stderr
     assert f["thd_pct"] == pytest.approx(100 * np.hypot(0.01, 0.005), abs=0.01)
     assert f["hd2_out_pct"] == pytest.approx(1.0, abs=0.01)
+    assert f["hd3_out_pct"] == pytest.approx(0.5, abs=0.01)
     assert f["hd2_d3_pct"] == pytest.approx(100 * hd_a, abs=0.01)
     assert f["hd2_d4_pct"] == pytest.approx(100 * hd_b, abs=0.01)
     assert f["fund_out_mvpp"] == pytest.approx(200.0, rel=1e-3)
     assert list(f)[0] == "thd_pct" and set(f) == {
-        "thd_pct", "hd2_out_pct", "hd2_d3_pct", "hd2_d4_pct", "fund_out_mvpp"}
+        "thd_pct", "hd2_out_pct", "hd3_out_pct", "hd2_d3_pct", "hd2_d4_pct", "fund_out_mvpp"}
 
 
 def test_amplitude_scales_fundamental_only(tmp_path):
@@ -91,6 +92,45 @@ def test_options_f0_periods_hmax(tmp_path):
     assert f["thd_pct"] == pytest.approx(1.0, abs=0.01)
     p, f = run(tmp_path, *base, "--hmax", "10", signoff=False)
     assert f["thd_pct"] == pytest.approx(100 * np.sqrt(0.01**2 + 0.02**2 + 0.05**2), abs=0.01)
+
+
+@pytest.mark.parametrize("hd2,hd3", [(0.02, 0.004), (0.004, 0.02)])
+def test_hd3_apart_from_hd2(tmp_path, hd2, hd3):
+    t = timebase()
+    write(tmp_path / "thd.txt", ["time", "v(out)"], [t, tone(t, 0.1, {2: hd2, 3: hd3, 5: 0.01})])
+    p, f = run(tmp_path)
+    assert p.returncode == 0, p.stderr
+    assert f["hd2_out_pct"] == pytest.approx(100 * hd2, abs=0.01)
+    assert f["hd3_out_pct"] == pytest.approx(100 * hd3, abs=0.01)
+    assert f["thd_pct"] == pytest.approx(100 * np.sqrt(hd2**2 + hd3**2 + 0.01**2), abs=0.01)
+
+
+def test_fundamental_from_signoff_fsig(tmp_path):
+    """A swept deck passes fsig through signoff's SIGNOFF_FSIG; --f0 still overrides it."""
+    f0 = 50e6
+    t = timebase(periods=9, f0=f0)
+    write(tmp_path / "thd.txt", ["time", "v(out)"], [t, tone(t, 0.1, {2: 0.01, 3: 0.02}, f0=f0)])
+    p, f = run(tmp_path, env={"SIGNOFF_FSIG": "50000000.0"})
+    assert p.returncode == 0, p.stderr
+    assert f["hd2_out_pct"] == pytest.approx(1.0, abs=0.01)
+    assert f["hd3_out_pct"] == pytest.approx(2.0, abs=0.01)
+    assert f["fund_out_mvpp"] == pytest.approx(200.0, rel=1e-3)
+    p, f = run(tmp_path, "--f0", "50e6", env={"SIGNOFF_FSIG": "200000000.0"})
+    assert p.returncode == 0, p.stderr
+    assert f["hd3_out_pct"] == pytest.approx(2.0, abs=0.01)
+    p, f = run(tmp_path)                                 # 200 MHz holds no tone here
+    assert p.returncode != 0
+    assert "no fundamental" in p.stderr, p.stderr
+
+
+@pytest.mark.parametrize("text", ["fifty", "", "-50e6", "nan", "inf"])
+def test_refuses_bad_signoff_fsig(tmp_path, text):
+    t = timebase()
+    write(tmp_path / "thd.txt", ["time", "v(out)"], [t, good(t)])
+    p, f = run(tmp_path, env={"SIGNOFF_FSIG": text})
+    assert p.returncode != 0
+    assert "SIGNOFF_FSIG" in p.stderr or "--f0" in p.stderr, p.stderr
+    assert not p.stdout.strip()
 
 
 def test_ngspice_wrdata(tmp_path):
