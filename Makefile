@@ -7,13 +7,16 @@
 #   make cases      the PRBS7 stimulus in tests/cases/ from tools/prbs.py
 #   make crossings  the shortest benches once at the crossings (crossings/tia.toml, outside CI),
 #                   recorded in doc/crossings.md
+#   make sweeps     the long sweeps on transistors (sweeps/tia.toml, outside CI, about an hour):
+#                   Zt, noise density, THD against amplitude and frequency, a PRBS15 eye; data in
+#                   build/sweeps, recorded in doc/sweeps.md
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 BENCHES := ac margins noise noiseparts thd power prbs loop biasloop ratio model
 CONFIGS := $(filter-out %.limits.toml signoff/tia.toml,$(wildcard signoff/*.toml)) signoff/tia.toml
 GDS     := build/layout/tia_core.gds
 
-.PHONY: sim test test-unit layout signoff tables cases crossings clean
+.PHONY: sim test test-unit layout signoff tables cases crossings sweeps clean
 
 sim:
 	@for b in $(BENCHES); do $(SIGNOFF) sim signoff/tia.toml $$b --corner tt --samples 0 || exit 1; done
@@ -55,6 +58,30 @@ crossings:
 	@$(SIGNOFF) sim crossings/tia.toml margins --corner $(CORNERS) --samples 0 -j 2 \
 	  --out build/crossings/corners > build/crossings/corners.log 2>&1 || cat build/crossings/corners.log
 	$(PYTHON) tools/crossings.py
+
+# Each sweep in turn, two ngspice runs at a time; THD against amplitude and frequency at tt and at
+# the corner where the thd bench reads the most. A failed sweep is recorded, not fatal, so that
+# the record shows it.
+THD_AMPS  := 40e-6 80e-6 120e-6 160e-6 200e-6 240e-6 280e-6 315e-6
+THD_FREQS := 50e6 100e6 150e6 200e6 300e6 400e6 500e6 600e6
+comma     := ,
+space     := $(subst ,, )
+sweeps: layout
+	@rm -rf build/sweeps && mkdir -p build/sweeps
+	@sweep() { name=$$1; shift; echo "sweeps: $$name"; start=$$(date +%s); \
+	  $(SIGNOFF) sim sweeps/tia.toml "$$@" --samples 0 -j 2 --out build/sweeps/$$name \
+	    > build/sweeps/$$name.log 2>&1; echo $$? > build/sweeps/$$name.rc; \
+	  echo $$(( $$(date +%s) - start )) > build/sweeps/$$name.seconds; }; \
+	sweep zt zt --corner $(CORNERS); \
+	sweep noise noisedensity --corner tt; \
+	sweep thd_corners thd --corner $(CORNERS); \
+	worst=$$($(PYTHON) tools/sweeps.py worst build/sweeps/thd_corners.log); \
+	case "$$worst" in ""|tt) swept=tt;; *) swept=tt,$$worst;; esac; \
+	sweep thd_amp thd --corner $$swept --at ipp=$(subst $(space),$(comma),$(THD_AMPS)); \
+	sweep thd_freq thd --corner $$swept --at fsig=$(subst $(space),$(comma),$(THD_FREQS)); \
+	$(PYTHON) tools/prbs.py --order 15 --periods 1 --outdir build/sweeps --name prbs15 && \
+	  sweep prbs15 prbs15 --corner tt; true
+	$(PYTHON) tools/sweeps.py record --amplitudes $(THD_AMPS) --frequencies $(THD_FREQS)
 
 clean:
 	rm -rf build

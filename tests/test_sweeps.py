@@ -1,0 +1,305 @@
+"""Known answers and refusals of tools/sweeps.py."""
+import json
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from helpers import ROOT, write
+
+sys.path.insert(0, str(ROOT / "tools"))
+import sweeps  # noqa: E402
+from wrdata import Fail  # noqa: E402
+
+SCRIPT = ROOT / "tools" / "sweeps.py"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+AMPS = [40e-6, 160e-6, 315e-6]
+FREQS = [50e6, 200e6, 600e6]
+
+
+def grid(start=1e6, stop=20e9, per_decade=50):
+    return np.logspace(np.log10(start), np.log10(stop), int(round(per_decade * np.log10(stop / start))) + 1)
+
+
+def second_order(f, f0, q, z0=54.0):
+    """Zt in dBohm of z0 dBohm times a second-order low-pass at f0 with quality q."""
+    x = f / f0
+    return z0 - 10 * np.log10((1 - x**2) ** 2 + (x / q) ** 2)
+
+
+# Log lines of signoff sim
+
+def test_sim_lines_figures_reasons_and_parameters():
+    log = "\n".join([
+        "thd tt: thd_pct=0.44587, hd2_out_pct=0.44057, hd3_out_pct=-0.068562",
+        "thd ss_hot fsig=600000000.0: the post of bench thd exited with 1: thd.py: short",
+        "thd ff_cold ipp=4e-05: thd_pct=0.066674, hd3_out_pct=7.2509e-04",
+        "row thd, met on the schematic: 0.52612 % (at most 3) at ff_cold",
+        "zt tt: zt_10mhz_dbohm=54.409",
+    ])
+    found = sweeps.sim_lines(log, "thd")
+    assert found[("tt", None)] == {"thd_pct": 0.44587, "hd2_out_pct": 0.44057,
+                                   "hd3_out_pct": -0.068562}
+    assert found[("ss_hot", 600e6)].startswith("the post of bench thd exited with 1")
+    assert found[("ff_cold", 4e-5)]["hd3_out_pct"] == pytest.approx(7.2509e-4)
+    assert len(found) == 3
+    assert sweeps.sim_lines(log, "zt") == {("tt", None): {"zt_10mhz_dbohm": 54.409}}
+
+
+@pytest.mark.parametrize("text", ["no line 'name = number' was printed", "a=1, b=x", "a=nan",
+                                  "a=1,b=2"])
+def test_garbled_figures_read_as_a_reason(text):
+    assert sweeps.figures_or_reason(text) == text
+
+
+def test_garbled_parameter_value_fails():
+    with pytest.raises(Fail, match="not a number"):
+        sweeps.sim_lines("thd tt fsig=fast: thd_pct=1", "thd")
+
+
+# The worst corner
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_corner_in_both_orders(order):
+    values = dict(zip(CORNERS[::order], [0.3, 0.1, 0.7, 0.2, 0.5]))
+    found = {(c, None): {"thd_pct": v} for c, v in values.items()}
+    name, read = sweeps.worst_corner(found, CORNERS)
+    assert name == CORNERS[::order][2]
+    assert read == values
+
+
+@pytest.mark.parametrize("case,message", [
+    ("missing", "printed nothing"), ("failed", "exited with 1"), ("no_figure", "no thd_pct")])
+def test_worst_corner_refuses_a_gap(case, message):
+    found = {(c, None): {"thd_pct": 0.1} for c in CORNERS}
+    if case == "missing":
+        del found[("ff_cold", None)]
+    elif case == "failed":
+        found[("ff_cold", None)] = "the post of bench thd exited with 1"
+    else:
+        found[("ff_cold", None)] = {"hd2_out_pct": 0.1}
+    with pytest.raises(Fail, match=message):
+        sweeps.worst_corner(found, CORNERS)
+
+
+# Curves
+
+@pytest.mark.parametrize("f0,q", [(1.5e9, 0.5), (2.2e9, 0.8), (1.2e9, 1.2)])
+def test_zt_figures_second_order(f0, q):
+    f = grid()
+    figures = sweeps.zt_figures(f, second_order(f, f0, q))
+    # -3 dB point and peak of a second-order low-pass
+    a = 1 - 1 / (2 * q**2)
+    bw = f0 * np.sqrt(a + np.sqrt(a**2 + 1))
+    peak = -10 * np.log10(1 / q**2 - 1 / (4 * q**4)) if q > 1 / np.sqrt(2) else 0.0
+    assert figures["bw_ghz"] == pytest.approx(bw / 1e9, rel=0.003)
+    assert figures["peak_db"] == pytest.approx(peak, abs=0.01)
+    assert figures["zt_dbohm"] == pytest.approx(54.0, abs=0.01)
+    assert figures["zt_1g2_dbohm"] == pytest.approx(float(second_order(np.array(1.2e9), f0, q)),
+                                                    abs=0.01)
+
+
+def test_zt_that_never_falls_fails():
+    f = grid()
+    with pytest.raises(Fail, match="does not fall 3 dB"):
+        sweeps.zt_figures(f, -second_order(f, 1.5e9, 0.5) + 108)       # sign swapped: rises
+
+
+@pytest.mark.parametrize("shape", ["flat", "flicker", "rising"])
+def test_rms_over_known_densities(shape):
+    f = grid(1e6, 20e9, 20)
+    band = (10e6, 1.2e9)
+    if shape == "flat":
+        density, want = np.full_like(f, 2e-12), 2e-12 * np.sqrt(band[1] - band[0])
+    elif shape == "flicker":                                  # S = c/f: c ln(f2/f1)
+        density, want = np.sqrt(1e-15 / f), np.sqrt(1e-15 * np.log(band[1] / band[0]))
+    else:                                                     # S = c f^2: c (f2^3 - f1^3)/3
+        density, want = 1e-21 * f, np.sqrt(1e-42 * (band[1] ** 3 - band[0] ** 3) / 3)
+    assert sweeps.rms_over(f, density, band) == pytest.approx(want, rel=1e-6)
+    assert sweeps.rms_over(f, 2 * density, band) == pytest.approx(2 * want, rel=1e-6)
+
+
+def test_rms_over_outside_the_data_fails():
+    f = grid(20e6, 1e9, 20)
+    with pytest.raises(Fail, match="outside"):
+        sweeps.rms_over(f, np.full_like(f, 1e-12), (10e6, 1.2e9))
+
+
+@pytest.mark.parametrize("case,message", [
+    ("missing", "no such file"), ("short", "does not cover"), ("sparse", "fewer than 50"),
+    ("column", "no column"), ("time", "must start with 'frequency'"), ("garbled", "not numeric")])
+def test_curve_refuses(tmp_path, case, message):
+    path = tmp_path / "zt.txt"
+    f = grid(1e6, 10e9 if case == "short" else 20e9, 20 if case == "sparse" else 50)
+    names = ["time" if case == "time" else "frequency", "v(out)" if case == "column" else "zt_dbohm"]
+    if case != "missing":
+        write(path, names, [f, second_order(f, 1.5e9, 0.7)])
+    if case == "garbled":
+        lines = path.read_text().splitlines(keepends=True)
+        lines[10] = lines[10].split()[0] + " 5x.1\n"
+        path.write_text("".join(lines))
+    with pytest.raises(Fail, match=message):
+        sweeps.curve(path, "zt_dbohm", (1e6, 20e9), 50)
+
+
+def test_uniform_refuses_a_raw_time_base():
+    t = np.cumsum(np.random.default_rng(2).uniform(1e-12, 9e-12, 1000))
+    with pytest.raises(Fail, match="not uniform"):
+        sweeps.uniform(t, np.zeros_like(t), "prbs15.txt")
+
+
+# A whole record from a made-up run
+
+def fake_run(run, worst="ff_cold", drop=()):
+    """A run folder as `make sweeps` leaves it: logs, exit codes, times and the wrdata files."""
+    def log(name, lines, rc=0):
+        (run / f"{name}.log").write_text("\n".join(lines) + "\n")
+        (run / f"{name}.rc").write_text(f"{rc}\n")
+        (run / f"{name}.seconds").write_text("7\n")
+
+    run.mkdir(parents=True, exist_ok=True)
+    f = grid()
+    for k, corner in enumerate(CORNERS):
+        folder = run / "zt" / "spec" / "zt" / corner
+        folder.mkdir(parents=True)
+        write(folder / "zt.txt", ["frequency", "zt_dbohm"], [f, second_order(f, 1.5e9 + 1e8 * k, 0.6)])
+    log("zt", [f"zt {c}: zt_10mhz_dbohm=54" for c in CORNERS])
+
+    fn = grid(1e6, 19.95e9, 50)
+    folder = run / "noise" / "spec" / "noisedensity" / "tt"
+    folder.mkdir(parents=True)
+    write(folder / "noise.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"],
+          [fn, np.full_like(fn, 30e-12), np.full_like(fn, 1e-8)])
+    log("noise", ["noisedensity tt: irn_end_ghz=1.122, irn_ua=1.0"])
+
+    thd = {c: 0.1 for c in CORNERS}
+    thd[worst] = 0.5
+    log("thd_corners", [f"thd {c}: thd_pct={v}, hd2_out_pct={v}, hd3_out_pct=0.01"
+                        for c, v in thd.items()])
+    for name, key, points in (("thd_amp", "ipp", AMPS), ("thd_freq", "fsig", FREQS)):
+        lines = []
+        for corner in ("tt", worst):
+            for k, value in enumerate(points):
+                if (name, corner, value) in drop:
+                    lines.append(f"thd {corner} {key}={value!r}: the post of bench thd exited with 1")
+                else:
+                    lines.append(f"thd {corner} {key}={value!r}: thd_pct={k + 1}, "
+                                 f"hd2_out_pct={k + 0.5}, hd3_out_pct={k + 0.25}, fund_out_mvpp=100")
+        log(name, lines, rc=1 if drop else 0)
+
+    subprocess.run([sys.executable, str(ROOT / "tools" / "prbs.py"), "--order", "15",
+                    "--periods", "1", "--outdir", str(run), "--name", "prbs15"], check=True)
+    folder = run / "prbs15" / "spec" / "prbs15" / "tt"
+    folder.mkdir(parents=True)
+    t = np.arange(0, 13.11e-6, 200e-12)
+    write(folder / "prbs15.txt", ["time", "v(out)"], [t, 0.5 + 0.05 * np.sin(t * 1e9)])
+    log("prbs15", ["prbs15 tt: eye_mv=150.5, eye_latency_ps=406.25, swing_mv=160, eye_pct=94"])
+
+
+def record(tmp_path):
+    return subprocess.run(
+        [sys.executable, str(SCRIPT), "--run", str(tmp_path / "run"), "--record",
+         str(tmp_path / "sweeps.md"), "record", "--amplitudes", *map(repr, AMPS),
+         "--frequencies", *map(repr, FREQS)], cwd=ROOT, capture_output=True, text=True)
+
+
+def read_csv(path):
+    lines = path.read_text().splitlines()
+    return lines[0], np.array([[float(x) for x in line.split(",")] for line in lines[1:]])
+
+
+@pytest.mark.parametrize("worst", ["ff_cold", "ss_hot"])
+def test_record_of_a_whole_run(tmp_path, worst):
+    fake_run(tmp_path / "run", worst=worst)
+    p = record(tmp_path)
+    assert p.returncode == 0, p.stderr
+    run = tmp_path / "run"
+    info = json.loads((run / "run.json").read_text())
+    assert info["worst_thd_corner"] == worst and info["failed"] == []
+    assert set(info) == {"commit", "dirty", "date", "signoff", "worst_thd_corner", "failed"}
+
+    # Curves converted, units included
+    head, zt = read_csv(run / "zt_ss_hot.csv")
+    assert head == "f_hz,zt_dbohm" and zt[0, 0] == pytest.approx(1e6) and zt[-1, 0] == pytest.approx(20e9)
+    head, noise = read_csv(run / "noise_tt.csv")
+    assert head == "f_hz,in_pa_rthz" and noise[:, 1] == pytest.approx(30.0)
+
+    # THD tables in uA pp and MHz, one a corner
+    for corner in ("tt", worst):
+        head, amp = read_csv(run / f"thd_amp_{corner}.csv")
+        assert head == "ipp_ua,thd_pct,hd2_pct,hd3_pct"
+        assert amp[:, 0] == pytest.approx([40, 160, 315])
+        assert amp[2, 1:] == pytest.approx([3, 2.5, 2.25])
+        head, freq = read_csv(run / f"thd_freq_{corner}.csv")
+        assert head == "f_mhz,thd_pct,hd2_pct,hd3_pct" and freq[:, 0] == pytest.approx([50, 200, 600])
+    assert not (run / "thd_amp_ff_hot.csv").exists()
+
+    # PRBS15 eye and its record on a uniform step
+    eye = json.loads((run / "prbs15_tt.json").read_text())
+    assert eye == {"ui_s": pytest.approx(400e-12), "t0_s": pytest.approx(1e-9),
+                   "latency_s": pytest.approx(406.25e-12), "eye_mv": 150.5, "eye_pct": 94,
+                   "swing_mv": 160, "bits": 32767}
+    head, wave = read_csv(run / "prbs15_tt.csv")
+    assert head == "t_s,v_out" and np.ptp(np.diff(wave[:, 0])) < 1e-15
+
+    text = (tmp_path / "sweeps.md").read_text()
+    assert text.startswith("# Sweeps\n\nThis file is generated by tools/sweeps.py")
+    assert f"| Worst THD corner | {worst} |" in text
+    assert "No sweep failed" in text
+
+
+def test_record_lists_what_failed(tmp_path):
+    fake_run(tmp_path / "run", drop={("thd_freq", "ff_cold", 600e6)})
+    (tmp_path / "run" / "noise" / "spec" / "noisedensity" / "tt" / "noise.txt").unlink()
+    for name in ("prbs15.log", "prbs15.rc", "prbs15.seconds"):
+        (tmp_path / "run" / name).unlink()
+    p = record(tmp_path)
+    assert p.returncode == 0, p.stderr
+    run = tmp_path / "run"
+    failed = {item["sweep"]: item["reason"] for item in json.loads((run / "run.json").read_text())["failed"]}
+    assert set(failed) == {"thd_freq ff_cold at 600", "noise tt", "prbs15"}
+    assert "exited with 1" in failed["thd_freq ff_cold at 600"]
+    assert "no such file" in failed["noise tt"]
+    _, freq = read_csv(run / "thd_freq_ff_cold.csv")
+    assert freq[:, 0] == pytest.approx([50, 200])
+    assert not (run / "noise_tt.csv").exists() and not (run / "prbs15_tt.json").exists()
+    assert "| prbs15 | it did not run (no log) |" in (tmp_path / "sweeps.md").read_text()
+
+
+def test_record_without_a_worst_corner_sweeps_tt_alone(tmp_path):
+    fake_run(tmp_path / "run")
+    log = tmp_path / "run" / "thd_corners.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines()
+                             if not line.startswith("thd ss_cold")) + "\n")
+    p = record(tmp_path)
+    assert p.returncode == 0, p.stderr
+    info = json.loads((tmp_path / "run" / "run.json").read_text())
+    assert info["worst_thd_corner"] is None
+    assert {item["sweep"] for item in info["failed"]} == {"thd_corners", "thd_amp, thd_freq"}
+    assert (tmp_path / "run" / "thd_amp_tt.csv").exists()
+
+
+def worst(log):
+    return subprocess.run([sys.executable, str(SCRIPT), "worst", str(log)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_worst_command(tmp_path):
+    fake_run(tmp_path / "run", worst="ss_cold")
+    p = worst(tmp_path / "run" / "thd_corners.log")
+    assert p.returncode == 0, p.stderr
+    assert p.stdout.strip() == "ss_cold"
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled"])
+def test_worst_command_refuses(tmp_path, case):
+    fake_run(tmp_path / "run", worst="ss_cold")
+    log = tmp_path / "run" / "thd_corners.log"
+    if case == "missing":
+        log.unlink()
+    else:
+        log.write_text(log.read_text().replace("thd ff_hot: thd_pct=0.1", "thd ff_hot: thd_pct=0.1x"))
+    p = worst(log)
+    assert p.returncode != 0 and not p.stdout.strip()
+    assert ("no such file" if case == "missing" else "no thd_pct at ff_hot") in p.stderr, p.stderr
