@@ -7,7 +7,7 @@
 #   make cases      the PRBS7 stimulus in tests/cases/ from tools/prbs.py
 #   make crossings  the shortest benches once at the crossings (crossings/tia.toml, outside CI),
 #                   recorded in doc/crossings.md
-#   make sweeps     the long sweeps on transistors (sweeps/tia.toml, outside CI, about an hour):
+#   make sweeps     the long sweeps on transistors (sweeps/tia.toml, outside CI, about 45 minutes):
 #                   Zt, noise density, THD against amplitude and frequency, a PRBS15 eye; data in
 #                   build/sweeps, recorded in doc/sweeps.md
 PYTHON  ?= python3
