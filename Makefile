@@ -7,13 +7,16 @@
 #   make cases      the PRBS7 stimulus in tests/cases/ from tools/prbs.py
 #   make crossings  the shortest benches once at the crossings (crossings/tia.toml, outside CI),
 #                   recorded in doc/crossings.md
+#   make datasheet  doc/datasheet.md, its plots and the README's results table from the run in
+#                   build/signoff and build/sweeps, named by RUN, e.g.
+#                   make datasheet RUN="CI run of abc1234, 2026-12-23, signoff 1.6c"
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 BENCHES := ac margins noise noiseparts thd power prbs loop biasloop ratio
 CONFIGS := $(filter-out %.limits.toml signoff/tia.toml,$(wildcard signoff/*.toml)) signoff/tia.toml
 GDS     := build/layout/tia_core.gds
 
-.PHONY: sim test test-unit layout signoff tables cases crossings clean
+.PHONY: sim test test-unit layout signoff tables cases crossings datasheet clean
 
 sim:
 	@for b in $(BENCHES); do $(SIGNOFF) sim signoff/tia.toml $$b --corner tt --samples 0 || exit 1; done
@@ -55,6 +58,9 @@ crossings:
 	@$(SIGNOFF) sim crossings/tia.toml margins --corner $(CORNERS) --samples 0 -j 2 \
 	  --out build/crossings/corners > build/crossings/corners.log 2>&1 || cat build/crossings/corners.log
 	$(PYTHON) tools/crossings.py
+
+datasheet:
+	$(PYTHON) tools/datasheet.py --run "$(RUN)"
 
 clean:
 	rm -rf build

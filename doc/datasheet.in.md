@@ -1,0 +1,185 @@
+# abbey-peak datasheet
+
+abbey-peak is a transimpedance amplifier for the photodiode of a 2.5 Gb/s NRZ optical receiver, in
+SKY130 at 1.8 V. It turns the photodiode's current into a voltage with at least 50 dBohm, flat to
+1.2 GHz, over 1.7 to 1.9 V and 0 to 85 C. Its bandwidth comes from transformer peaking in the load
+of the common-gate input stage. Two equal coupled windings lie outside the drawn core, one in
+series with the load resistor and one in series with the path to the next gate.
+
+The signal passes four stages: a common-gate input stage (M1, with its current sink M2 and the
+load RL), a common-source stage with shunt feedback (M3, Rf), a second common-source stage (M4)
+and a source follower (M5, M6). Every stage is DC coupled. tia_bias takes a 100 uA reference and
+sets the bias of every stage. Its replica loop holds the voltage across RL at what M3 needs, so
+that no gate in the chain hangs on a fixed current times a kit resistor.
+
+## Block diagram
+
+```
+ vdd ------+--------------------------+---------------------+---------------------+
+           |                          |                     |                     |
+      RL 362 ohm                 Rs3 155 ohm          Rd4 253 ohm          M5 nfet_01v8_lvt
+           | rl                       |                     |                 (follower)
+  tia_tf   L1 15 nH          g3 --| M3 pfet_01v8_lvt        | d4 -------------| gate
+  k = 0.64 | d1 --- L2 15 nH --- g3   | (CS1)               |                     +---- out
+           |                          | d3                  |                     |   100 fF
+   vcg --| M1 nfet (CG)  fb -- Rf 39k +---- d3 ----| M4 nfet (CS2)         M6 nfet (sink,
+           | in                       |                     |                gate vbs)
+  photodiode 250 fF          Md nfet, diode:             Rs4 41 ohm               |
+  pad 100 fF                 replica of M4 + Rs4            |                    vss
+  160 uA into in                      |                    vss
+   vbn --| M2 nfet (sink)            vss
+           |
+          vss
+  ibias (100 uA) -> tia_bias: NMOS mirror; replica loop (RL x 24, M1 / 24, M2 / 25 beside M3 / 8
+  with Rs3 x 8; pfet_01v8_lvt-input amplifier) sets vbn; RC filters on vbn and vbs; vcg from a
+  replica of M1; MIM decoupling. fb is tied to g3 in tia.sp, outside the core (tia_core).
+```
+
+The drawn core is tia_core (cells/tia_core.sp, drawn by layout/tia_core.py). The product level
+tia (cells/tia.sp) adds what you connect around it: the transformer tia_tf, the tie from fb to g3
+and the capacitance of the wires between them.
+
+## Ports
+
+| Port | Direction | Edge, metal | Function |
+|---|---|---|---|
+| in | input | left, met3 | Photodiode current, into the source of M1. The photodiode's anode and its pad connect here. |
+| out | output | right, met4 | Output voltage from the source follower, DC coupled |
+| ibias | input | left, met4 | 100 uA reference current, into the reference diode of tia_bias |
+| rl | transformer | bottom, met3 | Load resistor RL, to the dotted end of L1 |
+| d1 | transformer | bottom, met3 | Drain of M1, to the other end of L1 and the dotted end of L2 |
+| g3 | transformer | bottom, met3 | Gate of M3, to the other end of L2 |
+| fb | feedback | bottom, met3 | Far end of Rf, to be tied to g3 |
+| vdd | supply | left, met4 | 1.8 V supply, photodiode cathode |
+| vss | ground | left, met4 | Ground and substrate, the core's only ground |
+
+You must connect the following outside the core:
+
+- the transformer tia_tf, with L1 from rl to d1 and L2 from d1 to g3, their dotted ends at rl and
+  d1, so that the path from rl through d1 to g3 runs through both windings in one sense;
+- fb to g3;
+- the photodiode, anode to in and cathode to vdd;
+- the 100 uA reference into ibias.
+
+The results below were simulated with 20 fF from each of rl, d1 and g3 to vss for the wires to the
+transformer, as cells/tia.sp states. Wires with more capacitance were not simulated.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply (vdd) | 1.7 to 1.9 V, 1.8 V typical |
+| Temperature | 0 to 85 C |
+| Photodiode | 250 fF from in to vdd |
+| Pad | 100 fF from in to vss |
+| Photocurrent | 160 uA average, 315 uA pp at most (2.5 to 317.5 uA) |
+| Reference | 100 uA into ibias |
+| Transformer | two 15 nH windings, k = 0.64, Q = 8 at 1.2 GHz as a series resistance of 14.1 ohm each (cells/tia_tf.sp) |
+| Output load | 100 fF |
+| Output level (out) | {{out_range}} over the five corners, at 160 uA average |
+
+The design is verified at five locked corners, which pair the process with the supply, the
+temperature and the kit's resistor and capacitor corners:
+
+{{corners}}
+
+The levels of the signal path at each corner, and the supply current and power, are:
+
+{{levels}}
+
+## Results
+
+Every figure in this section comes from the {{run}}. The View column says what each figure
+simulates. Extracted means the core as extracted by Magic (capacitance only) with the lumped
+transformer and its wire estimates. Schematic means the core built from its leaf schematics, which
+the bias loop's bench needs because it opens a loop inside the core. Model means the Python model.
+signoff marks every row that uses the transformer "on the schematic", because tia_tf is never
+drawn and stays a schematic cell, so the Status column leaves those words out.
+
+{{results}}
+
+{{single}} Stretch rows are printed and gate nothing.
+
+Under mismatch, each row is run on samples at tt with fixed seeds and judged on its mean less or
+plus 3 sigma. Least and Greatest are the two bounds, and Where gives the number of samples.
+
+{{mismatch}}
+
+The core alone, with rl, d1, g3 and fb tied together and no transformer, is held to its own row in
+the core's sign-off, next to its DRC and LVS:
+
+{{core}}
+
+These figures of the same run stand beside the rows:
+
+{{beside}}
+
+## Stability
+
+The shunt-feedback loop through Rf and the replica bias loop are each opened by a probe, and the
+phase margin is read where the loop gain falls through 1. Rf is far larger than RL, so the Rf loop
+gain is small, and the largest loop gain is listed beside its margin.
+
+{{loop}}
+
+{{loop_text}}
+
+## Typical curves
+
+The curves come from the long sweeps on transistors, {{sweeps_run}}. They are outside CI, and
+their settings and any failures are recorded in doc/sweeps.md.
+
+![Transimpedance against frequency](zt.png)
+
+Transimpedance against frequency at the five corners, on the extracted core with the lumped
+transformer. The dashed line marks the bandwidth limit, and the dotted line lies 3 dB below the
+transimpedance limit.
+
+![Input-referred noise density](noise.png)
+
+Input-referred noise current density at tt, from .noise with the photodiode and pad in place.
+
+![THD against amplitude and frequency](thd.png)
+
+THD, HD2 and HD3 at out against the photocurrent amplitude at 200 MHz, and against frequency at
+315 uA pp, both on 160 uA average, at {{thd_corners}}.
+
+![PRBS15 eye](eye.png)
+
+The eye at out for PRBS15 at 2.5 Gb/s at tt (2.5 and 317.5 uA, 60 ps edges), folded on the best
+sampling instant: {{eye}}.
+
+![tia_core layout](layout.png)
+
+The drawn core. The transformer ports rl, d1, g3 and fb lie on the bottom edge, in on the left edge
+and out on the right edge.
+
+## Model
+
+The Python model in model/ predicts the response from each block's own small-signal response,
+fitted as poles and zeros at each corner, with the input noise and a compression polynomial. Its
+bench compares its bandwidth with that of the whole circuit at the same corner (row model_bw), and
+predicts the long PRBS eye (stretch row eye_model).
+
+{{model}}
+
+## Integration
+
+Place the transformer beside the bottom edge of the core, where rl, d1, g3 and fb face it, and
+keep the three wires to it short. Tie fb to g3 with a short wire, because every bench treats the
+two as one node.
+
+Bring the photodiode to in on the left edge. The input node already carries the photodiode's and
+the pad's 350 fF, so a short wire there costs little bandwidth. The results hold for an average
+photocurrent of 160 uA. A DC photocurrent cancellation loop is planned for a later release.
+
+Feed ibias from a 100 uA reference that sources current into the pin. The core draws its own bias
+from it and needs no enable. Its bias starts by itself from a supply ramp, which the start-up row
+checks with vdd rising from 0 in 1 us.
+
+The output is DC coupled, so the next stage must accept the output level given under Operating
+conditions. The results were simulated with 100 fF of load on out.
+
+To simulate the IP in your own testbench, include cells/tia.sp with the cells it uses and
+instantiate tia (ports in out ibias vdd vss). It holds the core, the transformer, the tie from fb
+to g3 and the wire estimates, as every bench of the sign-off does.
