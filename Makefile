@@ -12,7 +12,7 @@
 #                   make datasheet RUN="CI run of abc1234, 2026-12-23, signoff 1.6c"
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-BENCHES := ac margins noise noiseparts thd power prbs loop biasloop ratio
+BENCHES := ac margins noise noiseparts thd power prbs loop biasloop ratio model
 CONFIGS := $(filter-out %.limits.toml signoff/tia.toml,$(wildcard signoff/*.toml)) signoff/tia.toml
 GDS     := build/layout/tia_core.gds
 
