@@ -3,14 +3,14 @@
 abbey-peak is a transimpedance amplifier for the photodiode of a 2.5 Gb/s NRZ optical receiver, in
 SKY130 at 1.8 V. It turns the photodiode's current into a voltage with at least 50 dBohm, flat to
 1.2 GHz, over 1.7 to 1.9 V and 0 to 85 C. Its bandwidth comes from transformer peaking in the load
-of the common-gate input stage. Two equal coupled windings lie outside the drawn core, one in
-series with the load resistor and one in series with the path to the next gate.
+of the common-gate input stage. Two equal coupled windings lie outside the drawn core, one in series
+with the load resistor and one in series with the path to the next gate.
 
-The signal passes four stages: a common-gate input stage (M1, with its current sink M2 and the
-load RL), a common-source stage with shunt feedback (M3, Rf), a second common-source stage (M4)
-and a source follower (M5, M6). Every stage is DC coupled. tia_bias takes a 100 uA reference and
-sets the bias of every stage. Its replica loop holds the voltage across RL at what M3 needs, so
-that no gate in the chain hangs on a fixed current times a kit resistor.
+The signal passes four stages: a common-gate input stage (M1, with its current sink M2 and the load
+RL), a common-source stage with shunt feedback (M3, Rf), a second common-source stage (M4) and a
+source follower (M5, M6). Every stage is DC coupled. tia_bias takes a 100 uA reference and sets the
+bias of every stage. Its replica loop holds the voltage across RL at what M3 needs, so that no gate
+in the chain hangs on a fixed current times a kit resistor.
 
 ## Block diagram
 
@@ -35,13 +35,13 @@ that no gate in the chain hangs on a fixed current times a kit resistor.
   replica of M1; MIM decoupling. fb is tied to g3 in tia.sp, outside the core (tia_core).
 ```
 
-The drawn core is tia_core (cells/tia_core.sp, drawn by layout/tia_core.py). The product level
-tia (cells/tia.sp) adds what you connect around it: the transformer tia_tf, the tie from fb to g3
-and the capacitance of the wires between them.
+The drawn core is tia_core (cells/tia_core.sp, drawn by layout/tia_core.py). The product level tia
+(cells/tia.sp) adds what you connect around it: the transformer tia_tf, the tie from fb to g3 and
+the capacitance of the wires between them.
 
 ## Ports
 
-| Port | Direction | Edge, metal | Function |
+| Port | Type | Edge, metal | Function |
 |---|---|---|---|
 | in | input | left, met3 | Photodiode current, into the source of M1. The photodiode's anode and its pad connect here. |
 | out | output | right, met4 | Output voltage from the source follower, DC coupled |
@@ -55,11 +55,11 @@ and the capacitance of the wires between them.
 
 You must connect the following outside the core:
 
-- the transformer tia_tf, with L1 from rl to d1 and L2 from d1 to g3, their dotted ends at rl and
-  d1, so that the path from rl through d1 to g3 runs through both windings in one sense;
-- fb to g3;
-- the photodiode, anode to in and cathode to vdd;
-- the 100 uA reference into ibias.
+- The transformer tia_tf, with L1 from rl to d1 and L2 from d1 to g3. The dotted ends are at rl and
+  d1, so the path from rl through d1 to g3 runs through both windings in one sense.
+- A tie from fb to g3.
+- The photodiode, with its anode at in and its cathode at vdd.
+- The 100 uA reference, into ibias.
 
 The results below were simulated with 20 fF from each of rl, d1 and g3 to vss for the wires to the
 transformer, as cells/tia.sp states. Wires with more capacitance were not simulated.
@@ -93,12 +93,12 @@ Every figure in this section comes from the {{run}}. The View column says what e
 simulates. Extracted means the core as extracted by Magic (capacitance only) with the lumped
 transformer and its wire estimates. Schematic means the core built from its leaf schematics, which
 the bias loop's bench needs because it opens a loop inside the core. Model means the Python model.
-signoff marks every row that uses the transformer "on the schematic", because tia_tf is never
-drawn and stays a schematic cell, so the Status column leaves those words out.
+signoff marks every row that uses the transformer "on the schematic", because tia_tf is never drawn
+and stays a schematic cell, so the Status column leaves those words out.
 
 {{results}}
 
-{{single}} Stretch rows are printed and gate nothing.
+{{single}} Stretch rows are printed and gate nothing. The model's rows are given under Model.
 
 Under mismatch, each row is run on samples at tt with fixed seeds and judged on its mean less or
 plus 3 sigma. Least and Greatest are the two bounds, and Where gives the number of samples.
@@ -126,8 +126,8 @@ gain is small, and the largest loop gain is listed beside its margin.
 
 ## Typical curves
 
-The curves come from the long sweeps on transistors, {{sweeps_run}}. They are outside CI, and
-their settings and any failures are recorded in doc/sweeps.md.
+The curves come from the long sweeps on transistors, {{sweeps_run}}. They are outside CI, and their
+settings and any failures are recorded in doc/sweeps.md.
 
 ![Transimpedance against frequency](zt.png)
 
@@ -141,8 +141,8 @@ Input-referred noise current density at tt, from .noise with the photodiode and 
 
 ![THD against amplitude and frequency](thd.png)
 
-THD, HD2 and HD3 at out against the photocurrent amplitude at 200 MHz, and against frequency at
-315 uA pp, both on 160 uA average, at {{thd_corners}}.
+THD, HD2 and HD3 at out against the photocurrent amplitude at 200 MHz, and against frequency at 315
+uA pp, both on 160 uA average, at {{thd_corners}}.
 
 ![PRBS15 eye](eye.png)
 
@@ -156,21 +156,24 @@ and out on the right edge.
 
 ## Model
 
-The Python model in model/ predicts the response from each block's own small-signal response,
-fitted as poles and zeros at each corner, with the input noise and a compression polynomial. Its
-bench compares its bandwidth with that of the whole circuit at the same corner (row model_bw), and
-predicts the long PRBS eye (stretch row eye_model).
+The Python model (model/) is fitted at each corner from runs of the four stages of the signal path
+(cg, cs1, cs2 and sf), each with its next stage as load and with the extracted core's capacitances
+on its nets. Each stage's response is fitted with poles and zeros and the fits are multiplied out.
+The model adds the input-referred noise density and a third-order compression polynomial from a DC
+sweep of each stage, and runs a PRBS15 eye through the result. Its bench compares the model's
+bandwidth with a run of the whole circuit on transistors at the same corner (row model_bw) and holds
+the model's eye to the stretch row eye_model.
 
 {{model}}
 
 ## Integration
 
-Place the transformer beside the bottom edge of the core, where rl, d1, g3 and fb face it, and
-keep the three wires to it short. Tie fb to g3 with a short wire, because every bench treats the
-two as one node.
+Place the transformer beside the bottom edge of the core, where rl, d1, g3 and fb face it, and keep
+the three wires to it short. Tie fb to g3 with a short wire, because every bench treats the two as
+one node.
 
-Bring the photodiode to in on the left edge. The input node already carries the photodiode's and
-the pad's 350 fF, so a short wire there costs little bandwidth. The results hold for an average
+Bring the photodiode to in on the left edge. The input node already carries the photodiode's and the
+pad's 350 fF, so a short wire there costs little bandwidth. The results hold for an average
 photocurrent of 160 uA. A DC photocurrent cancellation loop is planned for a later release.
 
 Feed ibias from a 100 uA reference that sources current into the pin. The core draws its own bias
@@ -181,5 +184,5 @@ The output is DC coupled, so the next stage must accept the output level given u
 conditions. The results were simulated with 100 fF of load on out.
 
 To simulate the IP in your own testbench, include cells/tia.sp with the cells it uses and
-instantiate tia (ports in out ibias vdd vss). It holds the core, the transformer, the tie from fb
-to g3 and the wire estimates, as every bench of the sign-off does.
+instantiate tia (ports in out ibias vdd vss). It holds the core, the transformer, the tie from fb to
+g3 and the wire estimates, as every bench of the sign-off does.
