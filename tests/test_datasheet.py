@@ -316,7 +316,7 @@ def test_short_prbs_fails(tree):
     path = tree / datasheet.SWEEPS / "prbs15_tt.csv"
     lines = path.read_text().splitlines(True)
     path.write_text("".join(lines[:len(lines) // 2]))
-    refused(tree, "covers")
+    refused(tree, "does not hold the 127 evaluated bits")
 
 
 @pytest.mark.parametrize("key,value", [("commit", ""), ("dirty", "no"), ("failed", None),

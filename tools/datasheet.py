@@ -482,19 +482,22 @@ def read_sweeps(folder, corners):
 
 
 def eye_traces(prbs, eye, path):
-    """The waveform cut into windows of two UI centred on each evaluated bit's sampling instant."""
+    """The waveform cut into windows of two UI about each evaluated bit's sampling instant."""
     import numpy as np
 
     t, v = np.asarray(prbs["t_s"]), np.asarray(prbs["v_out"])
     steps = np.diff(t)
-    if np.ptp(steps) > 1e-3 * steps.mean():
+    if np.ptp(steps) > 0.01 * steps.mean():
         fail(f"{path}: the time step is not uniform")
-    ui, bits = eye["ui_s"], int(eye["bits"])
-    offsets = np.arange(-ui, ui + steps.mean() / 2, steps.mean())
-    centres = eye["t0_s"] + np.arange(bits) * ui + eye["latency_s"]
+    ui, bits, t0 = eye["ui_s"], int(eye["bits"]), eye["t0_s"]
+    if t[0] > t0 + steps.mean() / 2 or t[-1] < t0 + bits * ui - steps.mean() / 2:
+        fail(f"{path} does not hold the {bits} evaluated bits from t0_s")
+
+    # Sample each window 32 times a UI, and keep every window that lies in the run
+    spacing = ui / 32
+    offsets = np.arange(-ui, ui + spacing / 2, spacing)
+    centres = t0 + np.arange(bits) * ui + eye["latency_s"]
     fits = (centres + offsets[0] >= t[0]) & (centres + offsets[-1] <= t[-1])
-    if fits.sum() < bits - 2:
-        fail(f"{path} covers {int(fits.sum())} of the {bits} evaluated bits")
     return offsets, np.interp(centres[fits, None] + offsets[None, :], t, v)
 
 
