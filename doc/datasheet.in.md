@@ -169,12 +169,12 @@ the model's eye to the stretch row eye_model.
 ## Integration
 
 Place the transformer beside the bottom edge of the core, where rl, d1, g3 and fb face it, and keep
-the three wires to it short. Tie fb to g3 with a short wire, because every bench treats the two as
-one node.
+the three wires to it short. Tie fb to g3 with a short wire. The results were simulated with the two
+as one node, which only the loop bench opens to measure the Rf loop.
 
 Bring the photodiode to in on the left edge. The input node already carries the photodiode's and the
-pad's 350 fF, so a short wire there costs little bandwidth. The results hold for an average
-photocurrent of 160 uA. A DC photocurrent cancellation loop is planned for a later release.
+pad's 350 fF, so a short wire there costs little bandwidth. The results were simulated at an
+average photocurrent of 160 uA. A DC photocurrent cancellation loop is planned for a later release.
 
 Feed ibias from a 100 uA reference that sources current into the pin. The core draws its own bias
 from it and needs no enable. Its bias starts by itself from a supply ramp, which the start-up row
@@ -184,5 +184,5 @@ The output is DC coupled, so the next stage must accept the output level given u
 conditions. The results were simulated with 100 fF of load on out.
 
 To simulate the IP in your own testbench, include cells/tia.sp with the cells it uses and
-instantiate tia (ports in out ibias vdd vss). It holds the core, the transformer, the tie from fb to
-g3 and the wire estimates, as every bench of the sign-off does.
+instantiate tia (ports in out ibias vdd vss), as the ac, noise, THD, power, PRBS and ratio benches
+do. It holds the core, the transformer, the tie from fb to g3 and the wire estimates.
