@@ -10,13 +10,16 @@
 #   make sweeps     the long sweeps on transistors (sweeps/tia.toml, outside CI, about 45 minutes):
 #                   Zt, noise density, THD against amplitude and frequency, a PRBS15 eye; data in
 #                   build/sweeps, recorded in doc/sweeps.md
+#   make datasheet  doc/datasheet.md, its plots and the README's results table from the run in
+#                   build/signoff and build/sweeps, named by RUN, e.g.
+#                   make datasheet RUN="CI run of abc1234, 2026-12-23, signoff 1.6c"
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 BENCHES := ac margins noise noiseparts thd power prbs loop biasloop ratio model
 CONFIGS := $(filter-out %.limits.toml signoff/tia.toml,$(wildcard signoff/*.toml)) signoff/tia.toml
 GDS     := build/layout/tia_core.gds
 
-.PHONY: sim test test-unit layout signoff tables cases crossings sweeps clean
+.PHONY: sim test test-unit layout signoff tables cases crossings sweeps datasheet clean
 
 sim:
 	@for b in $(BENCHES); do $(SIGNOFF) sim signoff/tia.toml $$b --corner tt --samples 0 || exit 1; done
@@ -82,6 +85,9 @@ sweeps: layout
 	$(PYTHON) tools/prbs.py --order 15 --periods 1 --outdir build/sweeps --name prbs15 && \
 	  sweep prbs15 prbs15 --corner tt; true
 	$(PYTHON) tools/sweeps.py record --amplitudes $(THD_AMPS) --frequencies $(THD_FREQS)
+
+datasheet:
+	$(PYTHON) tools/datasheet.py --run "$(RUN)"
 
 clean:
 	rm -rf build
