@@ -8,7 +8,8 @@ vdd vdd 0 {vdd}
 iph vdd in dc 160u ac 1
 .control
 set num_threads=1
-noise v(out) iph dec 20 10e6 1.2e9 1
+* Step 1 MHz so that the sweep, and the total, end exactly at 1.2 GHz.
+noise v(out) iph lin 1191 10e6 1.2e9 1
 setplot noise2
 let irn_ua = inoise_total*1e6
 let onoise_uv = onoise_total*1e6

@@ -10,8 +10,8 @@ iph vdd in dc 160u ac 1
 set num_threads=1
 
 * Integrate on the noise bench's grid first, as a check of the density below. Its last point is
-* the last of 20 a decade below 1.2 GHz, which the bench's total ends at.
-noise v(out) iph dec 20 10e6 1.2e9 1
+* the 1.2 GHz end of the band.
+noise v(out) iph lin 1191 10e6 1.2e9 1
 setplot noise1
 let irn_end_ghz = real(frequency[length(frequency) - 1])/1e9
 echo "irn_end_ghz = $&irn_end_ghz"

@@ -430,11 +430,10 @@ def record(amplitudes, frequencies):
                 "| Density (pA/rtHz) | " + " | ".join(
                     f"{noise_figures['at'][f]:.2f}" for f in NOISE_AT) + " |", "",
                 f"Integrated over 10 MHz to 1.2 GHz, the density gives "
-                f"{noise_figures['rms_ua']:.3f} uA rms. The noise bench's grid (20 points a "
-                f"decade from 10 MHz) ends at {noise_figures['end_ghz']:.3f} GHz, its last point "
-                f"below 1.2 GHz, and its total ends there too. On that grid the deck's own .noise "
-                f"gives {noise_figures['irn_ua']:.3f} uA rms, and the density integrated to the "
-                f"same end gives {noise_figures['rms_to_end_ua']:.3f} uA rms."]
+                f"{noise_figures['rms_ua']:.3f} uA rms. The noise bench's grid (1 MHz steps from "
+                f"10 MHz) ends at {noise_figures['end_ghz']:.3f} GHz. On that grid the deck's own "
+                f".noise gives {noise_figures['irn_ua']:.3f} uA rms, and the density integrated "
+                f"to the same end gives {noise_figures['rms_to_end_ua']:.3f} uA rms."]
     else:
         out += ["", "This sweep failed (see Failures)."]
 

@@ -8,10 +8,11 @@ from transformer peaking in the load of the common-gate input stage: two equal c
 to the next gate. Everything else is transistors, resistors and capacitors of the kit, biased from
 a 100 uA reference.
 
-This release is the whole circuit with its core drawn: every block is transistors, the core
-(tia_core) is laid out by one gdstk script and passes DRC and LVS, and every row of
-signoff/tia.toml is judged with the extracted core at the five locked corners. The Python model,
-its agreement row and two of the three planted faults are not built yet (signoff/pending).
+This release is the whole product: every block is transistors, the core (tia_core) is laid out by
+one gdstk script and passes DRC and LVS, every row of signoff/tia.toml is judged with the extracted
+core at the five locked corners, and a Python model, fitted from block runs at each corner, is held
+to the transistors' bandwidth. The datasheet (doc/datasheet.md) is the user guide, with the
+results at each corner, the typical curves and how to integrate the core.
 
 ## Block diagram
 
@@ -39,10 +40,12 @@ its agreement row and two of the three planted faults are not built yet (signoff
 Files: one block a file in cells/ (tia_bias, tia_cg, tia_tf, tia_cs1, tia_cs2, tia_sf, and the
 levels tia_core and tia); benches in benches/ (ac, margins, noise, noiseparts, thd, power, prbs,
 loop, biasloop, ratio, core, with thd.py, eye.py and core_leaves.sp, which the benches on the leaf
-schematics share); the layout script and its plot in layout/;
-gm/ID tables in tables/ (`make tables`); the PRBS stimulus generator and the crossings record's
-writer in tools/; the review table (doc/design_review.rst), the crossings record
-(doc/crossings.md) and the design notes (doc/notes/) in doc/.
+schematics share); the model in model/ (its bench is model/bench.py); the layout script and its
+plot in layout/; the long sweeps' decks in sweeps/; gm/ID tables in tables/ (`make tables`); the
+PRBS stimulus generator, the writers of the crossings and sweeps records and the datasheet
+generator in tools/; the planted faults in tests/faults/; the datasheet (doc/datasheet.md, made
+from doc/datasheet.in.md), the review table (doc/design_review.rst), the crossings and sweeps
+records (doc/crossings.md, doc/sweeps.md) and the design notes (doc/notes/) in doc/.
 
 ## Results
 

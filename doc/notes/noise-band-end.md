@@ -13,7 +13,7 @@ frequency, 1.122 GHz, and inoise_total integrates only up to that point. The las
 29.5 pA/rtHz, are left out, so irn_ua reads about 3% low. `.ac` ends its decade sweep at the stop
 frequency, so the ac bench is not affected.
 
-Fix: the noise bench's sweep must end exactly at 1.2 GHz. A linear sweep of 1 MHz steps
-(`lin 1191 10e6 1.2e9`) includes both ends and takes about 2 s a corner. The row still holds with a
-wide margin, 1.196 uA against 2 uA at the worst corner. This release keeps the bench as it is, so
-doc/sweeps.md prints both integrals beside the density.
+Fix: the noise bench's sweep (and the noiseparts bench's) now ends exactly at 1.2 GHz, in linear
+steps of 1 MHz (`lin 1191 10e6 1.2e9`), about 2 s a corner. The row still holds with a wide
+margin, 1.196 uA against 2 uA at the worst corner. The noise sweep of `make sweeps` checks its
+density against the bench's grid.
