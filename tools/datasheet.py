@@ -542,11 +542,12 @@ def plots(sweeps, traces, corners, limits, run_text, root):
     # Draw the input noise density
     fig, ax = plt.subplots(figsize=(6.4, 4.0))
     data = sweeps["noise"]
-    ax.semilogx([f / 1e6 for f in data["f_hz"]], data["in_pa_rthz"], label="tt")
+    ax.loglog([f / 1e6 for f in data["f_hz"]], data["in_pa_rthz"], label="tt")
+    ax.axvspan(10, 1200, color="0.9", label="10 MHz to 1.2 GHz")
     ax.set_xlabel("Frequency (MHz)")
     ax.set_ylabel("Input-referred noise (pA/rtHz)")
-    ax.set_ylim(bottom=0)
     ax.xaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    ax.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
     ax.grid(True, linewidth=0.3)
     ax.legend(fontsize=8)
     save(fig, "noise", "noise_tt.csv")

@@ -16,8 +16,8 @@ signoff's own.
 | Item | Value |
 |---|---|
 | Command | `make crossings` (`signoff sim crossings/tia.toml BENCHES --corner C --samples 0` at each crossing, and the margins bench at the five corners) |
-| Commit | f408d60 (clean) |
-| Date | 2026-12-23 00:13 UTC |
+| Commit | 9f68cbc (clean) |
+| Date | 2026-12-23 02:31 UTC |
 | Tools | signoff 1.6c, ngspice-45 |
 
 ## Crossings
@@ -35,7 +35,7 @@ signoff's own.
 | zt | at least 50 | dBohm | 52.116 (met) | 56.242 (met) | 51.642 (met) |
 | bw | at least 1.2 | GHz | 2.0146 (met) | 1.4827 (met) | 1.8549 (met) |
 | peaking | at most 1.5 | dB | 1.1147 (met) | 0 (met) | 0.58043 (met) |
-| noise | at most 2 | uA | 1.1229 (met) | 1.0071 (met) | 1.1834 (met) |
+| noise | at most 2 | uA | 1.1554 (met) | 1.0312 (met) | 1.2186 (met) |
 | thd | at most 3 | % | 0.38054 (met) | 0.36665 (met) | 0.23488 (met) |
 | power | at most 30 | mW | 12.928 (met) | 12.926 (met) | 12.318 (met) |
 | stability | at least 45 | deg | 180 (met) | 180 (met) | 180 (met) |

@@ -137,7 +137,8 @@ transimpedance limit.
 
 ![Input-referred noise density](noise.png)
 
-Input-referred noise current density at tt, from .noise with the photodiode and pad in place.
+Input-referred noise current density at tt, from .noise with the photodiode and pad in place. The
+shaded band is the 10 MHz to 1.2 GHz over which the noise row integrates it.
 
 ![THD against amplitude and frequency](thd.png)
 

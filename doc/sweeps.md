@@ -15,7 +15,7 @@ files, which the datasheet reads.
 | Item | Value |
 |---|---|
 | Command | `make sweeps` |
-| Commit | eb9eca4 (clean) |
+| Commit | 9f68cbc (clean) |
 | Date | 2026-12-23 |
 | Tools | signoff 1.6c, ngspice-45 |
 | Worst THD corner | ff_cold |
@@ -28,10 +28,10 @@ own conditions, so a point is counted as failed only where it gave no figures.
 |---|---|---|---|---|---|---|
 | zt | zt | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1 | 4 | 0 | 0 |
 | noise | noisedensity | tt | 1 | 3 | 0 | 0 |
-| thd_corners | thd | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1 | 25 | 0 | 0 |
-| thd_amp | thd | tt, ff_cold | 8 | 59 | 0 | 0 |
+| thd_corners | thd | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1 | 23 | 0 | 0 |
+| thd_amp | thd | tt, ff_cold | 8 | 75 | 0 | 0 |
 | thd_freq | thd | tt, ff_cold | 8 | 77 | 0 | 0 |
-| prbs15 | prbs15 | tt | 1 | 2276 | 0 | 0 |
+| prbs15 | prbs15 | tt | 1 | 2545 | 0 | 0 |
 
 ## Transimpedance against frequency
 
@@ -59,10 +59,9 @@ The density runs from 1 MHz to 19.95 GHz, the last point of the grid below 20 GH
 |---|---|---|---|---|---|
 | Density (pA/rtHz) | 85.67 | 35.49 | 30.44 | 29.53 | 29.53 |
 
-Integrated over 10 MHz to 1.2 GHz, the density gives 1.100 uA rms. The noise bench's grid (20 points
-a decade from 10 MHz) ends at 1.122 GHz, its last point below 1.2 GHz, and its total ends there too.
-On that grid the deck's own .noise gives 1.071 uA rms, and the density integrated to the same end
-gives 1.069 uA rms.
+Integrated over 10 MHz to 1.2 GHz, the density gives 1.100 uA rms. The noise bench's grid (1 MHz
+steps from 10 MHz) ends at 1.200 GHz. On that grid the deck's own .noise gives 1.100 uA rms, and the
+density integrated to the same end gives 1.100 uA rms.
 
 ## THD at the five corners
 
