@@ -67,7 +67,7 @@ def band(f, h, f_low=10e6):
     k0 = int(np.argmin(np.abs(f - f_low)))
     below = np.nonzero(db[k0:] < db[k0] - 3)[0]
     if len(below) == 0:
-        raise Fail("no -3 dB crossing in the frequency range")
+        raise Fail(f"Zt does not fall 3 dB below {db[k0]:.4g} dB by {f[-1]:.6g} Hz")
     k = k0 + below[0] - 1
     frac = (db[k0] - 3 - db[k]) / (db[k + 1] - db[k])
     bw = np.exp(np.log(f[k]) + frac * (np.log(f[k + 1]) - np.log(f[k])))

@@ -17,6 +17,10 @@ BENCHES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benche
 sys.path.insert(0, BENCHES)
 from wrdata import Fail, read_wrdata  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import response  # noqa: E402
+from spice import Fail as ModelFail  # noqa: E402
+
 # Load the bench's eye.py under its own name, since the model has an eye module too
 _spec = importlib.util.spec_from_file_location("bench_eye", os.path.join(BENCHES, "eye.py"))
 bench_eye = importlib.util.module_from_spec(_spec)
@@ -108,18 +112,13 @@ def at(f, y, where):
 
 
 def zt_figures(f, zdb, low=10e6):
-    """Zt at `low`, the first fall through it less 3 dB (interpolated in log frequency) and the
-    largest rise above it up to that fall, as the ac bench measures them."""
+    """Zt at `low`, the -3 dB bandwidth and the peaking as the model and the ac bench measure
+    them (the model's band), and Zt at 1.2 GHz."""
     z0 = at(f, zdb, low)
-    after = np.flatnonzero(f > low)
-    below = after[zdb[after] < z0 - 3]
-    if len(below) == 0:
-        raise Fail(f"Zt does not fall 3 dB below {z0:.4g} dBohm by {f[-1]:.6g} Hz")
-    k = below[0]
-    fraction = (z0 - 3 - zdb[k - 1]) / (zdb[k] - zdb[k - 1])
-    bw = float(np.exp(np.log(f[k - 1]) + fraction * np.log(f[k] / f[k - 1])))
-    inside = zdb[(f >= low) & (f <= bw)]
-    peak = max(0.0, float(inside.max()) - z0)
+    try:
+        _, bw, peak = response.band(f, 10 ** (zdb / 20), low)
+    except ModelFail as error:
+        raise Fail(str(error))
     return {"zt_dbohm": z0, "bw_ghz": bw / 1e9, "peak_db": peak, "zt_1g2_dbohm": at(f, zdb, 1.2e9)}
 
 
