@@ -13,23 +13,33 @@
 #   make datasheet  doc/datasheet.md, its plots and the README's results table from the run in
 #                   build/signoff and build/sweeps, named by RUN, e.g.
 #                   make datasheet RUN="CI run of abc1234, 2026-12-23, signoff 1.6c"
-PYTHON  ?= python3
 SIGNOFF ?= signoff
+
+# Python packages in a virtual environment inside build/, first on PATH, so that the layout
+# script, the tests and the benches' post scripts under signoff all run with them
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 BENCHES := ac margins noise noiseparts thd power prbs loop biasloop ratio model
 CONFIGS := $(filter-out %.limits.toml signoff/tia.toml,$(wildcard signoff/*.toml)) signoff/tia.toml
 GDS     := build/layout/tia_core.gds
 
 .PHONY: sim test test-unit layout signoff tables cases crossings sweeps datasheet clean
 
-sim:
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check --no-cache-dir numpy scipy gdstk matplotlib pytest
+	touch $@
+
+sim: layout
 	@for b in $(BENCHES); do $(SIGNOFF) sim signoff/tia.toml $$b --corner tt --samples 0 || exit 1; done
 
 test: test-unit layout signoff
 
-test-unit:
+test-unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-layout:
+layout: $(VENV)/ready
 	$(PYTHON) layout/tia_core.py $(GDS)
 	$(PYTHON) layout/plot.py $(GDS) doc/layout.png
 
@@ -38,10 +48,10 @@ layout:
 signoff: layout
 	@for c in $(CONFIGS); do $(SIGNOFF) run $$c || exit 1; done
 
-tables:
+tables: $(VENV)/ready
 	$(PYTHON) tables/gmid.py
 
-cases:
+cases: $(VENV)/ready
 	$(PYTHON) tools/prbs.py
 
 # Each crossing, then the margins bench at the locked corners, then the record.
@@ -49,7 +59,7 @@ cases:
 CROSSINGS := ss_cold_rc_low ff_cold_rc_high ss_hot_rc_low
 CORNERS   := tt,ss_hot,ss_cold,ff_cold,ff_hot
 SHORTEST  := ac margins noise thd loop biasloop power
-crossings:
+crossings: layout
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for c in $(CROSSINGS); do \
 	  echo "crossings: $(SHORTEST) at $$c"; \
@@ -86,7 +96,7 @@ sweeps: layout
 	  sweep prbs15 prbs15 --corner tt; true
 	$(PYTHON) tools/sweeps.py record --amplitudes $(THD_AMPS) --frequencies $(THD_FREQS)
 
-datasheet:
+datasheet: $(VENV)/ready
 	$(PYTHON) tools/datasheet.py --run "$(RUN)"
 
 clean:

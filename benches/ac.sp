@@ -2,8 +2,8 @@ abbey-peak ac: transimpedance, bandwidth, peaking, stage gains and DC levels
 .include cells/tia_core.sp
 .include cells/tia.sp
 .include benches/frontend.sp
-xdut in out ibias vdd 0 tia
-xfe in out ibias vdd frontend
+xdut in out outref ibias vdd vdd 0 tia
+xfe in out outref ibias vdd frontend
 vdd vdd 0 {vdd}
 iph vdd in dc 160u ac 1
 .control

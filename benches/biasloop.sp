@@ -2,8 +2,8 @@ abbey-peak biasloop: loop gain of the replica bias loop by Tian's method, probe 
 .include benches/core_leaves.sp
 .include benches/frontend.sp
 * the core from its leaf blocks with vbno and vbr apart (tia_core joins them), in tia.sp's wiring
-xdut in out ibias vbno vbr vdd 0 tia_leaves
-xfe in out ibias vdd frontend
+xdut in out outref ibias vbno vbr vc vc vdd 0 tia_leaves
+xfe in out outref ibias vdd frontend
 vdd vdd 0 {vdd}
 iph vdd in dc 160u
 

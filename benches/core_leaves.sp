@@ -16,11 +16,16 @@ cw_vbs vbs vss 5f
 cw_vcg vcg vss 5f
 .ends core_leaves
 
-* tia.sp's wiring around core_leaves: the transformer, fb on g3, the wires to the windings
-.subckt tia_leaves in out ibias vbno vbr vdd vss
+* tia.sp's wiring around core_leaves: the transformer, fb on g3, the wires to the windings, tia_dcc
+.subckt tia_leaves in out outref ibias vbno vbr vc vcm vdd vss
 xcore in out ibias rl d1 g3 g3 vbno vbr vdd vss core_leaves
 xtf rl d1 g3 tia_tf
+xdcc in out outref ibias vdd vc vcm vdd vss tia_dcc
 cw_rl rl vss 20f
 cw_d1 d1 vss 20f
 cw_g3 g3 vss 20f
+
+* wires from the core to tia_dcc: Mc's drain on in, the low-pass on out
+cw_mc in vss 10f
+cw_sense out vss 5f
 .ends tia_leaves

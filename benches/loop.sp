@@ -4,11 +4,12 @@ abbey-peak loop: loop gain of the Rf shunt-feedback loop by Tian's method, probe
 * The core with fb and g3 apart, the transformer and the wire estimates of tia.sp (design review,
 * R7): L2's resonance with M3's gate is inside the loop that the probe sees.
 xcore in out ibias rl d1 g3 fb vdd 0 tia_core
+xdcc in out outref ibias vdd vc vc vdd 0 tia_dcc
 xtf rl d1 g3 tia_tf
 cw_rl rl 0 20f
 cw_d1 d1 0 20f
 cw_g3 g3 0 20f
-xfe in out ibias vdd frontend
+xfe in out outref ibias vdd frontend
 vdd vdd 0 {vdd}
 iph vdd in dc 160u
 * Probe: vt from g3 (M3's gate, the forward side) to fb (Rf's end, the return side) carries Rf's

@@ -1,10 +1,17 @@
 abbey-peak margins: VDS - Vdsat of the core's devices, on the leaf schematics
 .include benches/core_leaves.sp
 .include benches/frontend.sp
-xdut in out ibias vbno vbno vdd 0 tia_leaves
-xfe in out ibias vdd frontend
+xdut in out outref ibias vbno vbno vc vc vdd 0 tia_leaves
+xfe in out outref ibias vdd frontend
 vdd vdd 0 {vdd}
 iph vdd in dc 160u
+
+* A second copy for the levels of the data bits, which the slow cancellation loop does not
+* follow: its Mc gate is held by vhold at the first copy's settled vc.
+xbit inb outb outrefb ibiasb vbnob vbnob vcb vcmb vdd 0 tia_leaves
+xfeb inb outb outrefb ibiasb vdd frontend
+iphb vdd inb dc 160u
+vhold vcmb 0 dc 0.8
 .control
 set num_threads=1
 op
@@ -46,18 +53,43 @@ let b_all[4] = b_1r
 let b_all[5] = b_p1
 let sat_bias_min_v = vecmin(b_all)
 echo "sat_bias_min_v = $&sat_bias_min_v"
-* M1 and M2 at the photocurrent's extremes, the levels of the PRBS bits
-alter iph dc=2.5u
+* M1 and M2 at the levels of the PRBS bits, 2.5 uA and 317.5 uA on 160 uA of average
+let vc_held = v(vc)
+alter vhold dc=$&vc_held
+alter iphb dc=2.5u
 op
-let m1_lo = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let m2_lo = @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let m1_lo = @m.xbit.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xbit.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let m2_lo = @m.xbit.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xbit.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let mc_lo = @m.xbit.xdcc.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xbit.xdcc.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 echo "sat_m1_iph_lo_v = $&m1_lo"
 echo "sat_m2_iph_lo_v = $&m2_lo"
-alter iph dc=317.5u
+echo "sat_mc_iph_lo_v = $&mc_lo"
+alter iphb dc=317.5u
 op
-let m1_hi = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let m2_hi = @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let m1_hi = @m.xbit.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xbit.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let m2_hi = @m.xbit.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xbit.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let mc_hi = @m.xbit.xdcc.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xbit.xdcc.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 echo "sat_m1_iph_hi_v = $&m1_hi"
 echo "sat_m2_iph_hi_v = $&m2_hi"
+echo "sat_mc_iph_hi_v = $&mc_hi"
+
+* Mc at the ends of the cancellation range, loop on: 1 mA + S is the least headroom, 25 uA + S
+* the least current
+alter iph dc=1m
+op
+let mc_1ma = @m.xdut.xdcc.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdcc.xmc.msky130_fd_pr__nfet_01v8[vdsat]
+let ic_1ma = @m.xdut.xdcc.xmc.msky130_fd_pr__nfet_01v8[id]*1e3
+let m1_1ma = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "sat_mc_1ma_v = $&mc_1ma"
+echo "ic_1ma_ma = $&ic_1ma"
+echo "sat_m1_1ma_v = $&m1_1ma"
+alter iph dc=25u
+op
+let mc_25ua = @m.xdut.xdcc.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdcc.xmc.msky130_fd_pr__nfet_01v8[vdsat]
+let ic_25ua = @m.xdut.xdcc.xmc.msky130_fd_pr__nfet_01v8[id]*1e3
+let s_ma = ic_25ua - 25e-3
+echo "sat_mc_25ua_v = $&mc_25ua"
+echo "ic_25ua_ma = $&ic_25ua"
+echo "standing_share_ma = $&s_ma"
 .endc
 .end

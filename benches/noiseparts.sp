@@ -1,8 +1,8 @@
 abbey-peak noiseparts: the largest input noise contributors, on the leaf schematics
 .include benches/core_leaves.sp
 .include benches/frontend.sp
-xdut in out ibias vbno vbno vdd 0 tia_leaves
-xfe in out ibias vdd frontend
+xdut in out outref ibias vbno vbno vc vc vdd 0 tia_leaves
+xfe in out outref ibias vdd frontend
 vdd vdd 0 {vdd}
 iph vdd in dc 160u ac 1
 .control

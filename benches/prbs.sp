@@ -2,8 +2,8 @@ abbey-peak prbs: PRBS7 at 2.5 Gb/s on transistors; eye opening by benches/eye.py
 .include cells/tia_core.sp
 .include cells/tia.sp
 .include benches/frontend.sp
-xdut in out ibias vdd 0 tia
-xfe in out ibias vdd frontend
+xdut in out outref ibias vdd vdd 0 tia
+xfe in out outref ibias vdd frontend
 .include tests/cases/prbs7_src.sp
 vdd vdd 0 {vdd}
 * Photocurrent 2.5 uA / 317.5 uA (160 uA mean), 60 ps edges, two pattern periods from t0 = 1 ns

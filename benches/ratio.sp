@@ -4,16 +4,17 @@ abbey-peak ratio: bandwidth with the transformer over that with its inductors sh
 .include benches/frontend.sp
 vdd vdd 0 {vdd}
 * The product: tia with its transformer.
-xdut in out ibias vdd 0 tia
-xfe in out ibias vdd frontend
+xdut in out outref ibias vdd vdd 0 tia
+xfe in out outref ibias vdd frontend
 iph vdd in dc 160u ac 1
 * The same core, resistors and bias, with rl, d1 and g3 tied (both windings and their loss
 * shorted), fb tied to g3 as in tia.sp, and the same three 20 fF wire estimates on the one node.
 xsh ins outs ibiass n1 n1 n1 n1 vdd 0 tia_core
+xdccs ins outs outrefs ibiass vdd vcs vcs vdd 0 tia_dcc
 cws_rl n1 0 20f
 cws_d1 n1 0 20f
 cws_g3 n1 0 20f
-xfes ins outs ibiass vdd frontend
+xfes ins outs outrefs ibiass vdd frontend
 iphs vdd ins dc 160u ac 1
 .control
 set num_threads=1

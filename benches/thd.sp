@@ -2,8 +2,8 @@ abbey-peak thd: 315 uA pp at 200 MHz on 160 uA average; harmonics by benches/thd
 .include cells/tia_core.sp
 .include cells/tia.sp
 .include benches/frontend.sp
-xdut in out ibias vdd 0 tia
-xfe in out ibias vdd frontend
+xdut in out outref ibias vdd vdd 0 tia
+xfe in out outref ibias vdd frontend
 vdd vdd 0 {vdd}
 
 * Swing (A pp) and frequency of the photocurrent. `make sweeps` sets them with --at, and thd.py

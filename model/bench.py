@@ -27,16 +27,31 @@ def environment():
         raise Fail(f"{missing} is not set: run the model through signoff")
 
 
-def simulate_blocks(root, workdir, header, netlist, caps):
+def simulate_whole(root, workdir, header, netlist):
+    """The whole circuit's run: its settled levels (blocks.SETTLED) and its .ac (f, h)."""
+    run("whole", blocks.whole(root, header, netlist), workdir)
+    values = read_values(os.path.join(workdir, "whole.log"))
+    missing = [n for n in blocks.SETTLED if not np.isfinite(values.get(f"settled_{n}", np.nan))]
+    if missing:
+        raise Fail(f"whole: no settled {', '.join(missing)} in its log")
+    settled = {n: values[f"settled_{n}"] for n in blocks.SETTLED}
+    table = read_table(os.path.join(workdir, "whole.txt"))
+    if "h" not in table or "frequency" not in table:
+        raise Fail("whole: the run file lacks its columns")
+    return settled, np.real(table["frequency"]), table["h"]
+
+
+def simulate_blocks(root, workdir, header, netlist, caps, settled):
     """Each block's run in signal order; a block's DC input and its sweep come from the run
-    before it. Returns per block its .ac, .noise and DC transfer and its operating point."""
+    before it, the levels that it holds from `settled`. Returns per block its .ac, .noise and
+    DC transfer and its operating point."""
     results = []
     source_dc = blocks.PHOTOCURRENT
     sweep = (source_dc - AMPLITUDE, source_dc + AMPLITUDE, SWEEP_POINTS)
     for k, (name, net_in, net_out, _, _) in enumerate(blocks.STAGES):
         folder = os.path.join(workdir, name)
         os.makedirs(folder, exist_ok=True)
-        run(name, blocks.deck(k, root, header, netlist, caps, source_dc, sweep), folder)
+        run(name, blocks.deck(k, root, header, netlist, caps, source_dc, sweep, settled), folder)
 
         # Read the run's files; a missing column fails like a missing file.
         op = read_values(os.path.join(folder, name + ".log"))
@@ -62,7 +77,12 @@ def main():
     workdir, header, netlist = environment()
     caps = wire_caps(netlist)
     print(f"model: {len(caps)} extracted capacitors on the core's nets", flush=True)
-    runs = simulate_blocks(root, workdir, header, netlist, caps)
+
+    # Settle the whole circuit first, since the CG run holds its levels.
+    settled, f_whole, h_whole = simulate_whole(root, workdir, header, netlist)
+    print("model: settled " + ", ".join(f"{n} = {v:.4f} V" for n, v in settled.items()),
+          flush=True)
+    runs = simulate_blocks(root, workdir, header, netlist, caps, settled)
 
     # Fit each block's response and multiply them out.
     total, figures = None, {}
@@ -101,11 +121,7 @@ def main():
     figures.update(model_eye_mv=gap * 1e3, model_swing_mv=swing * 1e3, eye_pct=100 * gap / swing)
 
     # Compare with the whole circuit on transistors.
-    run("whole", blocks.whole(root, header, netlist), workdir)
-    whole = read_table(os.path.join(workdir, "whole.txt"))
-    if "h" not in whole or "frequency" not in whole:
-        raise Fail("whole: the run file lacks its columns")
-    _, bw_tr, _ = response.band(np.real(whole["frequency"]), whole["h"])
+    _, bw_tr, _ = response.band(f_whole, h_whole)
     figures["transistor_bw_ghz"] = bw_tr / 1e9
     figures["bw_err_pct"] = 100 * abs(bw - bw_tr) / bw_tr
     return figures

@@ -9,10 +9,17 @@ STAGES = [
       "cpad in 0 100f",
       "xcg in rl d1 vbn vcg vdd 0 tia_cg",
       "xtf rl d1 g3 tia_tf",
+      # The CG run carries tia_dcc, because Mc sinks part of M1's current. Mc's gate (vcm) and
+      # the sensed output are held at the whole circuit's settled levels, since the loop crosses
+      # over below 200 kHz and stands still at these frequencies. vc is left on the integrator.
+      "xdcc in out outref ibias vdd vc vcm vdd 0 tia_dcc",
+      "vgate vcm 0 dc {vc:.9g}",
+      "vsense out 0 dc {out:.9g}",
       "cwrl rl 0 {wire}",
       "cwd1 d1 0 {wire}",
-      "cwg3 g3 0 {wire}"],
-     ["xcg.", "xtf.", "xbias."]),
+      "cwg3 g3 0 {wire}",
+      "cwmc in 0 10f"],
+     ["xcg.", "xtf.", "xbias.", "xdcc."]),
     ("cs1", "g3", "d3",
      ["xcs1 g3 g3 d3 vdd 0 tia_cs1"],
      ["xcs1."]),
@@ -27,6 +34,9 @@ STAGES = [
 
 BIAS = ["iref vdd ibias 100u",
         "xbias ibias vbn vbs vcg vbno vbno vdd 0 tia_bias"]
+
+# Levels of the whole circuit's operating point that the block runs hold: vc (Mc's gate) and out.
+SETTLED = {"vc": "v(xdut.vc)", "out": "v(out)"}
 
 # Nets that the core joins outside its blocks: fb on g3, vss on ground.
 JOINED = {"fb": "g3", "vss": "0"}
@@ -58,14 +68,15 @@ def wires(caps, present):
     return lines
 
 
-def deck(k, root, header, netlist, caps, source_dc, sweep):
+def deck(k, root, header, netlist, caps, source_dc, sweep, settled):
     """Deck of stage k loaded by the next stage: operating point, .ac of the output over the
-    input, .noise, and the DC transfer over `sweep` (low, high, points)."""
+    input, .noise, and the DC transfer over `sweep` (low, high, points). `settled` holds the
+    whole circuit's levels named in SETTLED."""
     name, net_in, net_out, _, _ = STAGES[k]
     lines = []
     for stage in STAGES[k:k + 2]:
         lines += stage[3]
-    lines = [ln.format(iph=source_dc, wire=WIRE) for ln in lines]
+    lines = [ln.format(iph=source_dc, wire=WIRE, **settled) for ln in lines]
     if k > 0:
         lines.insert(0, f"vin {net_in} 0 dc {source_dc:.9g} ac 1")
     source = "iph" if k == 0 else "vin"
@@ -93,12 +104,16 @@ def deck(k, root, header, netlist, caps, source_dc, sweep):
 
 
 def whole(root, header, netlist):
-    """Deck of the whole circuit (tia.sp over the core) for the transistors' .ac."""
+    """Deck of the whole circuit (tia.sp over the core): its settled levels (SETTLED, echoed as
+    settled_<name>) and the transistors' .ac."""
     return "\n".join(
         ["model comparison: the whole circuit", f".include {header}", f".include {netlist}",
          f".include {root}/cells/tia.sp", f".include {root}/benches/frontend.sp",
-         "xdut in out ibias vdd 0 tia", "xfe in out ibias vdd frontend",
+         "xdut in out outref ibias vdd vdd 0 tia", "xfe in out outref ibias vdd frontend",
          "vdd vdd 0 {vdd}", f"iph vdd in dc {PHOTOCURRENT:g} ac 1",
-         ".control", "set num_threads=1", "ac dec 50 1e6 20e9",
+         ".control", "set num_threads=1", "op",
+         *[f"let settled_{n} = {v}" for n, v in SETTLED.items()],
+         *[f'echo "settled_{n} = $&settled_{n}"' for n in SETTLED],
+         "ac dec 50 1e6 20e9",
          "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
          "let h = v(out)", "wrdata whole.txt h", ".endc", ".end", ""])

@@ -226,10 +226,21 @@ def test_wires_join_and_ground():
     assert lines == ["cx0 d3 d4 1e-15", "cx2 d3 0 3e-15", "cx3 g3 0 4e-15"]
 
 
+SETTLED = {"vc": 0.81, "out": 0.52}
+
+
 def test_deck_loads_each_block_with_the_next_stage():
-    d = blocks.deck(1, "/r", "h.spice", "n.spice", [], 0.9, (0.8, 1.0, 5))
+    d = blocks.deck(1, "/r", "h.spice", "n.spice", [], 0.9, (0.8, 1.0, 5), SETTLED)
     assert "xcs1 g3 g3 d3 vdd 0 tia_cs1" in d and "xcs2 d3 d4 vdd 0 tia_cs2" in d
     assert "tia_sf" not in d and "vin g3 0 dc 0.9 ac 1" in d
+
+
+def test_cg_deck_holds_mc_at_the_settled_levels():
+    print("deck: the CG run carries tia_dcc with vcm and out on the settled levels")
+    d = blocks.deck(0, "/r", "h.spice", "n.spice", [], 160e-6, (0, 320e-6, 5), SETTLED)
+    assert "xdcc in out outref ibias vdd vc vcm vdd 0 tia_dcc" in d
+    assert "vgate vcm 0 dc 0.81" in d and "vsense out 0 dc 0.52" in d
+    assert "xdcc." in blocks.STAGES[0][4]
 
 
 def fake_run(garble):
@@ -260,7 +271,37 @@ def fake_run(garble):
 def test_a_missing_or_garbled_block_run_fails(tmp_path, monkeypatch, garble):
     monkeypatch.setattr(bench, "run", fake_run(garble))
     with pytest.raises(spice.Fail):
-        bench.simulate_blocks(str(ROOT), str(tmp_path), "h.spice", "n.spice", [])
+        bench.simulate_blocks(str(ROOT), str(tmp_path), "h.spice", "n.spice", [], SETTLED)
+
+
+def fake_whole(log):
+    """A stand-in for ngspice that writes the whole circuit's log and .ac."""
+    def run(name, deck, folder):
+        f = np.logspace(6, 10, 20)
+        with open(os.path.join(folder, name + ".log"), "w") as out:
+            out.write(log)
+        with open(os.path.join(folder, "whole.txt"), "w") as out:
+            out.write(" frequency h h\n" + "".join(f" {x:.6e} 1.0 0.0\n" for x in f))
+    return run
+
+
+def test_whole_run_reads_the_settled_levels(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "run", fake_whole("settled_vc = 0.81\nsettled_out = 0.52\n"))
+    settled, f, h = bench.simulate_whole(str(ROOT), str(tmp_path), "h.spice", "n.spice")
+    assert settled == pytest.approx(SETTLED)
+    assert len(f) == len(h) == 20
+
+
+@pytest.mark.parametrize("log", [
+    "settled_out = 0.52\n",
+    "settled_vc = nan\nsettled_out = 0.52\n",
+    "settled_vc = Error: no such vector\nsettled_out = 0.52\n",
+])
+def test_whole_run_without_a_settled_level_fails(tmp_path, monkeypatch, log):
+    print("whole: a missing or unread settled level fails")
+    monkeypatch.setattr(bench, "run", fake_whole(log))
+    with pytest.raises(spice.Fail):
+        bench.simulate_whole(str(ROOT), str(tmp_path), "h.spice", "n.spice")
 
 
 def test_bench_fails_outside_signoff():
