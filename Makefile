@@ -20,7 +20,7 @@ SIGNOFF ?= signoff
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
-BENCHES := ac margins noise noiseparts thd power prbs loop biasloop ratio model
+BENCHES := ac margins noise noiseparts thd power prbs loop biasloop ratio dccloop dccrange dccmode model
 CONFIGS := $(filter-out %.limits.toml signoff/tia.toml,$(wildcard signoff/*.toml)) signoff/tia.toml
 GDS     := build/layout/tia_core.gds
 
@@ -58,7 +58,7 @@ cases: $(VENV)/ready
 # A failed run is recorded, not fatal, so that the record shows it.
 CROSSINGS := ss_cold_rc_low ff_cold_rc_high ss_hot_rc_low
 CORNERS   := tt,ss_hot,ss_cold,ff_cold,ff_hot
-SHORTEST  := ac margins noise thd loop biasloop power
+SHORTEST  := ac margins noise thd loop biasloop power dccloop dccrange dccmode
 crossings: layout
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for c in $(CROSSINGS); do \

@@ -2,12 +2,18 @@ abbey-peak ac: transimpedance, bandwidth, peaking, stage gains and DC levels
 .include cells/tia_core.sp
 .include cells/tia.sp
 .include benches/frontend.sp
-xdut in out outref ibias vdd vdd 0 tia
+xdut in out outref ibias den vdd 0 tia
 xfe in out outref ibias vdd frontend
 vdd vdd 0 {vdd}
+ven den 0 {vdd}
 iph vdd in dc 160u ac 1
 .control
 set num_threads=1
+* vectors of both modes, made before the first analysis so that every plot sees them
+let zt_all = vector(2)
+let bw_all = vector(2)
+let peak_all = vector(2)
+let j = 0
 op
 * levels of the DC plan and the supply current, reference included
 let d1_v = v(xdut.d1)
@@ -24,47 +30,70 @@ echo "d4_v = $&d4_v"
 echo "out_v = $&out_v"
 echo "vbn_v = $&vbn_v"
 echo "idd_ma = $&idd_ma"
-ac dec 50 1e6 20e9
-* Zt from the one output vector: at 10 MHz (a grid point), the first fall through Zt - 3 dB
-* (interpolated in log frequency), and the largest value from 10 MHz up to that crossing.
-let f = real(frequency)
-let zdb = vdb(out)
-let n = length(f)
-let k0 = 0
-while f[k0] < 10e6*0.9999
-  let k0 = k0 + 1
-end
-let zt_dbohm = zdb[k0]
-* Stage gains at 10 MHz: d1 in ohm (1 A ac), then CS1, CS2 and the follower.
-let zt1_ohm = mag(v(xdut.d1))[k0]
-let a_cs1 = mag(v(xdut.xcore.d3)/v(xdut.g3))[k0]
-let a_cs2 = mag(v(xdut.xcore.d4)/v(xdut.xcore.d3))[k0]
-let a_sf = mag(v(out)/v(xdut.xcore.d4))[k0]
-echo "zt1_ohm = $&zt1_ohm"
-echo "a_cs1 = $&a_cs1"
-echo "a_cs2 = $&a_cs2"
-echo "a_sf = $&a_sf"
-let lim = zt_dbohm - 3
-let k = k0
-let zmax = zt_dbohm
-while k < n - 1
-  if zdb[k + 1] < lim
-    break
+* Zt with the loop running, then in mode 0 (dcc_en low, Mc held at S + 160 uA), which must keep
+* the transimpedance, bandwidth and peaking of the first release
+foreach mode run hold
+  if j > 0
+    alter ven dc=0
   end
-  let k = k + 1
-  if zdb[k] > zmax
-    let zmax = zdb[k]
+  ac dec 50 1e6 20e9
+
+  * Zt from the one output vector: at 10 MHz (a grid point), the first fall through Zt - 3 dB
+  * (interpolated in log frequency), and the largest value from 10 MHz up to that crossing.
+  let f = real(frequency)
+  let zdb = vdb(out)
+  let n = length(f)
+  let k0 = 0
+  while f[k0] < 10e6*0.9999
+    let k0 = k0 + 1
   end
+  let zt0 = zdb[k0]
+
+  * Stage gains at 10 MHz with the loop running: d1 in ohm (1 A ac), then CS1, CS2 and the
+  * follower
+  if j = 0
+    let zt1_ohm = mag(v(xdut.d1))[k0]
+    let a_cs1 = mag(v(xdut.xcore.d3)/v(xdut.g3))[k0]
+    let a_cs2 = mag(v(xdut.xcore.d4)/v(xdut.xcore.d3))[k0]
+    let a_sf = mag(v(out)/v(xdut.xcore.d4))[k0]
+    echo "zt1_ohm = $&zt1_ohm"
+    echo "a_cs1 = $&a_cs1"
+    echo "a_cs2 = $&a_cs2"
+    echo "a_sf = $&a_sf"
+  end
+  let lim = zt0 - 3
+  let k = k0
+  let zmax = zt0
+  while k < n - 1
+    if zdb[k + 1] < lim
+      break
+    end
+    let k = k + 1
+    if zdb[k] > zmax
+      let zmax = zdb[k]
+    end
+  end
+  if k >= n - 1
+    echo "ac: no -3 dB crossing below 20 GHz in mode $mode"
+    quit 1
+  end
+  let fr = (lim - zdb[k])/(zdb[k + 1] - zdb[k])
+  let zt_all[j] = zt0
+  let bw_all[j] = exp(ln(f[k]) + fr*(ln(f[k + 1]) - ln(f[k])))/1e9
+  let peak_all[j] = zmax - zt0
+  let j = j + 1
 end
-if k >= n - 1
-  echo "ac: no -3 dB crossing below 20 GHz"
-  quit 1
-end
-let fr = (lim - zdb[k])/(zdb[k + 1] - zdb[k])
-let bw_ghz = exp(ln(f[k]) + fr*(ln(f[k + 1]) - ln(f[k])))/1e9
-let peak_db = zmax - zt_dbohm
+let zt_dbohm = zt_all[0]
+let bw_ghz = bw_all[0]
+let peak_db = peak_all[0]
+let zt_hold_dbohm = zt_all[1]
+let bw_hold_ghz = bw_all[1]
+let peak_hold_db = peak_all[1]
 echo "zt_dbohm = $&zt_dbohm"
 echo "bw_ghz = $&bw_ghz"
 echo "peak_db = $&peak_db"
+echo "zt_hold_dbohm = $&zt_hold_dbohm"
+echo "bw_hold_ghz = $&bw_hold_ghz"
+echo "peak_hold_db = $&peak_hold_db"
 .endc
 .end

@@ -63,10 +63,12 @@ foreach iavg 25u 160u 1m
     let k = k - 1
   end
 
-  * Read the margin there; |T| < 1 everywhere cannot ring (180), a latch reads 0
+  * Read the margin there. The loop must hold the working point, so |T(0)| < 1 (a loop that has
+  * latched with Mc at a rail) reads 0 degrees, as does positive feedback at DC.
   if kc < 0
-    let pm = 180
+    let pm = 0
     let fc = 0
+    echo "dccloop: |T| never falls through 1 at $iavg A, the loop does not hold the working point"
   else
     let fr = (0 - tdb[kc])/(tdb[kc + 1] - tdb[kc])
     let fc = exp(ln(f[kc]) + fr*(ln(f[kc + 1]) - ln(f[kc])))/1e3

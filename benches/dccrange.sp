@@ -17,6 +17,10 @@ compose averages values 25e-6 1e-3
 compose peaks values 25e-6 157.5e-6
 let j = 0
 foreach point lo hi
+
+  * Start each end from a fresh circuit: an operating point searched from the state that a
+  * transient leaves lands on a false solution
+  reset
   let iavg = averages[j]
   alter iph dc=$&iavg
 
@@ -66,17 +70,9 @@ foreach point lo hi
   let ref_noise = onoise_total*1e3
   echo "outref_noise_mv_$point = $&ref_noise"
 
-  let j = j + 1
-end
-
-* Short THD at each end: 5 ns, then the 8 periods that dccrange.py transforms. The transients
-* come last, because an operating point after a transient can start from its final state and
-* land on a false solution.
-let j = 0
-foreach point lo hi
+  * Short THD: 5 ns, then the 8 periods that dccrange.py transforms
   let iavg = averages[j]
   let ipk = peaks[j]
-  alter iph dc=$&iavg
   alter @iph[sin] = [ $&iavg $&ipk 200e6 ]
   tran 5p 45n 0 5p
   linearize v(out)

@@ -29,8 +29,8 @@ xrch2 sch1 sch2 sky130_fd_pr__res_generic_po w=2 l=20
 xrch3 sch2 sch3 sky130_fd_pr__res_generic_po w=2 l=20
 xrch4 sch3 vss sky130_fd_pr__res_generic_po w=2 l=20
 
-* out's low-pass before the integrator: 100 kohm and 0.3 pF, corner ~5 MHz
-xrs out outf vss sky130_fd_pr__res_high_po w=0.35 l=100
+* out's low-pass before the integrator: 30 kohm into 0.3 pF and the pair's gate, corner ~5 MHz
+xrs out outf vss sky130_fd_pr__res_high_po w=0.35 l=30
 xcs outf vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * integrator tail: 1/128 of pb (w/l 0.5 against 64), ~0.8 uA; off in mode 0
@@ -38,9 +38,11 @@ xmtp ptg enb pb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xmtu ptg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt ts ptg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pair: 20 um / 2 um in weak inversion, gm ~ 11 uS a side; its well on the tail node
-xmia na outref ts vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
-xmib nb outf ts vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
+* pair: 80 um / 4 um in weak inversion, gm ~ 13 uS a side. Its offset is out - outref, so it is
+* sized for ~1.5 mV of sigma. The wells sit at vdd: their body effect lifts the tail node, which
+* keeps the pair saturated above the mirror diodes at ss_hot.
+xmia na outref ts vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17.4 pd=1.16 ps=42.32
+xmib nb outf ts vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17.4 pd=1.16 ps=42.32
 
 * loads and the symmetric output: long mirrors in strong inversion, so their mismatch refers to
 * the input at a third of their own offset. The outref side reaches vc through the pfet mirror,
@@ -52,15 +54,17 @@ xmn4 vc nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2
 xmp3 np np vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp4 vc np vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Ci: 16 pF at vc, to vss like Mc's source, so supply ripple does not reach Mc's gate
+* Ci: 16 pF at vc, to vss like Mc's source, so supply ripple does not reach Mc's gate. With
+* gm ~ 13 uS and Zt x Gm_c of 1-2.5, the loop crosses over at 40-180 kHz.
 xci vc vss sky130_fd_pr__cap_mim_m3_1 w=88 l=88
 
 * hold switch: vc to vhold in mode 0, so that enabling starts from Mc at S + 160 uA
 xmhn vc enb vhold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmhp vc en vhold vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* outref: Rd4's copy, 24 of its units in series on one reference unit (100 uA, gate filtered
-* like vbs), drops what Rd4 does at M4's design current (24 x Iref)
+* outref: Rd4's copy, 22 of its units in series on one reference unit (100 uA, gate filtered
+* like vbs), drops what Rd4 does at 22 x Iref. The loop so holds M4 8% under its 24 x Iref, which
+* lifts out ~50 mV, so that a fall of 0.25 mA faster than the loop keeps out above 0.2 V at ss_cold.
 xrr1 vdd r1 vss sky130_fd_pr__res_high_po w=4 l=1.85
 xrr2 r1 r2 vss sky130_fd_pr__res_high_po w=4 l=1.85
 xrr3 r2 r3 vss sky130_fd_pr__res_high_po w=4 l=1.85
@@ -82,9 +86,7 @@ xrr18 r17 r18 vss sky130_fd_pr__res_high_po w=4 l=1.85
 xrr19 r18 r19 vss sky130_fd_pr__res_high_po w=4 l=1.85
 xrr20 r19 r20 vss sky130_fd_pr__res_high_po w=4 l=1.85
 xrr21 r20 r21 vss sky130_fd_pr__res_high_po w=4 l=1.85
-xrr22 r21 r22 vss sky130_fd_pr__res_high_po w=4 l=1.85
-xrr23 r22 r23 vss sky130_fd_pr__res_high_po w=4 l=1.85
-xrr24 r23 rc vss sky130_fd_pr__res_high_po w=4 l=1.85
+xrr22 r21 rc vss sky130_fd_pr__res_high_po w=4 l=1.85
 xmrc rc vbsr vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
 * 5 pF from rc to vdd: 6 kohm and 5 pF filter the unfiltered reference unit above ~5 MHz, and rc

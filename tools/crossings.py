@@ -10,7 +10,8 @@ import tomllib
 
 RUN = "build/crossings"
 RECORD = "doc/crossings.md"
-BENCHES = ["ac", "margins", "noise", "thd", "loop", "biasloop", "power"]
+BENCHES = ["ac", "margins", "noise", "thd", "loop", "biasloop", "power", "dccloop", "dccrange",
+           "dccmode"]
 
 # Figures shown beside the rows, by bench
 EXTRA = [
@@ -21,9 +22,13 @@ EXTRA = [
     ("ac", "d1_v", "d1 (V)"),
     ("ac", "in_v", "in (V)"),
     ("ac", "out_v", "out (V)"),
-    ("margins", "sat_m1_iph_lo_v", "M1 margin at 2.5 uA (V)"),
-    ("margins", "sat_m2_iph_lo_v", "M2 margin at 2.5 uA (V)"),
+    ("margins", "sat_m1_iph_lo_v", "M1 margin at a 2.5 uA bit (V)"),
+    ("margins", "sat_m2_iph_lo_v", "M2 margin at a 2.5 uA bit (V)"),
     ("margins", "sat_m6_v", "M6 margin (V)"),
+    ("margins", "sat_mc_1ma_v", "Mc margin at 1 mA + S (V)"),
+    ("margins", "standing_share_ma", "Standing share S in Mc (mA)"),
+    ("dccloop", "fc_khz_25u", "Cancellation loop crossover at 25 uA (kHz)"),
+    ("dccloop", "fc_khz_1m", "Cancellation loop crossover at 1 mA (kHz)"),
 ]
 
 
@@ -68,6 +73,32 @@ def printed_figure(found, where, bench, key):
     return value
 
 
+def judged_rows(specs, rows, names):
+    """Table lines of the specs as signoff judged them at each crossing, the misses, and the
+    specs that no crossing judged."""
+    lines, missed, absent = [], [], []
+    for spec in specs:
+        judged = {name: rows[name].get(spec["about"]) for name in names}
+        if not any(judged.values()):
+            absent.append(spec)
+            continue
+        first = next(item for item in judged.values() if item)
+        cells = []
+        for name in names:
+            item = judged[name]
+            if not item:
+                cells.append("not run")
+                continue
+            word = item["status"].split(" ")[0]
+            cells.append(f"{item['value']} ({word})")
+            if word != "met":
+                missed.append(f"{spec['name']} at {name} ({item['value']} {item['unit']}, "
+                              f"{item['limit']})")
+        lines.append(f"| {spec['name']} | {first['limit']} | {first['unit']} | "
+                     + " | ".join(cells) + " |")
+    return lines, missed, absent
+
+
 def command(args):
     try:
         return subprocess.run(args, capture_output=True, text=True, check=True).stdout.strip()
@@ -80,6 +111,9 @@ def main():
         lock = tomllib.load(handle)
     with open("crossings/tia.toml", "rb") as handle:
         crossings = tomllib.load(handle)["corner"]
+    with open("signoff/tia.toml", "rb") as handle:
+        locked = {spec["name"] for spec in lock["spec"]}
+        own = [spec for spec in tomllib.load(handle).get("spec", []) if spec["name"] not in locked]
     names = [corner["name"] for corner in crossings]
     corners = [corner["name"] for corner in lock["corner"]]
 
@@ -110,10 +144,11 @@ def main():
            "Edit the script and rerun the command, never this file.", "",
            "The locked corners pair slow transistors with high resistors and capacitors, and "
            "fast transistors with low ones. The crossings below pair them the other way. Each "
-           "block's shortest bench (ac, margins, noise, thd, loop, biasloop and power) is run once at "
-           "each crossing, outside CI, with the extracted core (the layout key of tia_core in "
-           "signoff/tia.toml) and the lumped transformer; the margins and biasloop benches build "
-           "the core from its leaf schematics. "
+           f"block's shortest bench ({', '.join(BENCHES[:-1])} and {BENCHES[-1]}) is run once at "
+           "each crossing, outside CI, with the cancellation loop on, the extracted core (the "
+           "layout key of tia_core in signoff/tia.toml), the schematic of tia_dcc and the lumped "
+           "transformer; the margins and biasloop benches build the core from its leaf "
+           "schematics. "
            "The configuration is crossings/tia.toml, which adds the crossings to "
            "signoff/tia.toml, so that every row status below is signoff's own.", "",
            "## Run", "",
@@ -134,26 +169,8 @@ def main():
     out += ["", "## Locked rows", "",
             "| Row | Limit | Unit | " + " | ".join(names) + " |",
             "|---|---|---|" + "---|" * len(names)]
-    missed, absent = [], []
-    for spec in lock["spec"]:
-        judged = {name: rows[name].get(spec["about"]) for name in names}
-        if not any(judged.values()):
-            absent.append(spec)
-            continue
-        first = next(item for item in judged.values() if item)
-        cells = []
-        for name in names:
-            item = judged[name]
-            if not item:
-                cells.append("not run")
-                continue
-            word = item["status"].split(" ")[0]
-            cells.append(f"{item['value']} ({word})")
-            if word != "met":
-                missed.append(f"{spec['name']} at {name} ({item['value']} {item['unit']}, "
-                              f"{item['limit']})")
-        out.append(f"| {spec['name']} | {first['limit']} | {first['unit']} | "
-                   + " | ".join(cells) + " |")
+    lines, missed, absent = judged_rows(lock["spec"], rows, names)
+    out += lines
     notes = []
     if missed:
         notes.append("These locked rows would be missed at the crossings: "
@@ -181,6 +198,19 @@ def main():
     notes.append("Not judged at the crossings: " + ", ".join(reasons) + ".")
     for note in notes:
         out += [""] + textwrap.wrap(note, 100)
+
+    # The project's own rows of the cancellation loop, as signoff judged them
+    out += ["", "## Rows of the cancellation loop", "",
+            "These rows are the project's own (signoff/tia.toml), not locked.", "",
+            "| Row | Limit | Unit | " + " | ".join(names) + " |",
+            "|---|---|---|" + "---|" * len(names)]
+    lines, own_missed, own_absent = judged_rows(own, rows, names)
+    out += lines
+    out += [""] + textwrap.wrap(
+        ("These rows would be missed at the crossings: " + "; ".join(own_missed) + "."
+         if own_missed else "No row of the cancellation loop would be missed at the crossings.")
+        + (" Not judged at the crossings: " + ", ".join(spec["name"] for spec in own_absent)
+           + "." if own_absent else ""), 100)
 
     # Other figures of the same runs
     out += ["", "## Other figures", "",
@@ -211,7 +241,8 @@ def main():
             prose = line and not line.startswith(("|", "#"))
             handle.write("\n".join(textwrap.wrap(line, 100)) if prose else line)
             handle.write("\n")
-    print(f"crossings: wrote {RECORD}" + (f"; missed: {len(missed)}" if missed else ""))
+    print(f"crossings: wrote {RECORD}"
+          + (f"; missed: {len(missed) + len(own_missed)}" if missed or own_missed else ""))
 
 
 if __name__ == "__main__":
