@@ -11,10 +11,10 @@ xmp0 pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=1.
 xmp1 vcg pd vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
 xmpt ptail pd vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
 
-* vcg: one finger of M1 at ~90 uA (I1/24) over 5.2 kohm, so in sits near 0.45 V and Mc, beside M2,
+* vcg: one finger of M1 at ~90 uA (I1/24) over 5.7 kohm, so in sits near 0.5 V and Mc, beside M2,
 * has room for its source resistor
 xm1v vcg vcg inv vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xrv inv vss vss sky130_fd_pr__res_high_po w=1 l=14.7
+xrv inv vss vss sky130_fd_pr__res_high_po w=1 l=16
 
 * M3 replica: one finger of M3 over 8 x Rs3 (4 units in series) at I3/8; x3r is d1's target
 xrs3r1 vdd s3r1 sky130_fd_pr__res_generic_po w=2 l=12.5

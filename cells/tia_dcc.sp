@@ -8,26 +8,27 @@ xmi1n enb dcc_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd
 xmi2p en enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmi2n en enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* Mc: 16 fingers of M2's 5 um / 0.3 um over Rc = 125 ohm (4 x 500 ohm). Up to 1.4 mA at about
-* M2's current density; Rc drops ~0.17 V there and cuts Mc's noise at in to ~8 pA/rtHz.
+* Mc: 16 fingers of M2's 5 um / 0.3 um over Rc = 100 ohm (4 x 400 ohm). Up to 1.4 mA at about
+* M2's current density; Rc drops ~0.14 V there, which leaves Mc 50 mV of VDS - Vdsat at ss, 1.7 V,
+* 0 C with low resistors, and cuts Mc's noise at in to ~9 pA/rtHz.
 xmc in vcm sc vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22
-xrc1 sc vss sky130_fd_pr__res_generic_po w=2 l=20
-xrc2 sc vss sky130_fd_pr__res_generic_po w=2 l=20
-xrc3 sc vss sky130_fd_pr__res_generic_po w=2 l=20
-xrc4 sc vss sky130_fd_pr__res_generic_po w=2 l=20
+xrc1 sc vss sky130_fd_pr__res_generic_po w=2 l=16
+xrc2 sc vss sky130_fd_pr__res_generic_po w=2 l=16
+xrc3 sc vss sky130_fd_pr__res_generic_po w=2 l=16
+xrc4 sc vss sky130_fd_pr__res_generic_po w=2 l=16
 
 * reference: one unit of the core's reference diode into a pfet diode of 16 x 4 um / 1 um
 xmrb pb ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.86
 
-* hold bias for mode 0: one finger of Mc over 16 x Rc at 1/16 of S + 160 uA (4 of pb's 16
-* units, 25 uA), so that vhold makes Mc sink ~0.4 mA
-xmph vhold pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.16
+* hold bias for mode 0: one finger of Mc over 16 x Rc at 1/16 of S + 160 uA (5 of pb's 16
+* units, 31 uA), so that vhold makes Mc sink ~0.5 mA
+xmph vhold pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=5.74 ps=5.74
 xmch vhold vhold sch vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=5.58 ps=5.58
-xrch1 sch sch1 sky130_fd_pr__res_generic_po w=2 l=20
-xrch2 sch1 sch2 sky130_fd_pr__res_generic_po w=2 l=20
-xrch3 sch2 sch3 sky130_fd_pr__res_generic_po w=2 l=20
-xrch4 sch3 vss sky130_fd_pr__res_generic_po w=2 l=20
+xrch1 sch sch1 sky130_fd_pr__res_generic_po w=2 l=16
+xrch2 sch1 sch2 sky130_fd_pr__res_generic_po w=2 l=16
+xrch3 sch2 sch3 sky130_fd_pr__res_generic_po w=2 l=16
+xrch4 sch3 vss sky130_fd_pr__res_generic_po w=2 l=16
 
 * out's low-pass before the integrator: 30 kohm into 0.3 pF and the pair's gate, corner ~5 MHz
 xrs out outf vss sky130_fd_pr__res_high_po w=0.35 l=30

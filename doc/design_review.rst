@@ -3,7 +3,9 @@ abbey-peak design review
 
 Every failing case that the design reviews raised against abbey-peak, with its severity, what
 answers it and the test or run that covers it. R1-R9 come from the review of the plan, F1-F5
-from the review of the first cut, and S1 from a second reading of the plan's sign-off structure.
+from the review of the first cut, S1 from a second reading of the plan's sign-off structure, G1
+and G2 from the review of the first release, and D1-D4 from the review of the cancellation loop's
+plan.
 Severity: high (a binding row fails or the chain dies), medium (a check or budget would not hold,
 or a row would be judged wrongly), low (a statement to make, no row at risk).
 
@@ -119,3 +121,51 @@ run" means ``make crossings`` as recorded in doc/crossings.md.
        the operating point; row startup (locked)
      - row startup at every corner; a scratch copy with Cc at 2 nF read 131% (note 'Supply-ramp
        check read 5% before the bias had settled')
+   * - G1
+     - On a fresh clone ``make sim`` fails: no layout, and the Python packages came only from
+       ``.ci/run``
+     - medium
+     - The Makefile makes build/venv with numpy, scipy, gdstk, matplotlib and pytest, puts it
+       first on PATH for every recipe (signoff's post scripts too), and ``make sim`` draws the
+       layout first. ``.ci/run`` only checks the machine's tools and calls ``make test``
+     - a fresh clone with an empty HOME, ``make sim`` and then ``make test`` (the README names
+       the run)
+   * - G2
+     - The drawn core's corners and row were the project's own (three corners)
+     - low
+     - signoff/tia_core.toml includes the locked tia_core.limits.toml (the five corners and
+       zt_core) and keeps only its cell, bench and fault
+     - signoff's lock check on signoff/tia_core.toml; row zt_core at the five corners
+   * - D1
+     - At 25 uA a plain Mc would have to sink a negative current, so the loop would lose the
+       working point at the low end of the range
+     - high
+     - M2 gives 7 of its 25 fingers to Mc, which carries a standing share S (0.22-0.46 mA over
+       the corners, sigma 57 uA under mismatch at tt) plus the average; mode 0 holds Mc at
+       ~0.5 mA (note 'Standing share down to 75 uA at ff_hot, and Mc's headroom at a crossing')
+     - dccrange at 25 uA at every corner (rows dcc_*_lo, the offset within 10 mV) and
+       dcc_offset_mismatch (10 samples, 3 sigma); the margins bench prints S
+       (standing_share_ma)
+   * - D2
+     - Mc's noise, headroom and capacitance budgets cannot all hold with in at 0.35-0.38 V
+     - high
+     - in raised ~0.12 V by the vcg replica's resistor (5.7 kohm); Mc is 16 of M2's fingers over
+       Rc = 100 ohm; M2 and Mc are counted together in the noise rows
+     - row dcc_mc_headroom (margins bench, Mc at 1 mA + S, at least 50 mV, every corner); rows
+       noise and dcc_noise_hi
+   * - D3
+     - outref would be noisier than out (0.9 mV rms)
+     - medium
+     - 5 pF from the Rd4 copy's node to vdd, the copy's current source and the follower copy's
+       sink on an RC-filtered gate, 2 pF on outref (note 'outref noise of 0.203 mV at ff_hot')
+     - rows dcc_outref_noise_lo and dcc_outref_noise_hi (dccrange), every corner
+   * - D4
+     - A fall of the average faster than the loop drives out to the rail, and dccmode only
+       stepped upward
+     - high
+     - dccmode steps down as well as up. The loop holds out ~50 mV higher (22-unit Rd4 copy, note
+       'A fall of 0.25 mA took out below 0.2 V at ss') so that falls up to 0.25 mA keep out
+       inside 0.2-1.2 V; the large fall recovers without latching
+     - rows dcc_settle, dcc_out_min, dcc_out_max, dcc_recovery and dcc_recovery_offset
+       (dccmode), every corner; stability_dcc reads 0 degrees for a latched loop (note 'A
+       latched cancellation loop read 180 degrees of margin')

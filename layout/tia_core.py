@@ -351,10 +351,10 @@ def alternate(a, b, fingers):
 
 # tia_cg with its replicas from tia_bias (xm1v, xm1r, xmsr, the RL copy, Rv)
 M1_FINGERS, M1_W, M1_L = 24, 4, 0.15
-M2_FINGERS, M2_W, M2_L = 20, 5, 0.3
+M2_FINGERS, M2_W, M2_L = 18, 5, 0.3
 RL_UNITS, RL_W, RL_L = 3, 2, 5.45
 RLCOPY_UNITS = 8
-RV_W, RV_L = 1, 14.7
+RV_W, RV_L = 1, 16
 # in's tracks reach past the d1 and rl lanes to the left edge
 IN_REACH = 4.1
 

@@ -32,13 +32,20 @@ LEAVES = """* The cells of bench biasloop
 xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3
 .ends
 """
+DCC = """
+* tia_dcc: DC photocurrent cancellation loop and reference output
+.subckt tia_dcc in out outref ibias dcc_en vc vcm vdd vss
+xmc in vcm sc vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16
+.ends tia_dcc
+"""
 NOISE = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Rows : 1\n"
 
 # Printed figures of each bench at tt; the other corners add 1% a step, but for the Rf loop
 PRINTED = {
     "ac": {"d1_v": 1.069, "in_v": 0.376, "d3_v": 1.042, "d4_v": 1.167, "out_v": 0.513,
            "vbn_v": 0.847, "idd_ma": 7.02, "zt1_ohm": 348.0, "a_cs1": 0.786, "a_cs2": 2.224,
-           "a_sf": 0.864, "zt_dbohm": 54.41, "bw_ghz": 1.703, "peak_db": 0.011},
+           "a_sf": 0.864, "zt_dbohm": 54.41, "bw_ghz": 1.703, "peak_db": 0.011,
+           "zt_hold_dbohm": 54.38, "bw_hold_ghz": 1.698, "peak_hold_db": 0.012},
     "noise": {"irn_ua": 1.071, "onoise_uv": 557.8},
     "thd": {"thd_pct": 0.446, "hd2_out_pct": 0.441, "hd2_d3_pct": 0.086, "hd2_d4_pct": 0.574,
             "fund_out_mvpp": 165.1},
@@ -49,9 +56,42 @@ PRINTED = {
     "biasloop": {"loop_gain_dc_db": 36.9, "loop_phase_dc_deg": 0, "loop_gain_max_db": 36.9,
                  "loop_fc_mhz": 128.7, "pm_deg": 66.57},
     "ratio": {"bw_tf_ghz": 1.704, "bw_short_ghz": 0.955, "bw_ratio": 1.784},
+    "margins": {"sat_m1_v": 0.31, "sat_mc_1ma_v": 0.121, "ic_1ma_ma": 1.27,
+                "standing_share_ma": 0.274},
+    "dccloop": {"loop_gain_dc_db_25u": 59.59, "pm_deg_25u": 84.54, "fc_khz_25u": 109.6,
+                "loop_gain_dc_db_160u": 61.75, "pm_deg_160u": 83.12, "fc_khz_160u": 137.8,
+                "loop_gain_dc_db_1m": 64.44, "pm_deg_1m": 80.52, "fc_khz_1m": 190.3,
+                "pm_deg": 80.52},
+    "dccrange": {"offset_mv_lo": 0.2225, "out_v_lo": 0.5, "irn_ua_lo": 1.062,
+                 "out_noise_mv_lo": 0.4894, "outref_noise_mv_lo": 0.1217,
+                 "psr_out_1mhz_ua_per_mv_lo": 1.461, "psr_out_10mhz_ua_per_mv_lo": 1.588,
+                 "psr_out_100mhz_ua_per_mv_lo": 1.628, "psr_diff_1mhz_ua_per_mv_lo": 0.4726,
+                 "psr_diff_10mhz_ua_per_mv_lo": 0.5193, "psr_diff_100mhz_ua_per_mv_lo": 0.8201,
+                 "offset_mv_hi": 0.5667, "out_v_hi": 0.51, "irn_ua_hi": 1.107,
+                 "out_noise_mv_hi": 0.5055, "outref_noise_mv_hi": 0.1218,
+                 "psr_out_1mhz_ua_per_mv_hi": 1.353, "psr_out_10mhz_ua_per_mv_hi": 1.582,
+                 "psr_out_100mhz_ua_per_mv_hi": 1.631, "psr_diff_1mhz_ua_per_mv_hi": 0.4805,
+                 "psr_diff_10mhz_ua_per_mv_hi": 0.5468, "psr_diff_100mhz_ua_per_mv_hi": 0.8315,
+                 "zt_dbohm_lo": 52.82, "bw_ghz_lo": 1.99, "peak_db_lo": 1.044, "fl_khz_lo": 80.24,
+                 "thd_pct_lo": 0.138, "zt_dbohm_hi": 52.74, "bw_ghz_hi": 1.994, "peak_db_hi": 1.05,
+                 "fl_khz_hi": 185.5, "thd_pct_hi": 0.7746},
+    "dccmode": {"settle_us_mode_off": 0.12, "out_min_v_mode_off": 0.5443,
+                "out_max_v_mode_off": 0.5584, "offset_mv_mode_off": -13.46,
+                "settle_us_mode_on": 0.36, "out_min_v_mode_on": 0.5437,
+                "out_max_v_mode_on": 0.5584, "offset_mv_mode_on": 0.5235,
+                "settle_us_rise1": 6.42, "out_min_v_rise1": 0.5583, "out_max_v_rise1": 0.9738,
+                "offset_mv_rise1": 0.8173,
+                "settle_us_large_fall1": 7.1, "out_min_v_large_fall1": 0.1003,
+                "out_max_v_large_fall1": 0.5587, "offset_mv_large_fall1": 0.4572,
+                "settle_us": 6.42, "out_min_v": 0.5437, "out_max_v": 0.9738, "recovery_us": 7.1,
+                "recovery_offset_mv": 0.4572},
 }
 POSTED = {"thd": ["thd_pct", "hd2_out_pct", "hd2_d3_pct", "hd2_d4_pct", "fund_out_mvpp"],
-          "prbs": ["eye_mv", "eye_latency_ps", "swing_mv", "eye_pct"]}
+          "prbs": ["eye_mv", "eye_latency_ps", "swing_mv", "eye_pct"],
+          "dccrange": [f"{name}_{end}" for name in ["zt_dbohm", "bw_ghz", "peak_db", "fl_khz",
+                                                    "thd_pct"] for end in ["lo", "hi"]],
+          "dccmode": list(PRINTED["dccmode"])}
+SCHEMATIC_BENCHES = {"biasloop", "margins"}
 
 
 def write(path, text):
@@ -69,10 +109,11 @@ def status_table(rows):
 def build_run(root):
     """A whole signoff run of tia and tia_core under root/build/signoff, model not measured."""
     limits = datasheet.tomllib.loads((ROOT / datasheet.LIMITS).read_text())
+    own = datasheet.tomllib.loads((ROOT / datasheet.CONFIG).read_text())["spec"]
     corners = [c["name"] for c in limits["corner"]]
     run = root / datasheet.RUN_TIA
     values, status = ["row,where,value,unit,netlist"], []
-    for row in limits["spec"]:
+    for row in limits["spec"] + own:
         bench, name = row["figure"].split(".")
         stretch = " (stretch)" if row.get("stretch") else ""
         if bench == "model":
@@ -100,15 +141,16 @@ def build_run(root):
                      if name not in POSTED.get(bench, [])]
             posted = [f"{name} = {figures[name] * scale:g}" for name in POSTED.get(bench, [])]
             write(folder / "run.log", NOISE + "\n".join(lines) + "\n")
-            write(folder / "cells.spice", LEAVES if bench == "biasloop" else EXTRACTED)
+            cells = LEAVES if bench in SCHEMATIC_BENCHES else EXTRACTED
+            write(folder / "cells.spice", cells + DCC)
             if posted:
                 write(folder / "post.log", "\n".join(posted) + "\n")
     core = root / datasheet.RUN_CORE
-    write(core / "values.csv", "row,where,value,unit,netlist\nzt_core,tt,54.0,dBohm,layout\n"
-                               "zt_core,ss_hot,54.8,dBohm,layout\nzt_core,ff_hot,51.4,dBohm,layout\n")
+    write(core / "values.csv", "row,where,value,unit,netlist\n" + "".join(
+        f"zt_core,{corner},{54.0 - 0.5 * k},dBohm,layout\n" for k, corner in enumerate(corners)))
     write(core / "table.md", status_table(
         [("Transimpedance of the core alone at 10 MHz, transformer ports tied", "met")]))
-    for corner in ["tt", "ss_hot", "ff_hot"]:
+    for corner in corners:
         write(core / "core" / corner / "run.log", NOISE + "zt_dbohm = 54.0\n")
         write(core / "core" / corner / "cells.spice", EXTRACTED)
 
@@ -153,8 +195,9 @@ def build_sweeps(root, bits=127, per_ui=16):
 
 @pytest.fixture
 def tree(tmp_path):
-    for name in [datasheet.LIMITS, datasheet.CORE_CONFIG, datasheet.TEMPLATE]:
-        write(tmp_path / name, (ROOT / name).read_text())
+    for path in [ROOT / datasheet.TEMPLATE] + sorted((ROOT / "signoff").glob("*.toml")):
+        name = path.relative_to(ROOT)
+        write(tmp_path / name, path.read_text())
     write(tmp_path / "README.md", f"# x\n\n{datasheet.BEGIN}\nold\n{datasheet.END}\n\nafter\n")
     build_run(tmp_path)
     build_sweeps(tmp_path)
@@ -183,10 +226,37 @@ def test_whole_run(tree):
     assert "| model_bw | Model bandwidth against the transistors' at the same corner | at most 10 " \
            "| % | not measured |" in sheet
     assert "so signoff reads model_bw and eye_model as not measured" in sheet
-    assert "0.513 to 0.5335 V" in sheet
+    assert "0.5 to 0.5335 V" in sheet
     assert "at tt and ff_cold" in sheet
+    assert "| stability_dcc | Phase margin of the DC photocurrent cancellation loop, worst over " \
+           "25 uA to 1 mA | at least 45 | deg | 80.52 | 81.33 | 82.13 | 82.94 | 83.74 | " \
+           "extracted core, schematic tia_dcc | met |" in sheet
+    assert "| ss_hot | 1 mA | 65.08 | 192.2 | 81.33 |" in sheet
+    assert "| dcc_offset_lo | Offset, mean of out - outref, 25 uA average | -10 to 10 | mV | " \
+           "0.2225 |" in sheet
+    assert "| dcc_mc_headroom | Mc's VDS - Vdsat at 1 mA + S | at least 0.05 | V | 0.121 | " \
+           "0.1222 | 0.1234 | 0.1246 | 0.1258 | schematic | met |" in sheet
+    assert "| dcc_offset_mismatch | Offset at 25 uA under mismatch, mean and 3 sigma | -10 to 10 " \
+           "| mV | tt, 3sigma of 10 samples | 0.218 | 0.227 |" in sheet
+    assert "| Large fall 1 of the average | Least out (V) | 0.1003 | 0.1013 |" in sheet
+    assert "| hold_bw | -3 dB bandwidth with dcc_en low, 160 uA | at least 1.2 | GHz | 1.698 |" \
+        in sheet
+    assert "| Supply ripple of out less outref at 100 MHz, referred to in (uA/mV) | 1 mA | " \
+           "0.8315 |" in sheet
+    assert "| Standing share S in Mc (mA) | 25 uA | 0.274 |" in sheet
+    assert "| out at 1 mA average (V) | 0.51 |" in sheet
     readme = (tree / "README.md").read_text()
     assert readme.startswith("# x\n\n" + datasheet.BEGIN + "\n| Row | Limit | Worst |")
+    own, after = readme.split("The project's own rows for the cancellation loop")
+    assert "| Phase margin of the DC photocurrent cancellation loop, worst over 25 uA to 1 mA | " \
+           "at least 45 | 80.52 | deg | tt |" in own
+    assert "dcc_" not in own and "Offset, mean of out - outref" not in own
+    assert "| Offset, mean of out - outref, 1 mA average | -10 to 10 | 0.5894 | mV | ff_hot | " \
+           "0.5667 | 0.5894 | extracted core, schematic tia_dcc | met |" in after
+    assert "| Transimpedance at 10 MHz with dcc_en low, 160 uA | at least 50 | 54.38 | dBohm | " \
+           "tt |" in after
+    assert 'The view "extracted core, schematic tia_dcc" is the extracted core with tia_dcc from ' \
+           "its schematic beside it, because tia_dcc is not drawn yet." in after
     assert readme.endswith(f"Generated by tools/datasheet.py from the {RUN}.\n"
                            f"{datasheet.END}\n\nafter\n")
     for path in datasheet.PLOTS.values():
@@ -229,15 +299,72 @@ def test_known_values_give_known_table(tmp_path):
         "| zt | Zt | at least 50 | dBohm | 54.41 | 51.81 | extracted | met |"
 
 
+def test_project_row_with_min_and_max(tmp_path):
+    samples = '"tt, 3sigma of 10 samples"'
+    write(tmp_path / "values.csv", "row,where,value,unit,netlist\n"
+                                   "dcc_offset,tt,3.0,mV,schematic\n"
+                                   "dcc_offset,ff_hot,-8.0,mV,schematic\n"
+                                   f"dcc_offset_mismatch,{samples},4.2,mV,schematic\n"
+                                   f"dcc_offset_mismatch,{samples},-9.1,mV,schematic\n"
+                                   "dcc_low_cutoff,tt,490,kHz,schematic\n"
+                                   "dcc_low_cutoff,ff_hot,40,kHz,schematic\n")
+    for corner in ["tt", "ff_hot"]:
+        write(tmp_path / "dccrange" / corner / "cells.spice", EXTRACTED + DCC)
+    specs = [
+        {"name": "dcc_offset", "figure": "dccrange.offset_mv_lo", "min": -10, "max": 10,
+         "unit": "mV", "about": "Offset"},
+        {"name": "dcc_offset_mismatch", "figure": "dccrange.offset_mv_lo", "min": -10, "max": 10,
+         "unit": "mV", "samples": 10, "statistic": "3sigma", "about": "Offset under mismatch"},
+        {"name": "dcc_low_cutoff", "figure": "dccrange.fl_khz_lo", "min": 20, "max": 500,
+         "unit": "kHz", "about": "Low cut-off"},
+    ]
+    status = {spec["about"]: "met on the schematic" for spec in specs}
+    values = datasheet.read_values(tmp_path / "values.csv")
+    rows = datasheet.judged_rows(specs, ["tt", "ff_hot"], values, status, tmp_path)
+    view = "extracted core, schematic tia_dcc"
+    assert datasheet.readme_table(rows).splitlines()[2:] == [
+        f"| Offset | -10 to 10 | -8 | mV | ff_hot | -8 | 3 | {view} | met |",
+        f"| Offset under mismatch | -10 to 10 | -9.1 | mV | tt, 3sigma of 10 samples | -9.1 | 4.2 "
+        f"| {view} | met |",
+        f"| Low cut-off | 20 to 500 | 490 | kHz | tt | 40 | 490 | {view} | met |",
+    ]
+    assert datasheet.corner_table(rows[2:], ["tt", "ff_hot"]).splitlines()[2] == \
+        f"| dcc_low_cutoff | Low cut-off | 20 to 500 | kHz | 490 | 40 | {view} | met |"
+
+
 @pytest.mark.parametrize("order", [(1.0, 2.0, 3.0), (3.0, 2.0, 1.0)])
 def test_worst_by_direction_in_both_orders(order):
     places = ["a", "b", "c"]
     values = dict(zip(places, order))
     least = min(places, key=values.get)
     greatest = max(places, key=values.get)
-    for limit, expected in [({"min": 0}, (1.0, least)), ({"max": 9}, (3.0, greatest))]:
+    for limit, expected in [({"min": 0}, (1.0, least)), ({"max": 9}, (3.0, greatest)),
+                            ({"min": 0.5, "max": 9}, (1.0, least)),
+                            ({"min": -9, "max": 3.5}, (3.0, greatest))]:
         row = {"spec": {"name": "r", **limit}, "values": values}
         assert datasheet.worst(row) == expected
+
+
+@pytest.mark.parametrize("bounds", [(-9.1, 4.2), (4.2, -9.1)])
+def test_worst_of_two_bounds_in_both_orders(bounds):
+    where = "tt, 3sigma of 10 samples"
+    for limit, expected in [({"min": -10}, -9.1), ({"max": 10}, 4.2),
+                            ({"min": -10, "max": 10}, -9.1), ({"min": -20, "max": 5}, 4.2)]:
+        row = {"spec": {"name": "r", "samples": 10, **limit}, "where": where,
+               "bounds": list(bounds)}
+        assert datasheet.worst(row) == (expected, where)
+
+
+@pytest.mark.parametrize("text,expected", [
+    (EXTRACTED, "extracted"),
+    (EXTRACTED + DCC, "extracted core, schematic tia_dcc"),
+    (LEAVES + DCC, "schematic"),
+    (EXTRACTED + DCC.replace("* tia_dcc: DC photocurrent cancellation loop and reference output",
+                             "* tia_dcc, extracted by Magic"), "extracted"),
+])
+def test_view_of_the_cells(tmp_path, text, expected):
+    write(tmp_path / "cells.spice", text)
+    assert datasheet.view(tmp_path) == expected
 
 
 def test_figures_of_a_log(tmp_path):
@@ -358,6 +485,78 @@ def test_garbled_log_in_run_fails(tree):
     path = tree / datasheet.RUN_TIA / "loop" / "tt" / "run.log"
     path.write_text(path.read_text() + "pm_deg = ?\n")
     refused(tree, "'?' is not a number")
+
+
+@pytest.mark.parametrize("bench,corner,log,name", [
+    ("dccloop", "ss_hot", "run.log", "pm_deg_1m"),
+    ("dccloop", "tt", "run.log", "fc_khz_25u"),
+    ("dccrange", "ff_cold", "run.log", "psr_diff_100mhz_ua_per_mv_hi"),
+    ("dccrange", "tt", "run.log", "out_v_lo"),
+    ("dccrange", "ss_cold", "run.log", "out_noise_mv_hi"),
+    ("dccmode", "ss_cold", "post.log", "out_min_v_large_fall1"),
+    ("dccmode", "ff_hot", "post.log", "offset_mv_mode_off"),
+    ("margins", "ff_hot", "run.log", "standing_share_ma"),
+])
+def test_missing_dcc_figure_fails(tree, bench, corner, log, name):
+    path = tree / datasheet.RUN_TIA / bench / corner / log
+    lines = path.read_text().splitlines(True)
+    path.write_text("".join(line for line in lines if not line.startswith(f"{name} =")))
+    refused(tree, f"{bench}/{corner}: no figure {name}")
+
+
+def test_dccmode_without_events_fails(tree):
+    (tree / datasheet.RUN_TIA / "dccmode" / "tt" / "post.log").unlink()
+    refused(tree, "dccmode/tt: no figure named settle_us_*")
+
+
+def test_dccmode_with_other_events_fails(tree):
+    path = tree / datasheet.RUN_TIA / "dccmode" / "ff_cold" / "post.log"
+    path.write_text(path.read_text() + "settle_us_fall1 = 2.5\n")
+    refused(tree, "dccmode/ff_cold: the events mode_off, mode_on, rise1, large_fall1, fall1 are not")
+
+
+def test_missing_dcc_bench_run_fails(tree):
+    folder = tree / datasheet.RUN_TIA / "dccloop" / "ff_hot"
+    for path in folder.iterdir():
+        path.unlink()
+    folder.rmdir()
+    refused(tree, "dccloop/ff_hot/cells.spice is missing")
+
+
+def test_missing_project_row_fails(tree):
+    path = tree / datasheet.RUN_TIA / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(True)
+                            if not line.startswith("dcc_offset_hi,")))
+    refused(tree, "row dcc_offset_hi is missing from")
+
+
+def test_dcc_margin_not_the_least_fails(tree):
+    path = tree / datasheet.RUN_TIA / "dccloop" / "ss_cold" / "run.log"
+    lines = path.read_text().splitlines(True)
+    path.write_text("".join("pm_deg_160u = 60\n" if line.startswith("pm_deg_160u =") else line
+                            for line in lines))
+    refused(tree, "dccloop/ss_cold: pm_deg is not the least of pm_deg_25u, pm_deg_160u, pm_deg_1m")
+
+
+def test_config_without_the_lock_fails(tree):
+    path = tree / datasheet.CONFIG
+    path.write_text(path.read_text().replace('include = "signoff/tia.limits.toml"', ""))
+    refused(tree, "does not include signoff/tia.limits.toml")
+
+
+def test_project_rows_out_of_place_fail():
+    limits = datasheet.tomllib.loads((ROOT / datasheet.LIMITS).read_text())
+    locked = dict(limits["spec"][0])
+    with pytest.raises(datasheet.DatasheetError, match="repeats the locked rows zt"):
+        datasheet.own_rows({"spec": [locked]}, limits)
+    with pytest.raises(datasheet.DatasheetError, match="has no \\[\\[spec\\]\\] row of its own"):
+        datasheet.own_rows({}, limits)
+    twin = {"name": "dcc_twin", "figure": "ac.zt_dbohm", "min": 50, "about": locked["about"]}
+    with pytest.raises(datasheet.DatasheetError, match="share the about text"):
+        datasheet.own_rows({"spec": [twin]}, limits)
+    stray = {"spec": {"name": "dcc_noise_mid"}, "bench": "noise"}
+    with pytest.raises(datasheet.DatasheetError, match="on bench noise, which no table"):
+        datasheet.dcc_tables([stray], ["tt"])
 
 
 def test_missing_readme_marker_fails(tree):

@@ -65,7 +65,10 @@ def test_known_settling_and_range(tmp_path):
     assert figs["out_min_v"] == pytest.approx(first["fall2"], abs=1e-5)   # large fall left out
     assert figs["out_min_v_large_fall1"] == pytest.approx(first["large_fall1"], abs=1e-5)
     assert figs["recovery_us"] == pytest.approx(settle(9e-6, -0.45) * 1e6, abs=0.05)
-    assert figs["recovery_offset_mv"] == pytest.approx(2.0, abs=0.01)
+    # out less outref over the last 5 us, where the large fall has not quite relaxed
+    tail = KICK["large_fall1"] * TAU["large_fall1"] / 5e-6 * (
+        np.exp(-55e-6 / TAU["large_fall1"]) - np.exp(-60e-6 / TAU["large_fall1"]))
+    assert figs["recovery_offset_mv"] == pytest.approx(2.0 + 1e3 * tail, abs=0.01)
 
 
 def test_worst_in_either_order(tmp_path):

@@ -11,6 +11,7 @@ import tomllib
 from pathlib import Path
 
 LIMITS = "signoff/tia.limits.toml"
+CONFIG = "signoff/tia.toml"
 CORE_CONFIG = "signoff/tia_core.toml"
 RUN_TIA = "build/signoff/tia/spec"
 RUN_CORE = "build/signoff/tia_core/spec"
@@ -27,6 +28,7 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 NETLISTS = {"schematic", "layout"}
 LOGS = ["run.log", "command.log", "post.log"]
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+DCC_CELL = "tia_dcc"
 
 # Levels and figures printed beside the rows, by bench
 LEVELS = [
@@ -35,6 +37,8 @@ LEVELS = [
     ("ac", "d3_v", "d3 (V)"),
     ("ac", "d4_v", "d4 (V)"),
     ("ac", "out_v", "out (V)"),
+    ("dccrange", "out_v_lo", "out at 25 uA average (V)"),
+    ("dccrange", "out_v_hi", "out at 1 mA average (V)"),
     ("ac", "vbn_v", "vbn (V)"),
     ("ac", "idd_ma", "Supply current (mA)"),
     ("power", "p_mw", "Power (mW)"),
@@ -71,6 +75,21 @@ SWEEP_COLUMNS = {
 }
 EYE_KEYS = ["ui_s", "t0_s", "latency_s", "eye_mv", "eye_pct", "swing_mv", "bits"]
 RUN_KEYS = ["commit", "dirty", "date", "signoff", "worst_thd_corner", "failed"]
+
+# The cancellation loop's averages, by the suffix of the benches' figures
+DCC_LOOP_POINTS = [("25u", "25 uA"), ("160u", "160 uA"), ("1m", "1 mA")]
+DCC_ENDS = [("lo", "25 uA"), ("hi", "1 mA")]
+
+# The project's own rows of the cancellation loop, by the benches that give them
+DCC_TABLES = {"dcc_range": ["dccrange", "margins"], "dcc_mode": ["dccmode"], "dcc_hold": ["ac"]}
+
+# Figures printed beside the rows at both ends of the range, and S at the low end
+DCC_PRINTED = [("out_noise_mv", "Noise at out, rms over 10 MHz to 1.2 GHz (mV)")] + [
+    (f"psr_{node}_{f}mhz_ua_per_mv", f"Supply ripple of {text} at {f} MHz, referred to in (uA/mV)")
+    for node, text in [("out", "out"), ("diff", "out less outref")] for f in (1, 10, 100)]
+DCC_BESIDE = [("margins", "standing_share_ma", "Standing share S in Mc (mA)", "25 uA")]
+DCC_EVENT_FIGURES = [("settle_us", "Settling to 1% (us)"), ("out_min_v", "Least out (V)"),
+                     ("out_max_v", "Largest out (V)"), ("offset_mv", "Final offset (mV)")]
 
 
 class DatasheetError(Exception):
@@ -112,6 +131,23 @@ def read_toml(path):
         return tomllib.loads(read_text(path))
     except tomllib.TOMLDecodeError as error:
         fail(f"{path}: {error}")
+
+
+def read_config(root, path):
+    """A configuration joined with the files it includes, the file alone, and what it includes."""
+    own = read_toml(Path(root) / path)
+    includes = own.get("include", [])
+    includes = [includes] if isinstance(includes, str) else includes
+    merged = {}
+    for name, part in [(name, read_toml(Path(root) / name)) for name in includes] + [(path, own)]:
+        for key, value in part.items():
+            if key == "include":
+                continue
+            if isinstance(value, list):
+                merged.setdefault(key, []).extend(value)
+            elif merged.setdefault(key, value) != value:
+                fail(f"{name} sets {key} again, to another value")
+    return merged, own, includes
 
 
 # Run inputs
@@ -180,7 +216,7 @@ def figure(figures, folder, name):
 
 
 def view(folder):
-    """The view a bench run simulated: the extracted core, or the leaf schematics."""
+    """The view a bench run simulated: the extracted core or the leaf schematics, and tia_dcc."""
     text = read_text(Path(folder) / "cells.spice")
     body, inside = [], False
     for line in text.splitlines():
@@ -191,7 +227,14 @@ def view(folder):
             break
         elif inside:
             body.append(line)
-    return "extracted" if any("sky130_fd_pr__" in line for line in body) else "schematic"
+    core = "extracted" if any("sky130_fd_pr__" in line for line in body) else "schematic"
+    if not re.search(rf"^\.subckt\s+{DCC_CELL}\s", text, re.M):
+        return core
+
+    # Tell tia_dcc's view by signoff's title line, because its schematic is flat like an extraction
+    drawn = re.search(rf"^\* {DCC_CELL}, extracted by ", text, re.M)
+    dcc = "extracted" if drawn else "schematic"
+    return core if dcc == core else f"{core} core, {dcc} {DCC_CELL}"
 
 
 # Rows as signoff judged them
@@ -249,19 +292,27 @@ def bench_view(run, bench, corner, netlist):
         return "model"
     seen = view(Path(run) / bench / corner)
     if netlist == "layout" and seen != "extracted":
-        fail(f"{run}/{bench}/{corner}: signoff reads layout, but cells.spice holds no extracted tia_core")
+        fail(f"{run}/{bench}/{corner}: signoff reads layout, but cells.spice holds the {seen}")
     return seen
 
 
+def margin(spec, value):
+    """How far a value lies inside the row's limits, negative outside, as signoff reckons it."""
+    sides = [value - spec["min"]] if "min" in spec else []
+    sides += [spec["max"] - value] if "max" in spec else []
+    if not sides:
+        fail(f"row {spec['name']} has neither min nor max")
+    return min(sides)
+
+
 def worst(row):
-    """The worst value and its place, by the row's direction."""
+    """The value with the least margin and its place; the first place wins a tie."""
     spec = row["spec"]
-    if row["spec"].get("samples"):
-        low, high = row["bounds"]
-        return (low if "min" in spec else high), row["where"]
-    items = list(row["values"].items())
-    pick = min if "min" in spec else max
-    place, value = pick(items, key=lambda item: item[1])
+    if spec.get("samples"):
+        items = [(row["where"], value) for value in row["bounds"]]
+    else:
+        items = list(row["values"].items())
+    place, value = min(items, key=lambda item: margin(spec, item[1]))
     return value, place
 
 
@@ -372,6 +423,110 @@ def loop_text(printed, corners):
                 f"180 deg.")
     return (f"|T| crosses 1 at {', '.join(crossings)}, where the margin is read at its last "
             f"crossing; elsewhere |T| stays below 1 and the bench reports 180 deg.")
+
+
+def dcc_loop_table(printed, corners):
+    """The cancellation loop at each average, and a check that its row takes the least margin."""
+    lines = []
+    for c in corners:
+        loop, where = printed["dccloop"][c], f"dccloop/{c}"
+        margins = []
+        for suffix, text in DCC_LOOP_POINTS:
+            gain = figure(loop, where, f"loop_gain_dc_db_{suffix}")
+            crossing = figure(loop, where, f"fc_khz_{suffix}")
+            margins.append(figure(loop, where, f"pm_deg_{suffix}"))
+            lines.append([c, text, fmt(gain), "none" if crossing == 0 else fmt(crossing),
+                          fmt(margins[-1])])
+        if not math.isclose(figure(loop, where, "pm_deg"), min(margins), rel_tol=1e-6):
+            fail(f"{where}: pm_deg is not the least of "
+                 f"{', '.join('pm_deg_' + suffix for suffix, _ in DCC_LOOP_POINTS)}")
+    return table(["Corner", "Average", "Loop gain at 1 Hz (dB)", "Crossover (kHz)",
+                  "Margin (deg)"], lines)
+
+
+def dcc_entries():
+    """(bench, name, label, average) of every figure that dcc_printed_table shows."""
+    entries = [("dccrange", f"{stem}_{suffix}", text, current)
+               for stem, text in DCC_PRINTED for suffix, current in DCC_ENDS]
+    return entries + DCC_BESIDE
+
+
+def dcc_printed_table(printed, corners):
+    lines = []
+    for bench, name, text, current in dcc_entries():
+        lines.append([text, current] + [fmt(figure(printed[bench][c], f"{bench}/{c}", name))
+                                        for c in corners])
+    return table(["Figure", "Average"] + corners, lines)
+
+
+def dcc_events(printed, corners):
+    """dccmode's figures of each event, the events in the order the tt log prints them."""
+    stem = DCC_EVENT_FIGURES[0][0]
+    found = {c: [name[len(stem) + 1:] for name in printed["dccmode"][c]
+                 if name.startswith(stem + "_")] for c in corners}
+    events = found[corners[0]]
+    if not events:
+        fail(f"dccmode/{corners[0]}: no figure named {stem}_*")
+    for c in corners:
+        if sorted(found[c]) != sorted(events):
+            fail(f"dccmode/{c}: the events {', '.join(found[c]) or 'none'} are not those of "
+                 f"dccmode/{corners[0]} ({', '.join(events)})")
+    lines = []
+    for event in events:
+        for name, text in DCC_EVENT_FIGURES:
+            lines.append([event_label(event), text]
+                         + [fmt(figure(printed["dccmode"][c], f"dccmode/{c}", f"{name}_{event}"))
+                            for c in corners])
+    return table(["Event", "Figure"] + corners, lines)
+
+
+def event_label(event):
+    if event in ("mode_off", "mode_on"):
+        return f"dcc_en to {0 if event == 'mode_off' else 1}"
+    match = re.fullmatch(r"(rise|fall|large_fall)(\d+)", event)
+    if match:
+        kind = match.group(1).replace("_", " ")
+        return f"{kind.capitalize()} {match.group(2)} of the average"
+    return event
+
+
+def own_rows(config, limits):
+    """The [[spec]] rows of signoff/tia.toml that the locked file does not hold."""
+    own = config.get("spec", [])
+    if not own:
+        fail(f"{CONFIG} has no [[spec]] row of its own")
+    locked = {spec["name"] for spec in limits["spec"]}
+    clash = [spec["name"] for spec in own if spec["name"] in locked]
+    if clash:
+        fail(f"{CONFIG} repeats the locked rows {', '.join(clash)}")
+    abouts = [spec.get("about", "") for spec in limits["spec"] + own]
+    twice = sorted({about for about in abouts if abouts.count(about) > 1})
+    if twice:
+        fail(f"rows share the about text '{twice[0]}', so table.md cannot tell them apart")
+    return own
+
+
+def dcc_tables(rows, corners):
+    """The project's own rows, sorted into the tables of DC cancellation by bench."""
+    tables = {key: [] for key in DCC_TABLES}
+    mismatch = []
+    for row in rows:
+        if row["spec"].get("samples"):
+            mismatch.append(row)
+            continue
+        keys = [key for key, benches in DCC_TABLES.items() if row["bench"] in benches]
+        if not keys:
+            fail(f"row {row['spec']['name']} of {CONFIG} is on bench {row['bench']}, which no "
+                 f"table of the datasheet shows")
+        tables[keys[0]].append(row)
+    for key, chosen in tables.items():
+        if not chosen:
+            fail(f"{CONFIG} has no row of its own on {' or '.join(DCC_TABLES[key])}")
+    out = {key: corner_table(chosen, corners) for key, chosen in tables.items()}
+    if not mismatch:
+        fail(f"{CONFIG} has no row of its own under mismatch")
+    out["dcc_mismatch"] = mismatch_table(mismatch)
+    return out
 
 
 def model_section(rows, corners, run):
@@ -653,13 +808,17 @@ def main(argv=None):
 
     # Read the limits and the run's rows
     limits = read_toml(root / LIMITS)
-    core_config = read_toml(root / CORE_CONFIG)
+    _, config, includes = read_config(root, CONFIG)
+    if LIMITS not in includes:
+        fail(f"{CONFIG} does not include {LIMITS}")
+    core_config, _, _ = read_config(root, CORE_CONFIG)
     corners = [c["name"] for c in limits["corner"]]
     core_corners = [c["name"] for c in core_config["corner"]]
     run, core_run = root / RUN_TIA, root / RUN_CORE
     say(f"reading {RUN_TIA}")
-    rows = judged_rows(limits["spec"], corners, read_values(run / "values.csv"),
-                       read_status(run / "table.md"), run)
+    found, status = read_values(run / "values.csv"), read_status(run / "table.md")
+    rows = judged_rows(limits["spec"], corners, found, status, run)
+    project_rows = judged_rows(own_rows(config, limits), corners, found, status, run)
     say(f"reading {RUN_CORE}")
     core_rows = judged_rows(core_config["spec"], core_corners,
                             read_values(core_run / "values.csv"),
@@ -667,9 +826,13 @@ def main(argv=None):
 
     # Read the figures that are not rows
     say("reading the benches' logs")
-    benches = {bench for bench, _, _ in LEVELS + BESIDE} | {"loop", "biasloop"}
-    printed = {bench: {c: read_figures(run / bench / c) for c in corners} for bench in benches}
-    out_levels = [figure(printed["ac"][c], f"ac/{c}", "out_v") for c in corners]
+    benches = {entry[0] for entry in LEVELS + BESIDE + dcc_entries()}
+    benches |= {"loop", "biasloop", "dccloop", "dccmode"}
+    printed = {bench: {c: read_figures(run / bench / c) for c in corners}
+               for bench in sorted(benches)}
+    out_levels = [figure(printed[bench][c], f"{bench}/{c}", name) for c in corners
+                  for bench, name in [("ac", "out_v"), ("dccrange", "out_v_lo"),
+                                      ("dccrange", "out_v_hi")]]
 
     # Read the sweeps
     say(f"reading {SWEEPS}")
@@ -704,12 +867,24 @@ def main(argv=None):
                 f"{fmt(eye['swing_mv'])} mV swing, over {int(eye['bits'])} bits"),
         "thd_corners": " and ".join(sweeps["thd_corners"]),
         "model": model_section(rows, corners, run),
+        "dcc_loop": dcc_loop_table(printed, corners),
+        "dcc_printed": dcc_printed_table(printed, corners),
+        "dcc_events": dcc_events(printed, corners),
+        **dcc_tables(project_rows, corners),
     }
     sheet = fill(template, values, root / TEMPLATE)
     header = (f"<!-- Generated by tools/datasheet.py (make datasheet) from {TEMPLATE}, the "
               f"{run_text} and the sweeps of {values['sweeps_run']}. Edit the template or the "
               f"generator and rerun, never this file. -->\n")
+    beside = sorted({view for row in rows + project_rows for view in row["views"]
+                     if view.endswith(f"core, schematic {DCC_CELL}")})
+    legend = "".join(f'The view "{view}" is the {view.split()[0]} core with {DCC_CELL} from its '
+                     f'schematic beside it, because {DCC_CELL} is not drawn yet.\n\n'
+                     for view in beside)
     readme_block = (readme_table(rows) + "\n\n"
+                    + f"The project's own rows for the cancellation loop, from {CONFIG}, are "
+                    + "judged by the same run.\n\n"
+                    + readme_table(project_rows) + "\n\n" + legend
                     + f"Generated by tools/datasheet.py from the {run_text}.")
     readme = splice(read_text(root / README), readme_block, root / README)
 

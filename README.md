@@ -1,18 +1,22 @@
 # abbey-peak
 
 abbey-peak is a transimpedance front end for the optical receiver of a 2.5 Gb/s NRZ link, in
-SKY130 at 1.8 V: a photodiode current (250 fF diode, 100 fF pad, 160 uA average) in, a voltage
-into 100 fF out, at least 50 dBohm flat to 1.2 GHz over 1.7-1.9 V and 0-85 C. Its bandwidth comes
-from transformer peaking in the load of the common-gate input stage: two equal coupled inductors
-(k = 0.64, Q = 8 at 1.2 GHz), one in series with the load resistor and one in series with the path
-to the next gate. Everything else is transistors, resistors and capacitors of the kit, biased from
-a 100 uA reference.
+SKY130 at 1.8 V: a photodiode current (250 fF diode, 100 fF pad, 25 uA to 1 mA average) in, a
+voltage into 100 fF out, at least 50 dBohm flat to 1.2 GHz over 1.7-1.9 V and 0-85 C. Its bandwidth
+comes from transformer peaking in the load of the common-gate input stage: two equal coupled
+inductors (k = 0.64, Q = 8 at 1.2 GHz), one in series with the load resistor and one in series with
+the path to the next gate. A DC photocurrent cancellation loop (tia_dcc) sinks the average
+photocurrent at the input, so the working point holds over the whole range, and gives a reference
+output (outref) at the zero-signal level of out for the next stage's threshold. A mode pin
+(dcc_en) can hold the loop at the first release's state. Everything else is transistors,
+resistors and capacitors of the kit, biased from a 100 uA reference.
 
-This release is the whole product: every block is transistors, the core (tia_core) is laid out by
-one gdstk script and passes DRC and LVS, every row of signoff/tia.toml is judged with the extracted
-core at the five locked corners, and a Python model, fitted from block runs at each corner, is held
-to the transistors' bandwidth. The datasheet (doc/datasheet.md) is the user guide, with the
-results at each corner, the typical curves and how to integrate the core.
+In this release every block is transistors. The core (tia_core) is laid out by one gdstk script
+and passes DRC and LVS, every row of signoff/tia.toml is judged with the extracted core at the five
+locked corners, and a Python model, fitted from block runs at each corner, is held to the
+transistors' bandwidth. tia_dcc is not drawn yet: every bench simulates it from its schematic
+beside the extracted core (signoff/pending lists its layout). The datasheet (doc/datasheet.md) is
+the user guide, with the results at each corner, the typical curves and how to integrate the IP.
 
 ## Block diagram
 
@@ -32,15 +36,46 @@ results at each corner, the typical curves and how to integrate the core.
    vbn --| M2 nfet (sink)            vss
            |
           vss
-  ibias (100 uA) -> tia_bias: NMOS mirror; replica loop (RL x 24, M1 / 24, M2 / 25 beside M3 / 8
+  ibias (100 uA) -> tia_bias: NMOS mirror; replica loop (RL x 24, M1 / 24, M2 / 18 beside M3 / 8
   with Rs3 x 8; pfet_01v8_lvt-input amplifier) sets vbn; RC filters on vbn and vbs; vcg from a
   replica of M1; MIM decoupling. fb is tied to g3 in tia.sp, outside the core (tia_core).
+
+  tia_dcc, beside the core in tia.sp, shares in, out and ibias with it:
+
+   out -- 30 kohm ---+---(+)                        vc                       in
+                     |       integrator              |                        |
+                  0.3 pF     pfet_01v8_lvt pair -----+--------+     vc --| Mc nfet (sink,
+                     |       80/4 um, ~1 uA tail     |        |           |  16 x 5 um)
+                    vss  +---(-)                   Ci 16 pF   |       Rc 125 ohm
+                         |                           |        |           |
+   outref (2 pF) --------+                          vss       |          vss
+                                                              |
+   dcc_en (weak pull-up) -> hold switch from vc to vhold -----+
+  outref: a copy of Rd4 (22 units in series) on one 100 uA unit, then a copy of the follower at
+  1/10, both on RC-filtered gates. vhold: a 1/16 copy of Mc at S + 160 uA (mode 0).
 ```
 
-Files: one block a file in cells/ (tia_bias, tia_cg, tia_tf, tia_cs1, tia_cs2, tia_sf, and the
-levels tia_core and tia); benches in benches/ (ac, margins, noise, noiseparts, thd, power, prbs,
-loop, biasloop, ratio, core, with thd.py, eye.py and core_leaves.sp, which the benches on the leaf
-schematics share); the model in model/ (its bench is model/bench.py); the layout script and its
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| in | input | Photodiode current (anode here, cathode at vdd), 25 uA to 1 mA average |
+| out | output | Output voltage, DC coupled, into 100 fF |
+| outref | output | Reference level: a replica of out's zero-signal level, into 100 fF |
+| ibias | input | 100 uA reference current, sourced into the pin |
+| dcc_en | input | 1.8 V CMOS, static: 1 (the default, by a weak pull-up inside) runs the loop; 0 holds Mc at S + 160 uA |
+| vdd | supply | 1.7 to 1.9 V |
+| vss | ground | Ground and substrate |
+
+The loop holds out at outref, within the offset of its integrator, from 25 uA to 1 mA of average
+photocurrent. Below its low cut-off (60 to 230 kHz over the corners and the range) the
+transimpedance falls away, so keep long runs of equal bits short. Mc carries a standing share S
+(0.22 to 0.46 mA over the corners) besides the average, so that it stays in regulation at 25 uA.
+
+Files: one block a file in cells/ (tia_bias, tia_cg, tia_tf, tia_cs1, tia_cs2, tia_sf, tia_dcc,
+and the levels tia_core and tia); benches in benches/ (ac, margins, noise, noiseparts, thd, power,
+prbs, loop, biasloop, ratio, core, dccloop, dccrange, dccmode, with thd.py, eye.py, dccrange.py,
+dccmode.py and core_leaves.sp, which the benches on the leaf schematics share); the model in model/ (its bench is model/bench.py); the layout script and its
 plot in layout/; the long sweeps' decks in sweeps/; gm/ID tables in tables/ (`make tables`); the
 PRBS stimulus generator, the writers of the crossings and sweeps records and the datasheet
 generator in tools/; the planted faults in tests/faults/; the datasheet (doc/datasheet.md, made
@@ -56,9 +91,10 @@ ss_cold, ff_cold and ff_hot, and over 10 mismatch samples at tt where stated. Bo
 ended in SIGNOFF PASS. doc/datasheet.md gives every figure at each corner, from the same run.
 
 The View column says what each figure simulates:
-- extracted: the core as Magic extracts it from layout/tia_core.py (capacitance only), with the
-  lumped transformer tia_tf and the wire estimates of tia.sp. signoff marks these rows "on the
-  schematic" because tia_tf, which is never drawn, is a schematic cell.
+- extracted core, schematic tia_dcc: the core as Magic extracts it from layout/tia_core.py
+  (capacitance only), with the lumped transformer tia_tf, the wire estimates of tia.sp and tia_dcc
+  from its schematic, since tia_dcc is not drawn yet. signoff marks these rows "on the schematic"
+  because tia_tf, which is never drawn, and tia_dcc are schematic cells.
 - schematic: stability_bias (the biasloop bench) opens the replica loop inside tia_core, so it
   builds the core from the leaf schematics, as do the margins and noiseparts benches.
 - model: the Python model of model/, fitted at each corner from block runs on the leaf schematics

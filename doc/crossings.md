@@ -5,19 +5,19 @@ and rerun the command, never this file.
 
 The locked corners pair slow transistors with high resistors and capacitors, and fast transistors
 with low ones. The crossings below pair them the other way. Each block's shortest bench (ac,
-margins, noise, thd, loop, biasloop and power) is run once at each crossing, outside CI, with the
-extracted core (the layout key of tia_core in signoff/tia.toml) and the lumped transformer; the
-margins and biasloop benches build the core from its leaf schematics. The configuration is
-crossings/tia.toml, which adds the crossings to signoff/tia.toml, so that every row status below is
-signoff's own.
+margins, noise, thd, loop, biasloop, power, dccloop, dccrange and dccmode) is run once at each
+crossing, outside CI, with the cancellation loop on, the extracted core (the layout key of tia_core
+in signoff/tia.toml), the schematic of tia_dcc and the lumped transformer; the margins and biasloop
+benches build the core from its leaf schematics. The configuration is crossings/tia.toml, which adds
+the crossings to signoff/tia.toml, so that every row status below is signoff's own.
 
 ## Run
 
 | Item | Value |
 |---|---|
 | Command | `make crossings` (`signoff sim crossings/tia.toml BENCHES --corner C --samples 0` at each crossing, and the margins bench at the five corners) |
-| Commit | 9f68cbc (clean) |
-| Date | 2026-12-23 02:31 UTC |
+| Commit | cc29b67 (with uncommitted changes) |
+| Date | 2026-12-23 05:37 UTC |
 | Tools | signoff 1.6c, ngspice-45 |
 
 ## Crossings
@@ -32,17 +32,20 @@ signoff's own.
 
 | Row | Limit | Unit | ss_cold_rc_low | ff_cold_rc_high | ss_hot_rc_low |
 |---|---|---|---|---|---|
-| zt | at least 50 | dBohm | 52.116 (met) | 56.242 (met) | 51.642 (met) |
-| bw | at least 1.2 | GHz | 2.0146 (met) | 1.4827 (met) | 1.8549 (met) |
-| peaking | at most 1.5 | dB | 1.1147 (met) | 0 (met) | 0.58043 (met) |
-| noise | at most 2 | uA | 1.1554 (met) | 1.0312 (met) | 1.2186 (met) |
-| thd | at most 3 | % | 0.38054 (met) | 0.36665 (met) | 0.23488 (met) |
-| power | at most 30 | mW | 12.928 (met) | 12.926 (met) | 12.318 (met) |
+| zt | at least 50 | dBohm | 52.376 (met) | 56.215 (met) | 51.82 (met) |
+| bw | at least 1.2 | GHz | 1.9959 (met) | 1.4576 (met) | 1.8366 (met) |
+| peaking | at most 1.5 | dB | 1.0323 (met) | 0 (met) | 0.51251 (met) |
+| noise | at most 2 | uA | 1.1055 (met) | 0.99582 (met) | 1.1861 (met) |
+| thd | at most 3 | % | 0.61589 (met) | 0.61333 (met) | 0.52249 (met) |
+| power | at most 30 | mW | 13.066 (met) | 12.769 (met) | 12.342 (met) |
 | stability | at least 45 | deg | 180 (met) | 180 (met) | 180 (met) |
-| stability_bias | at least 45 | deg | 69.246 (met) | 63.701 (met) | 71.159 (met) |
-| startup | at most 5 | % | 3.5953e-05 (met) | 0.0056271 (met) | 5.6222e-05 (met) |
+| stability_bias | at least 45 | deg | 67.916 (met) | 63.402 (met) | 70.116 (met) |
+| stability_dcc | at least 45 | deg | 81.627 (met) | 79.062 (met) | 82.934 (met) |
+| startup | at most 5 | % | 0.0003089 (met) | 6.1653e-05 (met) | 6.1143e-05 (met) |
 
 No locked row would be missed at the crossings.
+
+The run failed (signoff sim returned an error) at: ss_cold_rc_low. Its log is in build/crossings.
 
 The lock binds power at tt alone; its figure at the crossings is shown for comparison.
 
@@ -52,20 +55,59 @@ bw_mismatch (mismatch, at the typical corner), peaking_mismatch (mismatch, at th
 thd_mismatch (mismatch, at the typical corner), eye_model (bench model not run here), bw_ratio
 (bench ratio not run here).
 
+## Rows of the cancellation loop
+
+These rows are the project's own (signoff/tia.toml), not locked.
+
+| Row | Limit | Unit | ss_cold_rc_low | ff_cold_rc_high | ss_hot_rc_low |
+|---|---|---|---|---|---|
+| dcc_zt_lo | at least 50 | dBohm | 52.389 (met) | 56.227 (met) | 51.832 (met) |
+| dcc_bw_lo | at least 1.2 | GHz | 1.9955 (met) | 1.4567 (met) | 1.8363 (met) |
+| dcc_peaking_lo | at most 1.5 | dB | 1.032 (met) | 0 (met) | 0.51153 (met) |
+| dcc_noise_lo | at most 2 | uA | 1.0994 (met) | 0.98259 (met) | 1.1763 (met) |
+| dcc_thd_lo | at most 3 | % | 0.09797 (met) | 0.096648 (met) | 0.083516 (met) |
+| dcc_offset_lo | at least -10, at most 10 | mV | 1.128 (met) | 0.22462 (met) | 0.7623 (met) |
+| dcc_low_cutoff_lo | at least 20, at most 500 | kHz | 121.41 (met) | 98.289 (met) | 77.567 (met) |
+| dcc_outref_noise_lo | at most 0.2 | mV | 0.11186 (met) | 0.0986 (met) | 0.1148 (met) |
+| dcc_zt_hi | at least 50 | dBohm | 52.135 (met) | 56.165 (met) | 51.639 (met) |
+| dcc_bw_hi | at least 1.2 | GHz | 2.0005 (met) | 1.4607 (met) | 1.8397 (met) |
+| dcc_peaking_hi | at most 1.5 | dB | 1.0265 (met) | 0.0010921 (met) | 0.51184 (met) |
+| dcc_noise_hi | at most 2 | uA | 1.1373 (met) | 1.0149 (met) | 1.2144 (met) |
+| dcc_thd_hi | at most 3 | % | 0.52818 (met) | 0.60699 (met) | 0.47065 (met) |
+| dcc_offset_hi | at least -10, at most 10 | mV | 1.4543 (met) | 0.58945 (met) | 1.143 (met) |
+| dcc_low_cutoff_hi | at least 20, at most 500 | kHz | 148.45 (met) | 194.79 (met) | 113.74 (met) |
+| dcc_outref_noise_hi | at most 0.2 | mV | 0.11186 (met) | 0.0986 (met) | 0.1148 (met) |
+| dcc_mc_headroom | at least 0.05 | V | 0.03764 (missed) | 0.25563 (met) | 0.054405 (met) |
+| dcc_settle | at most 50 | us | 6.34 (met) | 6.38 (met) | 7.66 (met) |
+| dcc_out_min | at least 0.2 | V | 0.37848 (met) | 0.46866 (met) | 0.40925 (met) |
+| dcc_out_max | at most 1.2 | V | 0.81605 (met) | 1.1296 (met) | 0.82851 (met) |
+| dcc_recovery | at most 50 | us | 5.8 (met) | 7.36 (met) | 9.44 (met) |
+| dcc_recovery_offset | at least -10, at most 10 | mV | 1.1307 (met) | 0.22462 (met) | 0.7623 (met) |
+| hold_zt | at least 50 | dBohm | 52.113 (met) | 56.334 (met) | 51.785 (met) |
+| hold_bw | at least 1.2 | GHz | 2.0096 (met) | 1.4462 (met) | 1.8369 (met) |
+| hold_peaking | at most 1.5 | dB | 1.0241 (met) | 0 (met) | 0.50301 (met) |
+
+These rows would be missed at the crossings: dcc_mc_headroom at ss_cold_rc_low (0.03764 V, at least
+0.05). Not judged at the crossings: dcc_offset_mismatch.
+
 ## Other figures
 
 | Figure | ss_cold_rc_low | ff_cold_rc_high | ss_hot_rc_low |
 |---|---|---|---|
-| Bias loop phase margin (deg) | 69.246 | 63.701 | 71.159 |
-| Bias loop crossover (MHz) | 138.16 | 136.55 | 105.76 |
-| Bias loop gain at 1 Hz (dB) | 35.66 | 38.714 | 33.881 |
-| Rf loop gain, largest (dB) | -40.22 | -43.019 | -41.165 |
-| d1 (V) | 0.85575 | 1.2119 | 0.95816 |
-| in (V) | 0.26708 | 0.45387 | 0.31314 |
-| out (V) | 0.45404 | 0.56869 | 0.47131 |
-| M1 margin at 2.5 uA (V) | 0.40638 | 0.63318 | 0.44251 |
-| M2 margin at 2.5 uA (V) | 0.086731 | 0.3068 | 0.096634 |
-| M6 margin (V) | 0.26511 | 0.41972 | 0.23618 |
+| Bias loop phase margin (deg) | 67.916 | 63.402 | 70.116 |
+| Bias loop crossover (MHz) | 146.01 | 138.01 | 110.86 |
+| Bias loop gain at 1 Hz (dB) | 36.224 | 38.836 | 34.355 |
+| Rf loop gain, largest (dB) | -40.222 | -43.01 | -41.169 |
+| d1 (V) | 0.87417 | 1.2497 | 0.98483 |
+| in (V) | 0.33394 | 0.55089 | 0.38709 |
+| out (V) | 0.4804 | 0.63073 | 0.50546 |
+| M1 margin at a 2.5 uA bit (V) | 0.36487 | 0.56421 | 0.40185 |
+| M2 margin at a 2.5 uA bit (V) | 0.15648 | 0.40223 | 0.1735 |
+| M6 margin (V) | 0.30476 | 0.46376 | 0.27999 |
+| Mc margin at 1 mA + S (V) | 0.03764 | 0.25563 | 0.054405 |
+| Standing share S in Mc (mA) | 0.31637 | 0.12435 | 0.21674 |
+| Cancellation loop crossover at 25 uA (kHz) | 139.02 | 110.06 | 86.268 |
+| Cancellation loop crossover at 1 mA (kHz) | 173.68 | 233.55 | 130.77 |
 
 ## Saturation margin of the bias devices
 
@@ -76,11 +118,11 @@ at every corner and crossing (architecture, DC plan).
 
 | Where | Kind | sat_bias_min_v (V) | sat_min_v (V) |
 |---|---|---|---|
-| tt | corner | 0.17161 | 0.21291 |
-| ss_hot | corner | 0.1507 | 0.13454 |
-| ss_cold | corner | 0.15708 | 0.17138 |
-| ff_cold | corner | 0.17237 | 0.19102 |
-| ff_hot | corner | 0.1777 | 0.1815 |
-| ss_cold_rc_low | crossing | 0.092404 | 0.093355 |
-| ff_cold_rc_high | crossing | 0.20949 | 0.31692 |
-| ss_hot_rc_low | crossing | 0.10188 | 0.10425 |
+| tt | corner | 0.17182 | 0.29838 |
+| ss_hot | corner | 0.052502 | 0.15152 |
+| ss_cold | corner | 0.098793 | 0.17952 |
+| ff_cold | corner | 0.17256 | 0.27197 |
+| ff_hot | corner | 0.18846 | 0.26257 |
+| ss_cold_rc_low | crossing | 0.12048 | 0.16357 |
+| ff_cold_rc_high | crossing | 0.20966 | 0.41298 |
+| ss_hot_rc_low | crossing | 0.14524 | 0.18161 |
