@@ -144,14 +144,20 @@ in the datasheet.
 
 ## Use
 
-Needs: ngspice (45), Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT`, python3 with
-numpy and scipy (gdstk and matplotlib for the layout, pytest for the tests), make, and `signoff`,
-the project's sign-off command: it runs the benches at each corner, checks the drawn core, and
-judges every figure against the specification's locked limits. The last line of a signoff run
-is its verdict, and only SIGNOFF PASS is signed off. An item listed in signoff/pending would give
-SIGNOFF OPEN; the list is empty in this release.
+Needs: ngspice (45), Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT`, python3 (3.11
+or newer) with venv, make, and `signoff`, the project's sign-off command: it runs the benches at
+each corner, checks the drawn core, and judges every figure against the specification's locked
+limits. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. An
+item of signoff's listed in signoff/pending would give SIGNOFF OPEN. In this release the list
+holds two items of the project's own, which signoff does not judge: the layout of tia_dcc and the
+model's range, neither built yet.
 
-Simulate abbey-peak at typical and print its figures (every bench at tt):
+Both commands below set themselves up on a fresh clone. The first make target that needs Python
+creates build/venv and installs numpy, scipy, gdstk, matplotlib and pytest into it from PyPI, and
+the Makefile puts build/venv/bin first on PATH, for signoff's post scripts too. HOME is not used.
+
+Simulate abbey-peak at typical and print its figures (draws the core first, then every bench at
+tt):
 
     make sim
 
@@ -164,11 +170,12 @@ layout, then `signoff run` whole on each configuration in signoff/):
 
     make test
 
-`.ci/run` installs the Python packages into build/ci-venv and runs `make test`. The core's own
-configuration (signoff/tia_core.toml) runs first and ends in SIGNOFF PASS; the product's
-(signoff/tia.toml) runs last, so its verdict is the last line. It holds the model bench and the
-two planted circuit faults (a transformer winding entered from the wrong end, and the g3 wire
-estimate of tia.sp ten times too large); the core's holds the planted layout fault.
+`.ci/run` checks the machine's tools and runs `make test`. The core's own configuration
+(signoff/tia_core.toml, with its locked corners and row) runs first and ends in SIGNOFF PASS; the
+product's (signoff/tia.toml) runs last, so its verdict is the last line. It holds the model bench
+and the three planted circuit faults (a transformer winding entered from the wrong end, the g3 wire
+estimate of tia.sp ten times too large, and the integrator of tia_dcc with its inputs swapped);
+the core's holds the planted layout fault.
 
 Run each block's shortest bench once at the three crossings, outside CI, and write the record
 doc/crossings.md:
@@ -195,7 +202,9 @@ stage's own device noise to the input through the fitted gain before it and fits
 flicker, white and f^2 terms. compression.py fits a cubic to each stage's DC transfer and composes
 them for THD. eye.py runs a PRBS15 pattern through the response, the compression and seeded noise of
 the fitted density. bench.py runs all of this through signoff at each corner and compares the
-bandwidth with the whole circuit's on transistors.
+bandwidth with the whole circuit's on transistors. The whole circuit runs first: its operating
+point gives the settled vc of the cancellation loop, and the cg stage carries tia_dcc with Mc's
+gate held there, so that M1 runs at its working current and Mc's capacitance and noise are on in.
 
 ## Layout
 
@@ -245,15 +254,7 @@ the 10 MHz transimpedance with rl, d1, g3 and fb tied (benches/core.sp), at leas
 ss_hot and ff_hot.
 
 signoff/tia.toml takes the layout, so every bench that instantiates tia_core simulates the
-extracted core. With the present floorplan and 15 nH windings, the ac bench gives the figures
-below (`signoff sim signoff/tia.toml ac --corner C --samples 0` on commit 69819e9; the CI run of
-0623a28 gives the same figures) (design note 'Bandwidth lost to the drawn core's
-wiring'). The first floorplan gave 1.09 GHz at ss_hot with 13.5 nH.
-
-| Corner | Bandwidth (GHz) | Peaking (dB) | Transimpedance at 10 MHz (dBohm) |
-|---|---|---|---|
-| tt | 1.70 | 0.01 | 54.41 |
-| ss_hot | 1.31 | 0 | 55.07 |
-| ss_cold | 1.49 | 0 | 55.64 |
-| ff_cold | 1.99 | 1.11 | 52.96 |
-| ff_hot | 1.81 | 0.47 | 51.81 |
+extracted core, beside tia_dcc from its schematic. The floorplan and the 15 nH windings were chosen
+for the bandwidth at ss_hot on the extracted core (design note 'Bandwidth lost to the drawn core's
+wiring'); the first floorplan gave 1.09 GHz there with 13.5 nH. The datasheet gives the
+transimpedance, bandwidth and peaking at each corner.

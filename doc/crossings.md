@@ -16,8 +16,8 @@ the crossings to signoff/tia.toml, so that every row status below is signoff's o
 | Item | Value |
 |---|---|
 | Command | `make crossings` (`signoff sim crossings/tia.toml BENCHES --corner C --samples 0` at each crossing, and the margins bench at the five corners) |
-| Commit | cc29b67 (with uncommitted changes) |
-| Date | 2026-12-23 05:37 UTC |
+| Commit | dca77fb (with uncommitted changes) |
+| Date | 2026-12-23 05:51 UTC |
 | Tools | signoff 1.6c, ngspice-45 |
 
 ## Crossings
@@ -32,20 +32,18 @@ the crossings to signoff/tia.toml, so that every row status below is signoff's o
 
 | Row | Limit | Unit | ss_cold_rc_low | ff_cold_rc_high | ss_hot_rc_low |
 |---|---|---|---|---|---|
-| zt | at least 50 | dBohm | 52.376 (met) | 56.215 (met) | 51.82 (met) |
-| bw | at least 1.2 | GHz | 1.9959 (met) | 1.4576 (met) | 1.8366 (met) |
-| peaking | at most 1.5 | dB | 1.0323 (met) | 0 (met) | 0.51251 (met) |
-| noise | at most 2 | uA | 1.1055 (met) | 0.99582 (met) | 1.1861 (met) |
-| thd | at most 3 | % | 0.61589 (met) | 0.61333 (met) | 0.52249 (met) |
-| power | at most 30 | mW | 13.066 (met) | 12.769 (met) | 12.342 (met) |
+| zt | at least 50 | dBohm | 52.454 (met) | 56.25 (met) | 51.882 (met) |
+| bw | at least 1.2 | GHz | 1.9915 (met) | 1.4499 (met) | 1.8339 (met) |
+| peaking | at most 1.5 | dB | 1.0196 (met) | 0.0010195 (met) | 0.5056 (met) |
+| noise | at most 2 | uA | 1.0828 (met) | 0.9769 (met) | 1.1672 (met) |
+| thd | at most 3 | % | 0.62885 (met) | 0.61495 (met) | 0.52897 (met) |
+| power | at most 30 | mW | 13.074 (met) | 12.779 (met) | 12.351 (met) |
 | stability | at least 45 | deg | 180 (met) | 180 (met) | 180 (met) |
-| stability_bias | at least 45 | deg | 67.916 (met) | 63.402 (met) | 70.116 (met) |
-| stability_dcc | at least 45 | deg | 81.627 (met) | 79.062 (met) | 82.934 (met) |
-| startup | at most 5 | % | 0.0003089 (met) | 6.1653e-05 (met) | 6.1143e-05 (met) |
+| stability_bias | at least 45 | deg | 67.594 (met) | 63.309 (met) | 69.856 (met) |
+| stability_dcc | at least 45 | deg | 79.753 (met) | 77.187 (met) | 81.528 (met) |
+| startup | at most 5 | % | 0.00020717 (met) | 0.00027791 (met) | 5.3633e-05 (met) |
 
 No locked row would be missed at the crossings.
-
-The run failed (signoff sim returned an error) at: ss_cold_rc_low. Its log is in build/crossings.
 
 The lock binds power at tt alone; its figure at the crossings is shown for comparison.
 
@@ -61,53 +59,53 @@ These rows are the project's own (signoff/tia.toml), not locked.
 
 | Row | Limit | Unit | ss_cold_rc_low | ff_cold_rc_high | ss_hot_rc_low |
 |---|---|---|---|---|---|
-| dcc_zt_lo | at least 50 | dBohm | 52.389 (met) | 56.227 (met) | 51.832 (met) |
-| dcc_bw_lo | at least 1.2 | GHz | 1.9955 (met) | 1.4567 (met) | 1.8363 (met) |
-| dcc_peaking_lo | at most 1.5 | dB | 1.032 (met) | 0 (met) | 0.51153 (met) |
-| dcc_noise_lo | at most 2 | uA | 1.0994 (met) | 0.98259 (met) | 1.1763 (met) |
-| dcc_thd_lo | at most 3 | % | 0.09797 (met) | 0.096648 (met) | 0.083516 (met) |
-| dcc_offset_lo | at least -10, at most 10 | mV | 1.128 (met) | 0.22462 (met) | 0.7623 (met) |
-| dcc_low_cutoff_lo | at least 20, at most 500 | kHz | 121.41 (met) | 98.289 (met) | 77.567 (met) |
+| dcc_zt_lo | at least 50 | dBohm | 52.467 (met) | 56.26 (met) | 51.894 (met) |
+| dcc_bw_lo | at least 1.2 | GHz | 1.9911 (met) | 1.4491 (met) | 1.8336 (met) |
+| dcc_peaking_lo | at most 1.5 | dB | 1.019 (met) | 0.00018706 (met) | 0.50469 (met) |
+| dcc_noise_lo | at most 2 | uA | 1.0782 (met) | 0.96797 (met) | 1.1603 (met) |
+| dcc_thd_lo | at most 3 | % | 0.10011 (met) | 0.096924 (met) | 0.084618 (met) |
+| dcc_offset_lo | at least -10, at most 10 | mV | 1.1882 (met) | 0.29007 (met) | 0.83366 (met) |
+| dcc_low_cutoff_lo | at least 20, at most 500 | kHz | 156.58 (met) | 151.36 (met) | 106.26 (met) |
 | dcc_outref_noise_lo | at most 0.2 | mV | 0.11186 (met) | 0.0986 (met) | 0.1148 (met) |
-| dcc_zt_hi | at least 50 | dBohm | 52.135 (met) | 56.165 (met) | 51.639 (met) |
-| dcc_bw_hi | at least 1.2 | GHz | 2.0005 (met) | 1.4607 (met) | 1.8397 (met) |
-| dcc_peaking_hi | at most 1.5 | dB | 1.0265 (met) | 0.0010921 (met) | 0.51184 (met) |
-| dcc_noise_hi | at most 2 | uA | 1.1373 (met) | 1.0149 (met) | 1.2144 (met) |
-| dcc_thd_hi | at most 3 | % | 0.52818 (met) | 0.60699 (met) | 0.47065 (met) |
-| dcc_offset_hi | at least -10, at most 10 | mV | 1.4543 (met) | 0.58945 (met) | 1.143 (met) |
-| dcc_low_cutoff_hi | at least 20, at most 500 | kHz | 148.45 (met) | 194.79 (met) | 113.74 (met) |
+| dcc_zt_hi | at least 50 | dBohm | 52.262 (met) | 56.202 (met) | 51.729 (met) |
+| dcc_bw_hi | at least 1.2 | GHz | 1.9968 (met) | 1.4531 (met) | 1.8377 (met) |
+| dcc_peaking_hi | at most 1.5 | dB | 1.0212 (met) | 0.0029108 (met) | 0.50904 (met) |
+| dcc_noise_hi | at most 2 | uA | 1.1069 (met) | 0.99466 (met) | 1.1902 (met) |
+| dcc_thd_hi | at most 3 | % | 0.56452 (met) | 0.60913 (met) | 0.4909 (met) |
+| dcc_offset_hi | at least -10, at most 10 | mV | 1.4584 (met) | 0.58051 (met) | 1.147 (met) |
+| dcc_low_cutoff_hi | at least 20, at most 500 | kHz | 179.43 (met) | 226.5 (met) | 134.96 (met) |
 | dcc_outref_noise_hi | at most 0.2 | mV | 0.11186 (met) | 0.0986 (met) | 0.1148 (met) |
-| dcc_mc_headroom | at least 0.05 | V | 0.03764 (missed) | 0.25563 (met) | 0.054405 (met) |
-| dcc_settle | at most 50 | us | 6.34 (met) | 6.38 (met) | 7.66 (met) |
-| dcc_out_min | at least 0.2 | V | 0.37848 (met) | 0.46866 (met) | 0.40925 (met) |
-| dcc_out_max | at most 1.2 | V | 0.81605 (met) | 1.1296 (met) | 0.82851 (met) |
-| dcc_recovery | at most 50 | us | 5.8 (met) | 7.36 (met) | 9.44 (met) |
-| dcc_recovery_offset | at least -10, at most 10 | mV | 1.1307 (met) | 0.22462 (met) | 0.7623 (met) |
-| hold_zt | at least 50 | dBohm | 52.113 (met) | 56.334 (met) | 51.785 (met) |
-| hold_bw | at least 1.2 | GHz | 2.0096 (met) | 1.4462 (met) | 1.8369 (met) |
-| hold_peaking | at most 1.5 | dB | 1.0241 (met) | 0 (met) | 0.50301 (met) |
+| dcc_mc_headroom | at least 0.05 | V | 0.064177 (met) | 0.30247 (met) | 0.08276 (met) |
+| dcc_settle | at most 50 | us | 5.14 (met) | 5.1 (met) | 6.24 (met) |
+| dcc_out_min | at least 0.2 | V | 0.37703 (met) | 0.46812 (met) | 0.40833 (met) |
+| dcc_out_max | at most 1.2 | V | 0.81756 (met) | 1.1302 (met) | 0.82983 (met) |
+| dcc_recovery | at most 50 | us | 4.58 (met) | 5.52 (met) | 7.42 (met) |
+| dcc_recovery_offset | at least -10, at most 10 | mV | 1.191 (met) | 0.29007 (met) | 0.83366 (met) |
+| hold_zt | at least 50 | dBohm | 51.822 (met) | 56.329 (met) | 51.689 (met) |
+| hold_bw | at least 1.2 | GHz | 2.0171 (met) | 1.4421 (met) | 1.8366 (met) |
+| hold_peaking | at most 1.5 | dB | 0.98353 (met) | 0 (met) | 0.48027 (met) |
 
-These rows would be missed at the crossings: dcc_mc_headroom at ss_cold_rc_low (0.03764 V, at least
-0.05). Not judged at the crossings: dcc_offset_mismatch.
+No row of the cancellation loop would be missed at the crossings. Not judged at the crossings:
+dcc_offset_mismatch.
 
 ## Other figures
 
 | Figure | ss_cold_rc_low | ff_cold_rc_high | ss_hot_rc_low |
 |---|---|---|---|
-| Bias loop phase margin (deg) | 67.916 | 63.402 | 70.116 |
-| Bias loop crossover (MHz) | 146.01 | 138.01 | 110.86 |
-| Bias loop gain at 1 Hz (dB) | 36.224 | 38.836 | 34.355 |
-| Rf loop gain, largest (dB) | -40.222 | -43.01 | -41.169 |
-| d1 (V) | 0.87417 | 1.2497 | 0.98483 |
-| in (V) | 0.33394 | 0.55089 | 0.38709 |
-| out (V) | 0.4804 | 0.63073 | 0.50546 |
-| M1 margin at a 2.5 uA bit (V) | 0.36487 | 0.56421 | 0.40185 |
-| M2 margin at a 2.5 uA bit (V) | 0.15648 | 0.40223 | 0.1735 |
-| M6 margin (V) | 0.30476 | 0.46376 | 0.27999 |
-| Mc margin at 1 mA + S (V) | 0.03764 | 0.25563 | 0.054405 |
-| Standing share S in Mc (mA) | 0.31637 | 0.12435 | 0.21674 |
-| Cancellation loop crossover at 25 uA (kHz) | 139.02 | 110.06 | 86.268 |
-| Cancellation loop crossover at 1 mA (kHz) | 173.68 | 233.55 | 130.77 |
+| Bias loop phase margin (deg) | 67.594 | 63.309 | 69.856 |
+| Bias loop crossover (MHz) | 147.93 | 138.45 | 112.14 |
+| Bias loop gain at 1 Hz (dB) | 36.359 | 38.873 | 34.472 |
+| Rf loop gain, largest (dB) | -40.225 | -43.001 | -41.172 |
+| d1 (V) | 0.8742 | 1.2497 | 0.98488 |
+| in (V) | 0.36011 | 0.58779 | 0.41526 |
+| out (V) | 0.48045 | 0.63077 | 0.50551 |
+| M1 margin at a 2.5 uA bit (V) | 0.33776 | 0.52613 | 0.3727 |
+| M2 margin at a 2.5 uA bit (V) | 0.18309 | 0.43914 | 0.2022 |
+| M6 margin (V) | 0.30481 | 0.46381 | 0.28005 |
+| Mc margin at 1 mA + S (V) | 0.064177 | 0.30247 | 0.08276 |
+| Standing share S in Mc (mA) | 0.54477 | 0.26474 | 0.4118 |
+| Cancellation loop crossover at 25 uA (kHz) | 183.29 | 175.38 | 120.76 |
+| Cancellation loop crossover at 1 mA (kHz) | 213.85 | 276.56 | 157.39 |
 
 ## Saturation margin of the bias devices
 
@@ -118,11 +116,11 @@ at every corner and crossing (architecture, DC plan).
 
 | Where | Kind | sat_bias_min_v (V) | sat_min_v (V) |
 |---|---|---|---|
-| tt | corner | 0.17182 | 0.29838 |
-| ss_hot | corner | 0.052502 | 0.15152 |
-| ss_cold | corner | 0.098793 | 0.17952 |
-| ff_cold | corner | 0.17256 | 0.27197 |
-| ff_hot | corner | 0.18846 | 0.26257 |
-| ss_cold_rc_low | crossing | 0.12048 | 0.16357 |
-| ff_cold_rc_high | crossing | 0.20966 | 0.41298 |
-| ss_hot_rc_low | crossing | 0.14524 | 0.18161 |
+| tt | corner | 0.17189 | 0.33111 |
+| ss_hot | corner | 0.018578 | 0.15161 |
+| ss_cold | corner | 0.062704 | 0.17956 |
+| ff_cold | corner | 0.17263 | 0.30167 |
+| ff_hot | corner | 0.18855 | 0.29206 |
+| ss_cold_rc_low | crossing | 0.12058 | 0.19032 |
+| ff_cold_rc_high | crossing | 0.20972 | 0.45016 |
+| ss_hot_rc_low | crossing | 0.14535 | 0.21044 |
