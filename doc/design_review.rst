@@ -152,7 +152,8 @@ run" means ``make crossings`` as recorded in doc/crossings.md.
      - in raised ~0.12 V by the vcg replica's resistor (5.7 kohm); Mc is 16 of M2's fingers over
        Rc = 100 ohm; M2 and Mc are counted together in the noise rows
      - row dcc_mc_headroom (margins bench, Mc at 1 mA + S, at least 50 mV, every corner); rows
-       noise and dcc_noise_hi
+       noise and dcc_noise_hi; the noiseparts bench prints M2 and Mc together (irn_sinks_ua at
+       160 uA, irn_sinks_1ma_ua at 1 mA)
    * - D3
      - outref would be noisier than out (0.9 mV rms)
      - medium
