@@ -32,8 +32,8 @@ the user guide, with the results at each corner, the typical curves and how to i
            | in                       |                     |                gate vbs)
   photodiode 250 fF          Md nfet, diode:             Rs4 41 ohm               |
   pad 100 fF                 replica of M4 + Rs4            |                    vss
-  160 uA into in                      |                    vss
-   vbn --| M2 nfet (sink)            vss
+  25 uA to 1 mA into in               |                    vss
+   vbn --| M2 sink, 18 fingers       vss
            |
           vss
   ibias (100 uA) -> tia_bias: NMOS mirror; replica loop (RL x 24, M1 / 24, M2 / 18 beside M3 / 8
@@ -46,7 +46,7 @@ the user guide, with the results at each corner, the typical curves and how to i
                      |       integrator              |                        |
                   0.3 pF     pfet_01v8_lvt pair -----+--------+     vc --| Mc nfet (sink,
                      |       80/4 um, ~1 uA tail     |        |           |  16 x 5 um)
-                    vss  +---(-)                   Ci 16 pF   |       Rc 125 ohm
+                    vss  +---(-)                   Ci 16 pF   |       Rc 100 ohm
                          |                           |        |           |
    outref (2 pF) --------+                          vss       |          vss
                                                               |
@@ -75,8 +75,8 @@ transimpedance falls away, so keep long runs of equal bits short. Mc carries a s
 Files: one block a file in cells/ (tia_bias, tia_cg, tia_tf, tia_cs1, tia_cs2, tia_sf, tia_dcc,
 and the levels tia_core and tia); benches in benches/ (ac, margins, noise, noiseparts, thd, power,
 prbs, loop, biasloop, ratio, core, dccloop, dccrange, dccmode, with thd.py, eye.py, dccrange.py,
-dccmode.py and core_leaves.sp, which the benches on the leaf schematics share); the model in model/ (its bench is model/bench.py); the layout script and its
-plot in layout/; the long sweeps' decks in sweeps/; gm/ID tables in tables/ (`make tables`); the
+dccmode.py and core_leaves.sp, which the benches on the leaf schematics share); the model in
+model/ (its bench is model/bench.py); the layout script and its plot in layout/; the long sweeps' decks in sweeps/; gm/ID tables in tables/ (`make tables`); the
 PRBS stimulus generator, the writers of the crossings and sweeps records and the datasheet
 generator in tools/; the planted faults in tests/faults/; the datasheet (doc/datasheet.md, made
 from doc/datasheet.in.md), the review table (doc/design_review.rst), the crossings and sweeps

@@ -43,7 +43,7 @@ from in through its transistor Mc, so M1 carries its design current at every ave
                      |       integrator              |                        |
                   0.3 pF     pfet_01v8_lvt pair -----+--------+     vc --| Mc nfet (sink)
                      |       on a ~1 uA tail         |        |           |
-                    vss  +---(-)                   Ci 16 pF   |       Rc 125 ohm
+                    vss  +---(-)                   Ci 16 pF   |       Rc 100 ohm
                          |                           |        |           |
    outref (2 pF) --------+                          vss       |          vss
                                                               |
