@@ -7,7 +7,7 @@
 #   make cases      the PRBS7 stimulus in tests/cases/ from tools/prbs.py
 #   make crossings  the shortest benches once at the crossings (crossings/tia.toml, outside CI),
 #                   recorded in doc/crossings.md
-#   make sweeps     the long sweeps on transistors (sweeps/tia.toml, outside CI, about 45 minutes):
+#   make sweeps     the long sweeps on transistors (sweeps/tia.toml, outside CI, about 100 minutes):
 #                   Zt, noise density, THD against amplitude and frequency, a PRBS15 eye; data in
 #                   build/sweeps, recorded in doc/sweeps.md
 #   make datasheet  doc/datasheet.md, its plots and the README's results table from the run in

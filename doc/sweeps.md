@@ -15,7 +15,7 @@ files, which the datasheet reads.
 | Item | Value |
 |---|---|
 | Command | `make sweeps` |
-| Commit | 9f68cbc (clean) |
+| Commit | 6b87b13 (clean) |
 | Date | 2026-12-23 |
 | Tools | signoff 1.6c, ngspice-45 |
 | Worst THD corner | ff_cold |
@@ -26,12 +26,12 @@ own conditions, so a point is counted as failed only where it gave no figures.
 
 | Sweep | Bench | Corners | Points a corner | Run time (s) | Exit status | Failed points |
 |---|---|---|---|---|---|---|
-| zt | zt | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1 | 4 | 0 | 0 |
-| noise | noisedensity | tt | 1 | 3 | 0 | 0 |
-| thd_corners | thd | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1 | 23 | 0 | 0 |
-| thd_amp | thd | tt, ff_cold | 8 | 75 | 0 | 0 |
-| thd_freq | thd | tt, ff_cold | 8 | 77 | 0 | 0 |
-| prbs15 | prbs15 | tt | 1 | 2545 | 0 | 0 |
+| zt | zt | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1 | 7 | 0 | 0 |
+| noise | noisedensity | tt | 1 | 6 | 0 | 0 |
+| thd_corners | thd | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1 | 55 | 0 | 0 |
+| thd_amp | thd | tt, ff_cold | 8 | 175 | 0 | 0 |
+| thd_freq | thd | tt, ff_cold | 8 | 297 | 0 | 0 |
+| prbs15 | prbs15 | tt | 1 | 5679 | 0 | 0 |
 
 ## Transimpedance against frequency
 
@@ -41,11 +41,11 @@ its own: Zt at 10 MHz, the first fall 3 dB below it, and the largest rise above 
 
 | Corner | Zt at 10 MHz (dBohm) | Zt at 1.2 GHz (dBohm) | -3 dB bandwidth (GHz) | Peaking (dB) |
 |---|---|---|---|---|
-| tt | 54.41 | 53.76 | 1.703 | 0.01 |
-| ss_hot | 55.07 | 52.57 | 1.305 | 0.00 |
-| ss_cold | 55.64 | 53.90 | 1.487 | 0.00 |
-| ff_cold | 52.96 | 54.03 | 1.993 | 1.11 |
-| ff_hot | 51.81 | 52.00 | 1.805 | 0.47 |
+| tt | 54.47 | 53.70 | 1.681 | 0.00 |
+| ss_hot | 55.19 | 52.53 | 1.270 | 0.00 |
+| ss_cold | 55.79 | 53.86 | 1.442 | 0.00 |
+| ff_cold | 52.84 | 53.83 | 1.987 | 1.03 |
+| ff_hot | 51.85 | 51.91 | 1.781 | 0.38 |
 
 ## Input-referred noise density
 
@@ -57,11 +57,11 @@ The density runs from 1 MHz to 19.95 GHz, the last point of the grid below 20 GH
 
 | Frequency (MHz) | 10 | 100 | 500 | 1000 | 1200 |
 |---|---|---|---|---|---|
-| Density (pA/rtHz) | 85.67 | 35.49 | 30.44 | 29.53 | 29.53 |
+| Density (pA/rtHz) | 70.74 | 33.71 | 29.27 | 28.51 | 28.57 |
 
-Integrated over 10 MHz to 1.2 GHz, the density gives 1.100 uA rms. The noise bench's grid (1 MHz
-steps from 10 MHz) ends at 1.200 GHz. On that grid the deck's own .noise gives 1.100 uA rms, and the
-density integrated to the same end gives 1.100 uA rms.
+Integrated over 10 MHz to 1.2 GHz, the density gives 1.050 uA rms. The noise bench's grid (1 MHz
+steps from 10 MHz) ends at 1.200 GHz. On that grid the deck's own .noise gives 1.050 uA rms, and the
+density integrated to the same end gives 1.050 uA rms.
 
 ## THD at the five corners
 
@@ -70,7 +70,7 @@ one with the largest THD.
 
 | Corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| THD (%) | 0.4459 | 0.4016 | 0.1907 | 0.5261 | 0.2741 |
+| THD (%) | 0.6824 | 0.3942 | 0.2232 | 0.8777 | 0.6706 |
 
 ## THD against amplitude
 
@@ -81,27 +81,27 @@ At tt:
 
 | Photocurrent (uA pp) | THD (%) | HD2 (%) | HD3 (%) |
 |---|---|---|---|
-| 40 | 0.05667 | 0.05666 | 0.001154 |
-| 80 | 0.1133 | 0.1132 | 0.004409 |
-| 120 | 0.1699 | 0.1696 | 0.009848 |
-| 160 | 0.2265 | 0.2258 | 0.01749 |
-| 200 | 0.2831 | 0.2818 | 0.02737 |
-| 240 | 0.3397 | 0.3374 | 0.03951 |
-| 280 | 0.3963 | 0.3926 | 0.05397 |
-| 315 | 0.4459 | 0.4406 | 0.06856 |
+| 40 | 0.08645 | 0.08644 | 0.001205 |
+| 80 | 0.1728 | 0.1727 | 0.00442 |
+| 120 | 0.2592 | 0.259 | 0.009797 |
+| 160 | 0.3457 | 0.3453 | 0.01735 |
+| 200 | 0.4323 | 0.4315 | 0.0271 |
+| 240 | 0.5191 | 0.5177 | 0.03907 |
+| 280 | 0.6061 | 0.6038 | 0.05332 |
+| 315 | 0.6824 | 0.679 | 0.06767 |
 
 At ff_cold:
 
 | Photocurrent (uA pp) | THD (%) | HD2 (%) | HD3 (%) |
 |---|---|---|---|
-| 40 | 0.06667 | 0.06667 | 0.0007251 |
-| 80 | 0.1333 | 0.1332 | 0.002515 |
-| 120 | 0.1999 | 0.1998 | 0.00551 |
-| 160 | 0.2666 | 0.2664 | 0.009709 |
-| 200 | 0.3334 | 0.333 | 0.01512 |
-| 240 | 0.4003 | 0.3997 | 0.02175 |
-| 280 | 0.4673 | 0.4664 | 0.02961 |
-| 315 | 0.5261 | 0.5248 | 0.03751 |
+| 40 | 0.111 | 0.111 | 0.0009319 |
+| 80 | 0.2219 | 0.2218 | 0.003011 |
+| 120 | 0.3329 | 0.3328 | 0.006496 |
+| 160 | 0.444 | 0.4439 | 0.01138 |
+| 200 | 0.5554 | 0.5552 | 0.01768 |
+| 240 | 0.6672 | 0.6667 | 0.0254 |
+| 280 | 0.7792 | 0.7785 | 0.03455 |
+| 315 | 0.8777 | 0.8766 | 0.04374 |
 
 ## THD against frequency
 
@@ -112,27 +112,27 @@ At tt:
 
 | Frequency (MHz) | THD (%) | HD2 (%) | HD3 (%) |
 |---|---|---|---|
-| 50 | 0.4441 | 0.439 | 0.06671 |
-| 100 | 0.445 | 0.4399 | 0.067 |
-| 150 | 0.4455 | 0.4403 | 0.06792 |
-| 200 | 0.4459 | 0.4406 | 0.06856 |
-| 300 | 0.4413 | 0.4358 | 0.06958 |
-| 400 | 0.4247 | 0.419 | 0.06943 |
-| 500 | 0.3923 | 0.3865 | 0.06738 |
-| 600 | 0.3498 | 0.3438 | 0.06429 |
+| 50 | 0.6779 | 0.6748 | 0.06445 |
+| 100 | 0.6805 | 0.6774 | 0.06489 |
+| 150 | 0.6812 | 0.678 | 0.06682 |
+| 200 | 0.6824 | 0.679 | 0.06767 |
+| 300 | 0.6789 | 0.6754 | 0.06915 |
+| 400 | 0.6627 | 0.6591 | 0.06925 |
+| 500 | 0.6287 | 0.6251 | 0.06713 |
+| 600 | 0.5811 | 0.5775 | 0.06394 |
 
 At ff_cold:
 
 | Frequency (MHz) | THD (%) | HD2 (%) | HD3 (%) |
 |---|---|---|---|
-| 50 | 0.5193 | 0.5181 | 0.0356 |
-| 100 | 0.5213 | 0.52 | 0.0358 |
-| 150 | 0.5233 | 0.522 | 0.03687 |
-| 200 | 0.5261 | 0.5248 | 0.03751 |
-| 300 | 0.528 | 0.5266 | 0.03842 |
-| 400 | 0.5174 | 0.516 | 0.03773 |
-| 500 | 0.482 | 0.4808 | 0.03372 |
-| 600 | 0.4137 | 0.4127 | 0.0285 |
+| 50 | 0.8619 | 0.8609 | 0.04023 |
+| 100 | 0.8669 | 0.8659 | 0.0403 |
+| 150 | 0.8712 | 0.8701 | 0.04269 |
+| 200 | 0.8777 | 0.8766 | 0.04374 |
+| 300 | 0.8879 | 0.8867 | 0.04566 |
+| 400 | 0.885 | 0.8837 | 0.04613 |
+| 500 | 0.8518 | 0.8507 | 0.04271 |
+| 600 | 0.7734 | 0.7725 | 0.03751 |
 
 ## PRBS15 eye
 
@@ -144,10 +144,10 @@ so the first bits see a settled one where a repeated pattern would have a zero b
 
 | Figure | Value |
 |---|---|
-| Vertical opening (mV) | 160.5 |
-| Opening over the swing (%) | 96.9 |
-| Swing between the means of ones and zeros (mV) | 165.7 |
-| Best sampling delay after the bit's start (ps) | 406.2 |
+| Vertical opening (mV) | 157.7 |
+| Opening over the swing (%) | 94.7 |
+| Swing between the means of ones and zeros (mV) | 166.5 |
+| Best sampling delay after the bit's start (ps) | 412.5 |
 | Bits evaluated | 32767 |
 | Record | 0 to 13.110 us, 5 ps step |
 
