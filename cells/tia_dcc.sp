@@ -8,8 +8,8 @@ xmi1n enb dcc_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd
 xmi2p en enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmi2n en enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* Mc: 16 fingers of M2's 5 um / 0.3 um over Rc = 100 ohm (4 x 400 ohm). Up to 1.4 mA at about
-* M2's current density; Rc drops ~0.14 V there, which leaves Mc 50 mV of VDS - Vdsat at ss, 1.7 V,
+* Mc: 16 fingers of M2's 5 um / 0.3 um over Rc = 100 ohm (4 x 400 ohm). Up to 1.5 mA at about
+* M2's current density; Rc drops ~0.15 V there, which leaves Mc 60 mV of VDS - Vdsat at ss, 1.7 V,
 * 0 C with low resistors, and cuts Mc's noise at in to ~9 pA/rtHz.
 xmc in vcm sc vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22
 xrc1 sc vss sky130_fd_pr__res_generic_po w=2 l=16
@@ -34,7 +34,7 @@ xrch4 sch3 vss sky130_fd_pr__res_generic_po w=2 l=16
 xrs out outf vss sky130_fd_pr__res_high_po w=0.35 l=30
 xcs outf vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* integrator tail: 1/128 of pb (w/l 0.5 against 64), ~0.8 uA; off in mode 0
+* integrator tail: 1/128 of pb (w/l 0.5 against 64), ~1 uA; off in mode 0
 xmtp ptg enb pb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtu ptg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt ts ptg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,7 +56,7 @@ xmp3 np np vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2
 xmp4 vc np vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Ci: 16 pF at vc, to vss like Mc's source, so supply ripple does not reach Mc's gate. With
-* gm ~ 13 uS and Zt x Gm_c of 1-2.5, the loop crosses over at 40-180 kHz.
+* gm ~ 13 uS and Zt x Gm_c of 1-3, the loop crosses over at 60-280 kHz.
 xci vc vss sky130_fd_pr__cap_mim_m3_1 w=88 l=88
 
 * hold switch: vc to vhold in mode 0, so that enabling starts from Mc at S + 160 uA
@@ -90,8 +90,8 @@ xrr21 r20 r21 vss sky130_fd_pr__res_high_po w=4 l=1.85
 xrr22 r21 rc vss sky130_fd_pr__res_high_po w=4 l=1.85
 xmrc rc vbsr vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
-* 5 pF from rc to vdd: 6 kohm and 5 pF filter the unfiltered reference unit above ~5 MHz, and rc
-* still follows vdd as d4 does
+* 5 pF from rc to vdd: 5.6 kohm and 5 pF filter the copy's own noise above ~6 MHz, and rc still
+* follows vdd as d4 does
 xcrc rc vdd sky130_fd_pr__cap_mim_m3_1 w=49 l=49
 
 * follower copy at 1/10: 4 of M5's 40 fingers, and 1/10 of M6 (4.4 um against 11 x 4 um) on a
