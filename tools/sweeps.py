@@ -470,8 +470,9 @@ def record(amplitudes, frequencies):
             "317.5 uA, 60 ps 10-90% edges, from tools/prbs.py) into the input at tt, and "
             "benches/eye.py reads the vertical opening over that period at the best sampling "
             "delay (files prbs15_tt.csv and prbs15_tt.json). The run starts from the operating "
-            "point at the first bit's current, and the period begins with 15 ones, so the first "
-            "bits see a settled one where a repeated pattern would have a zero before them."]
+            "point at the pattern's mean of 160 uA, held until the first bit, so that the "
+            "cancellation loop starts settled. The period begins with 15 ones, so the first bits "
+            "follow the mean where a repeated pattern would have a zero before them."]
     if eye:
         out += ["", "| Figure | Value |", "|---|---|",
                 f"| Vertical opening (mV) | {eye['eye_mv']:.1f} |",
