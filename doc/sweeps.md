@@ -15,7 +15,7 @@ files, which the datasheet reads.
 | Item | Value |
 |---|---|
 | Command | `make sweeps` |
-| Commit | 6b87b13 (clean) |
+| Commit | c409125 (clean) |
 | Date | 2026-12-23 |
 | Tools | signoff 1.6c, ngspice-45 |
 | Worst THD corner | ff_cold |
@@ -139,8 +139,9 @@ At ff_cold:
 The prbs15 deck drives one whole PRBS15 period (32767 bits at 2.5 Gb/s, 2.5 uA and 317.5 uA, 60 ps
 10-90% edges, from tools/prbs.py) into the input at tt, and benches/eye.py reads the vertical
 opening over that period at the best sampling delay (files prbs15_tt.csv and prbs15_tt.json). The
-run starts from the operating point at the first bit's current, and the period begins with 15 ones,
-so the first bits see a settled one where a repeated pattern would have a zero before them.
+run starts from the operating point at the pattern's mean of 160 uA, held until the first bit, so
+that the cancellation loop starts settled. The period begins with 15 ones, so the first bits follow
+the mean where a repeated pattern would have a zero before them.
 
 | Figure | Value |
 |---|---|
