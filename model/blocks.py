@@ -11,7 +11,7 @@ STAGES = [
       "xtf rl d1 g3 tia_tf",
       # The CG run carries tia_dcc, because Mc sinks part of M1's current. Mc's gate (vcm) and
       # the sensed output are held at the whole circuit's settled levels, since the loop crosses
-      # over below 200 kHz and stands still at these frequencies. vc is left on the integrator.
+      # over below 300 kHz and stands still at these frequencies. vc is left on the integrator.
       "xdcc in out outref ibias vdd vc vcm vdd 0 tia_dcc",
       "vgate vcm 0 dc {vc:.9g}",
       "vsense out 0 dc {out:.9g}",
