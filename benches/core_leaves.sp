@@ -16,11 +16,18 @@ cw_vbs vbs vss 5f
 cw_vcg vcg vss 5f
 .ends core_leaves
 
-* tia.sp's wiring around core_leaves: the transformer, fb on g3, the wires to the windings, tia_dcc
+* dcc_leaves: tia_dcc's wiring over its leaf schematics
+.subckt dcc_leaves in out outref ibias dcc_en vc vcm vdd vss
+xint out outref ibias dcc_en vc vdd vss tia_int
+xsink in vcm vss tia_sink
+xref ibias outref vdd vss tia_ref
+.ends dcc_leaves
+
+* tia.sp's wiring around core_leaves: the transformer, fb on g3, the wires to the windings, dcc_leaves
 .subckt tia_leaves in out outref ibias vbno vbr vc vcm vdd vss
 xcore in out ibias rl d1 g3 g3 vbno vbr vdd vss core_leaves
 xtf rl d1 g3 tia_tf
-xdcc in out outref ibias vdd vc vcm vdd vss tia_dcc
+xdcc in out outref ibias vdd vc vcm vdd vss dcc_leaves
 cw_rl rl vss 20f
 cw_d1 d1 vss 20f
 cw_g3 g3 vss 20f

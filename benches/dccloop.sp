@@ -1,5 +1,6 @@
 abbey-peak dccloop: loop gain of the DC cancellation loop by Tian's method, probe at vc
 .include cells/tia_core.sp
+.include cells/tia_dcc.sp
 .include benches/frontend.sp
 * tia.sp's wiring with tia_dcc's vc (the integrator's output) and vcm (Mc's gate) apart
 xcore in out ibias rl d1 g3 g3 vdd 0 tia_core

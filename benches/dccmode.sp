@@ -1,5 +1,6 @@
 abbey-peak dccmode: mode changes and steps of the average photocurrent; settling by dccmode.py
 .include cells/tia_core.sp
+.include cells/tia_dcc.sp
 .include cells/tia.sp
 .include benches/frontend.sp
 xdut in out outref ibias den vdd 0 tia

@@ -1,5 +1,6 @@
 abbey-peak dccrange: the TIA at the ends of the cancellation range, 25 uA and 1 mA average
 .include cells/tia_core.sp
+.include cells/tia_dcc.sp
 .include cells/tia.sp
 .include benches/frontend.sp
 xdut in out outref ibias vdd vdd 0 tia

@@ -1,5 +1,6 @@
 abbey-peak loop: loop gain of the Rf shunt-feedback loop by Tian's method, probe between fb and g3
 .include cells/tia_core.sp
+.include cells/tia_dcc.sp
 .include benches/frontend.sp
 * The core with fb and g3 apart, the transformer and the wire estimates of tia.sp (design review,
 * R7): L2's resonance with M3's gate is inside the loop that the probe sees.

@@ -60,7 +60,7 @@ alter iphb dc=2.5u
 op
 let m1_lo = @m.xbit.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xbit.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let m2_lo = @m.xbit.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xbit.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let mc_lo = @m.xbit.xdcc.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xbit.xdcc.xmc.msky130_fd_pr__nfet_01v8[vdsat]
+let mc_lo = @m.xbit.xdcc.xsink.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xbit.xdcc.xsink.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 echo "sat_m1_iph_lo_v = $&m1_lo"
 echo "sat_m2_iph_lo_v = $&m2_lo"
 echo "sat_mc_iph_lo_v = $&mc_lo"
@@ -68,7 +68,7 @@ alter iphb dc=317.5u
 op
 let m1_hi = @m.xbit.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xbit.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let m2_hi = @m.xbit.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xbit.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let mc_hi = @m.xbit.xdcc.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xbit.xdcc.xmc.msky130_fd_pr__nfet_01v8[vdsat]
+let mc_hi = @m.xbit.xdcc.xsink.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xbit.xdcc.xsink.xmc.msky130_fd_pr__nfet_01v8[vdsat]
 echo "sat_m1_iph_hi_v = $&m1_hi"
 echo "sat_m2_iph_hi_v = $&m2_hi"
 echo "sat_mc_iph_hi_v = $&mc_hi"
@@ -77,16 +77,16 @@ echo "sat_mc_iph_hi_v = $&mc_hi"
 * the least current
 alter iph dc=1m
 op
-let mc_1ma = @m.xdut.xdcc.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdcc.xmc.msky130_fd_pr__nfet_01v8[vdsat]
-let ic_1ma = @m.xdut.xdcc.xmc.msky130_fd_pr__nfet_01v8[id]*1e3
+let mc_1ma = @m.xdut.xdcc.xsink.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdcc.xsink.xmc.msky130_fd_pr__nfet_01v8[vdsat]
+let ic_1ma = @m.xdut.xdcc.xsink.xmc.msky130_fd_pr__nfet_01v8[id]*1e3
 let m1_1ma = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 echo "sat_mc_1ma_v = $&mc_1ma"
 echo "ic_1ma_ma = $&ic_1ma"
 echo "sat_m1_1ma_v = $&m1_1ma"
 alter iph dc=25u
 op
-let mc_25ua = @m.xdut.xdcc.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdcc.xmc.msky130_fd_pr__nfet_01v8[vdsat]
-let ic_25ua = @m.xdut.xdcc.xmc.msky130_fd_pr__nfet_01v8[id]*1e3
+let mc_25ua = @m.xdut.xdcc.xsink.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdcc.xsink.xmc.msky130_fd_pr__nfet_01v8[vdsat]
+let ic_25ua = @m.xdut.xdcc.xsink.xmc.msky130_fd_pr__nfet_01v8[id]*1e3
 let s_ma = ic_25ua - 25e-3
 echo "sat_mc_25ua_v = $&mc_25ua"
 echo "ic_25ua_ma = $&ic_25ua"

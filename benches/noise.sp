@@ -1,5 +1,6 @@
 abbey-peak noise: input-referred noise over 10 MHz to 1.2 GHz
 .include cells/tia_core.sp
+.include cells/tia_dcc.sp
 .include cells/tia.sp
 .include benches/frontend.sp
 xdut in out outref ibias vdd vdd 0 tia

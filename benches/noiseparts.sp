@@ -29,8 +29,8 @@ echo "irn_md_ua = $&n_md"
 echo "irn_m4_ua = $&n_m4"
 
 * the two sinks at the input, M2 and Mc with Rc (4 equal units), at 160 uA and at 1 mA
-let n_mc = inoise_total.m.xdut.xdcc.xmc.msky130_fd_pr__nfet_01v8*1e6
-let n_rc = 2*inoise_total_r.xdut.xdcc.xrc1.rsky130_fd_pr__res_generic_po*1e6
+let n_mc = inoise_total.m.xdut.xdcc.xsink.xmc.msky130_fd_pr__nfet_01v8*1e6
+let n_rc = 2*inoise_total_r.xdut.xdcc.xsink.xrc1.rsky130_fd_pr__res_generic_po*1e6
 let n_sinks = sqrt(n_m2^2 + n_mc^2 + n_rc^2)
 echo "irn_mc_ua = $&n_mc"
 echo "irn_rc_ua = $&n_rc"
@@ -38,8 +38,8 @@ echo "irn_sinks_ua = $&n_sinks"
 alter iph dc=1m
 noise v(out) iph lin 1191 10e6 1.2e9 1
 let n_m2_1ma = inoise_total.m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8*1e6
-let n_mc_1ma = inoise_total.m.xdut.xdcc.xmc.msky130_fd_pr__nfet_01v8*1e6
-let n_rc_1ma = 2*inoise_total_r.xdut.xdcc.xrc1.rsky130_fd_pr__res_generic_po*1e6
+let n_mc_1ma = inoise_total.m.xdut.xdcc.xsink.xmc.msky130_fd_pr__nfet_01v8*1e6
+let n_rc_1ma = 2*inoise_total_r.xdut.xdcc.xsink.xrc1.rsky130_fd_pr__res_generic_po*1e6
 let n_sinks_1ma = sqrt(n_m2_1ma^2 + n_mc_1ma^2 + n_rc_1ma^2)
 echo "irn_mc_1ma_ua = $&n_mc_1ma"
 echo "irn_sinks_1ma_ua = $&n_sinks_1ma"

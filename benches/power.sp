@@ -1,5 +1,6 @@
 abbey-peak power: supply from a ramp (0 to vdd in 1 us), and the start-up it shows
 .include cells/tia_core.sp
+.include cells/tia_dcc.sp
 .include cells/tia.sp
 .include benches/frontend.sp
 xdut in out outref ibias vdd vdd 0 tia

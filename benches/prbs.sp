@@ -1,5 +1,6 @@
 abbey-peak prbs: PRBS7 at 2.5 Gb/s on transistors; eye opening by benches/eye.py
 .include cells/tia_core.sp
+.include cells/tia_dcc.sp
 .include cells/tia.sp
 .include benches/frontend.sp
 xdut in out outref ibias vdd vdd 0 tia

@@ -1,5 +1,6 @@
 abbey-peak ratio: bandwidth with the transformer over that with its inductors shorted
 .include cells/tia_core.sp
+.include cells/tia_dcc.sp
 .include cells/tia.sp
 .include benches/frontend.sp
 vdd vdd 0 {vdd}

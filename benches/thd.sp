@@ -1,5 +1,6 @@
 abbey-peak thd: 315 uA pp at 200 MHz on 160 uA average; harmonics by benches/thd.py
 .include cells/tia_core.sp
+.include cells/tia_dcc.sp
 .include cells/tia.sp
 .include benches/frontend.sp
 xdut in out outref ibias vdd vdd 0 tia

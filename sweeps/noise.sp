@@ -1,5 +1,6 @@
 abbey-peak noise sweep: input-referred noise density from 1 MHz to 20 GHz, written to noise.txt
 .include cells/tia_core.sp
+.include cells/tia_dcc.sp
 .include cells/tia.sp
 .include benches/frontend.sp
 xdut in out outref ibias vdd vdd 0 tia

@@ -1,5 +1,6 @@
 abbey-peak prbs15: PRBS15 at 2.5 Gb/s on transistors, one pattern period; eye by benches/eye.py
 .include cells/tia_core.sp
+.include cells/tia_dcc.sp
 .include cells/tia.sp
 .include benches/frontend.sp
 xdut in out outref ibias vdd vdd 0 tia
