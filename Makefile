@@ -54,11 +54,14 @@ tables: $(VENV)/ready
 cases: $(VENV)/ready
 	$(PYTHON) tools/prbs.py
 
-# Each crossing, then the margins bench at the locked corners, then the record.
+# Each crossing, then the margins bench at the locked corners, then the least out and Mc's
+# headroom under mismatch at ss_cold, then the record.
 # A failed run is recorded, not fatal, so that the record shows it.
 CROSSINGS := ss_cold_rc_low ff_cold_rc_high ss_hot_rc_low
 CORNERS   := tt,ss_hot,ss_cold,ff_cold,ff_hot
 SHORTEST  := ac margins noise thd loop biasloop power dccloop dccrange dccmode
+MISMATCHED := dccmode margins
+SAMPLES    := 10
 crossings: layout
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for c in $(CROSSINGS); do \
@@ -70,6 +73,9 @@ crossings: layout
 	@echo "crossings: margins at $(CORNERS)"
 	@$(SIGNOFF) sim crossings/tia.toml margins --corner $(CORNERS) --samples 0 -j 2 \
 	  --out build/crossings/corners > build/crossings/corners.log 2>&1 || cat build/crossings/corners.log
+	@echo "crossings: $(MISMATCHED) with $(SAMPLES) mismatch samples at ss_cold"
+	@$(SIGNOFF) sim crossings/tia.toml $(MISMATCHED) --corner ss_cold --samples $(SAMPLES) -j 2 \
+	  --out build/crossings/mismatch > build/crossings/mismatch.log 2>&1 || cat build/crossings/mismatch.log
 	$(PYTHON) tools/crossings.py
 
 # Each sweep in turn, two ngspice runs at a time; THD against amplitude and frequency at tt and at

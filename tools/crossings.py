@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Crossings record: doc/crossings.md from the output of `make crossings`."""
 import datetime
+import glob
 import os
 import re
 import subprocess
@@ -10,6 +11,7 @@ import tomllib
 
 RUN = "build/crossings"
 RECORD = "doc/crossings.md"
+MISMATCHED = [("dccmode", "out_min_v"), ("margins", "sat_mc_1ma_v")]
 BENCHES = ["ac", "margins", "noise", "thd", "loop", "biasloop", "power", "dccloop", "dccrange",
            "dccmode"]
 
@@ -51,6 +53,18 @@ def figures(log):
         if match and match.group(1) in BENCHES:
             pairs = dict(item.split("=", 1) for item in match.group(3).split(", "))
             found.setdefault(match.group(2), {})[match.group(1)] = pairs
+    return found
+
+
+def mismatch(log):
+    """Spread of each figure over the samples, from 'BENCH CORNER mismatch: name=lo..hi(sigma s)'
+    lines, by bench."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^(\w+) (\w+) mismatch: (.*)$", line)
+        if match and match.group(1) in BENCHES:
+            for item in re.finditer(r"(\w+)=(\S+)\.\.(\S+)\(sigma (\S+)\)", match.group(3)):
+                found.setdefault(match.group(1), {})[item.group(1)] = item.group(2, 3, 4)
     return found
 
 
@@ -127,6 +141,11 @@ def main():
         rows[name] = table(read(summary)) if codes[name] == "0" or os.path.exists(summary) else {}
     print("crossings: reading the corners")
     at_corners = figures(read(f"{RUN}/corners.log"))
+    print("crossings: reading the mismatch samples")
+    spread = mismatch(read(f"{RUN}/mismatch.log"))
+    samples = len(glob.glob(f"{RUN}/mismatch/spec/dccmode/ss_cold_sample_*"))
+    if samples == 0:
+        fail(f"no mismatch samples in {RUN}/mismatch/spec/dccmode")
 
     # Name the run
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(f"{RUN}/corners.log"),
@@ -145,9 +164,9 @@ def main():
            "The locked corners pair slow transistors with high resistors and capacitors, and "
            "fast transistors with low ones. The crossings below pair them the other way. Each "
            f"block's shortest bench ({', '.join(BENCHES[:-1])} and {BENCHES[-1]}) is run once at "
-           "each crossing, outside CI, with the cancellation loop on, the extracted core (the "
-           "layout key of tia_core in signoff/tia.toml), the schematic of tia_dcc and the lumped "
-           "transformer; the margins and biasloop benches build the core from its leaf "
+           "each crossing, outside CI, with the cancellation loop on, the extracted core and "
+           "tia_dcc (their layout keys in signoff/tia.toml) and the lumped transformer. The "
+           "margins and biasloop benches build the core, and tia_dcc with it, from their leaf "
            "schematics. "
            "The configuration is crossings/tia.toml, which adds the crossings to "
            "signoff/tia.toml, so that every row status below is signoff's own.", "",
@@ -235,6 +254,26 @@ def main():
         out.append(f"| {name} | crossing | "
                    f"{printed_figure(printed[name], name, 'margins', 'sat_bias_min_v')} | "
                    f"{printed_figure(printed[name], name, 'margins', 'sat_min_v')} |")
+
+    # Least out and Mc's headroom under mismatch at ss_cold, against their rows' limits
+    limits = {spec["figure"]: spec for spec in own}
+    out += ["", "## Mismatch at ss_cold", "",
+            "The dccmode and margins benches run again at ss_cold with "
+            f"{samples} mismatch samples (fixed seeds), since the least out and Mc's headroom have "
+            "the least room there.", "",
+            "| Figure | Row | Limit | Least | Greatest | Sigma | Every sample |",
+            "|---|---|---|---|---|---|---|"]
+    for bench, key in MISMATCHED:
+        spec = limits.get(f"{bench}.{key}")
+        found = spread.get(bench, {}).get(key)
+        if spec is None or found is None:
+            fail(f"{bench}.{key} has no row or no mismatch spread; see {RUN}/mismatch.log")
+        least, greatest, sigma = found
+        holds = float(least) >= spec.get("min", float("-inf")) and \
+            float(greatest) <= spec.get("max", float("inf"))
+        bound = " to ".join(str(spec[k]) for k in ("min", "max") if k in spec)
+        out.append(f"| {bench}.{key} | {spec['name']} | {bound} {spec['unit']} | {least} | "
+                   f"{greatest} | {sigma} | {'holds' if holds else 'misses'} |")
 
     with open(RECORD, "w") as handle:
         for line in out:
