@@ -1,7 +1,8 @@
 # abbey-peak: make targets.
 #   make sim        simulate abbey-peak at typical (every bench, tt) and print its figures
 #   make test       the unit tests, the layout, then `signoff run` whole on each configuration in signoff/
-#   make layout     tia_core's GDS (build/layout/tia_core.gds) and its plot (doc/layout.png)
+#   make layout     the GDS and LEF of tia_core and tia_dcc (build/layout/) and their plot
+#                   (doc/layout.png)
 #   make test-unit  the measurement scripts' and the stimulus generator's tests
 #   make tables     gm/ID tables from ngspice on the kit (tables/*.csv, tables/gmid.md)
 #   make cases      the PRBS7 stimulus in tests/cases/ from tools/prbs.py
@@ -13,6 +14,7 @@
 #   make datasheet  doc/datasheet.md, its plots and the README's results table from the run in
 #                   build/signoff and build/sweeps, named by RUN, e.g.
 #                   make datasheet RUN="CI run of abc1234, 2026-12-23, signoff 1.6c"
+#   make results    the README's results table alone from the run in build/signoff, named by RUN
 SIGNOFF ?= signoff
 
 # Python packages in a virtual environment inside build/, first on PATH, so that the layout
@@ -23,8 +25,11 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 BENCHES := ac margins noise noiseparts thd power prbs loop biasloop ratio dccloop dccrange dccmode model
 CONFIGS := $(filter-out %.limits.toml signoff/tia.toml,$(wildcard signoff/*.toml)) signoff/tia.toml
 GDS     := build/layout/tia_core.gds
+DRAWN   := tia_core tia_dcc
+PDK_ROOT ?= /opt/pdk
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test test-unit layout signoff tables cases crossings sweeps datasheet clean
+.PHONY: sim test test-unit layout signoff tables cases crossings sweeps datasheet results clean
 
 $(VENV)/ready:
 	python3 -m venv $(VENV)
@@ -32,6 +37,8 @@ $(VENV)/ready:
 	touch $@
 
 sim: layout
+	@$(SIGNOFF) sim signoff/tia_core.toml core --corner tt --samples 0
+	@$(SIGNOFF) sim signoff/tia_dcc.toml dcc --corner tt --samples 0
 	@for b in $(BENCHES); do $(SIGNOFF) sim signoff/tia.toml $$b --corner tt --samples 0 || exit 1; done
 
 test: test-unit layout signoff
@@ -41,7 +48,12 @@ test-unit: $(VENV)/ready
 
 layout: $(VENV)/ready
 	$(PYTHON) layout/tia_core.py $(GDS)
-	$(PYTHON) layout/plot.py $(GDS) doc/layout.png
+	$(PYTHON) layout/tia_dcc.py build/layout/tia_dcc.gds
+	$(PYTHON) layout/plot.py $(GDS) build/layout/tia_dcc.gds doc/layout.png
+	@for c in $(DRAWN); do echo "layout: LEF of $$c"; \
+	  CELL=$$c GDS=build/layout/$$c.gds LEF=build/layout/$$c.lef $(MAGIC) layout/lef.tcl \
+	    > build/layout/$$c.lef.log 2>&1 && [ -s build/layout/$$c.lef ] || \
+	    { cat build/layout/$$c.lef.log; exit 1; }; done
 
 # Each configuration whole, the whole product (tia.toml) last, so that the last line printed is
 # the product's verdict.
@@ -104,6 +116,9 @@ sweeps: layout
 
 datasheet: $(VENV)/ready
 	$(PYTHON) tools/datasheet.py --run "$(RUN)"
+
+results: $(VENV)/ready
+	$(PYTHON) tools/datasheet.py --run "$(RUN)" --table-only
 
 clean:
 	rm -rf build

@@ -22,6 +22,7 @@ let in_v = v(in)
 let d3_v = v(xdut.xcore.d3)
 let d4_v = v(xdut.xcore.d4)
 let out_v = v(out)
+let out_mv = v(out)*1e3
 let vbn_v = v(xdut.xcore.vbn)
 let idd_ma = -i(vdd)*1e3
 echo "d1_v = $&d1_v"
@@ -29,6 +30,7 @@ echo "in_v = $&in_v"
 echo "d3_v = $&d3_v"
 echo "d4_v = $&d4_v"
 echo "out_v = $&out_v"
+echo "out_mv = $&out_mv"
 echo "vbn_v = $&vbn_v"
 echo "idd_ma = $&idd_ma"
 * Zt with the loop running, then in mode 0 (dcc_en low, Mc held at S + 160 uA), which must keep
@@ -37,16 +39,21 @@ foreach mode run hold
   if j > 0
     alter ven dc=0
   end
-  ac dec 50 1e6 20e9
+  ac dec 50 1e5 20e9
 
   * Zt from the one output vector: at 10 MHz (a grid point), the first fall through Zt - 3 dB
-  * (interpolated in log frequency), and the largest value from 10 MHz up to that crossing.
+  * (interpolated in log frequency), and the largest value from 100 kHz up to that crossing, so
+  * that a bump left by the cancellation loop below 10 MHz counts as peaking.
   let f = real(frequency)
   let zdb = vdb(out)
   let n = length(f)
   let k0 = 0
+  let zmax = zdb[0]
   while f[k0] < 10e6*0.9999
     let k0 = k0 + 1
+    if zdb[k0] > zmax
+      let zmax = zdb[k0]
+    end
   end
   let zt0 = zdb[k0]
 
@@ -61,10 +68,33 @@ foreach mode run hold
     echo "a_cs1 = $&a_cs1"
     echo "a_cs2 = $&a_cs2"
     echo "a_sf = $&a_sf"
+
+    * Group delay of Zt over 100 MHz to 1.2 GHz, from the phase between neighbouring points
+    let ph = cph(v(out))
+    let k = k0
+    while f[k] < 100e6*0.9999
+      let k = k + 1
+    end
+    let gd = -(ph[k + 1] - ph[k])/(2*pi*(f[k + 1] - f[k]))
+    let gd_min = gd
+    let gd_max = gd
+    while f[k + 1] < 1.2e9
+      let k = k + 1
+      let gd = -(ph[k + 1] - ph[k])/(2*pi*(f[k + 1] - f[k]))
+      if gd < gd_min
+        let gd_min = gd
+      end
+      if gd > gd_max
+        let gd_max = gd
+      end
+    end
+    let gd_var_ps = (gd_max - gd_min)*1e12
+    let gd_ps = gd_min*1e12
+    echo "gd_min_ps = $&gd_ps"
+    echo "gd_var_ps = $&gd_var_ps"
   end
   let lim = zt0 - 3
   let k = k0
-  let zmax = zt0
   while k < n - 1
     if zdb[k + 1] < lim
       break

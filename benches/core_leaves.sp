@@ -34,5 +34,5 @@ cw_g3 g3 vss 20f
 
 * wires from the core to tia_dcc: Mc's drain on in, the low-pass on out
 cw_mc in vss 10f
-cw_sense out vss 5f
+cw_sense out vss 15f
 .ends tia_leaves

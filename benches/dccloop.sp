@@ -1,4 +1,4 @@
-abbey-peak dccloop: loop gain of the DC cancellation loop by Tian's method, probe at vc
+abbey-peak dccloop: the DC cancellation loop's gain by Tian's method, probe at vc, and its flatness
 .include cells/tia_core.sp
 .include cells/tia_dcc.sp
 .include benches/frontend.sp
@@ -10,10 +10,10 @@ cw_rl rl 0 20f
 cw_d1 d1 0 20f
 cw_g3 g3 0 20f
 cw_mc in 0 10f
-cw_sense out 0 5f
+cw_sense out 0 15f
 xfe in out outref ibias vdd frontend
 vdd vdd 0 {vdd}
-iph vdd in dc 160u
+iph vdd in dc 160u ac 0
 
 * Probe: vt from vcm (Mc's gate, the forward side) to vc (the integrator, the return side); it
 * injects the voltage in the first run of each pair, it the current into vcm in the second.
@@ -23,6 +23,8 @@ it 0 vcm dc 0 ac 0
 set num_threads=1
 let pm_all = vector(3)
 let fc_all = vector(3)
+let flat_all = vector(3)
+let lost = 0
 let j = 0
 foreach iavg 25u 160u 1m
   alter iph dc=$iavg
@@ -87,9 +89,49 @@ foreach iavg 25u 160u 1m
   let fc_all[j] = fc
   echo "pm_deg_$iavg = $&pm"
   echo "fc_khz_$iavg = $&fc"
+
+  * Close the loop (probe sources at zero) and drive the photocurrent
+  alter it acmag=0
+  alter iph acmag=1
+  ac dec 50 1e3 10e6
+  let zdb = vdb(out)
+  let f = real(frequency)
+  let n = length(f)
+  let zt10 = zdb[n - 1]
+
+  * Walk down from 10 MHz to the low cut-off, keeping the largest Zt on the way
+  let k = n - 1
+  let zmax = zt10
+  while k > 0
+    if zdb[k - 1] < zt10 - 3
+      break
+    end
+    let k = k - 1
+    if zdb[k] > zmax
+      let zmax = zdb[k]
+    end
+  end
+  * A loop that has latched has no low cut-off: leave the flatness unprinted, so that its row
+  * fails as not measured while pm_deg still reads the latch
+  if k = 0
+    echo "dccloop: Zt does not fall 3 dB below its 10 MHz value by 1 kHz at $iavg A"
+    let lost = 1
+  else
+    let fr = (zt10 - 3 - zdb[k - 1])/(zdb[k] - zdb[k - 1])
+    let fl = exp(ln(f[k - 1]) + fr*(ln(f[k]) - ln(f[k - 1])))/1e3
+    let flat = zmax - zt10
+    let flat_all[j] = flat
+    echo "fl_khz_$iavg = $&fl"
+    echo "flatness_db_$iavg = $&flat"
+  end
+  alter iph acmag=0
   let j = j + 1
 end
 let pm_deg = vecmin(pm_all)
+let flatness_db = vecmax(flat_all)
 echo "pm_deg = $&pm_deg"
+if lost = 0
+  echo "flatness_db = $&flatness_db"
+end
 .endc
 .end

@@ -15,6 +15,7 @@ from spice import Fail as ModelFail  # noqa: E402
 
 POINTS = ("lo", "hi")
 F_REF = 10e6            # Zt is read at 10 MHz, as in the ac bench
+F_PEAK = 100e3          # peaking is read from here up, as in the ac bench
 F0 = 200e6              # THD drive
 PERIODS = 8
 HMAX = 9
@@ -52,7 +53,7 @@ def measure(folder):
         if f[0] > F_REF / 100:
             raise Fail(f"ac_{point}.txt starts at {f[0]:.6g} Hz, too high for the low cut-off")
         try:
-            zt_db, bw, peak = response.band(f, zt, F_REF)
+            zt_db, bw, peak = response.band(f, zt, F_REF, F_PEAK)
         except ModelFail as e:
             raise Fail(f"ac_{point}.txt: {e}")
         result[f"zt_dbohm_{point}"] = zt_db

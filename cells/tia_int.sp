@@ -21,33 +21,41 @@ xrch2 sch1 sch2 sky130_fd_pr__res_generic_po w=2 l=16
 xrch3 sch2 sch3 sky130_fd_pr__res_generic_po w=2 l=16
 xrch4 sch3 vss sky130_fd_pr__res_generic_po w=2 l=16
 
-* out's low-pass before the integrator: 30 kohm into 0.3 pF and the pair's gate, corner ~5 MHz
-xrs out outf vss sky130_fd_pr__res_high_po w=0.35 l=30
-xcs outf vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* out's low-pass before the integrator: 20 kohm into the pair's gate (~0.45 pF), corner ~18 MHz.
+* Every ns of delay in the loop beyond vc lifts Zt between the crossover and 10 MHz, and 20 kohm
+* keeps the load on out at 1 GHz light.
+xrs out outf vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-* integrator tail: 1/128 of pb (w/l 0.5 against 64), ~1 uA; off in mode 0
+* integrator tail: 2 x 1/128 of pb (w/l 0.5 against 64), ~2 uA; off in mode 0
 xmtp ptg enb pb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtu ptg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt ts ptg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt1 ts ptg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2 ts ptg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pair: 80 um / 4 um in weak inversion, gm ~ 13 uS a side. Its offset is out - outref, so it is
-* sized for ~1.5 mV of sigma. The wells sit at vdd: their body effect lifts the tail node, which
-* keeps the pair saturated above the mirror diodes at ss_hot.
+* pair: 80 um / 4 um in weak inversion at 1 uA, gm ~ 19 uS a side. Its offset is out - outref,
+* so it is sized for ~0.9 mV of sigma. The wells sit at vdd: their body effect lifts the tail
+* node, which keeps the pair saturated above the mirror diodes at ss_hot.
 xmia na outref ts vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17.4 pd=1.16 ps=42.32
 xmib nb outf ts vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 as=17.4 pd=1.16 ps=42.32
 
-* loads and the symmetric output: long mirrors in strong inversion, so their mismatch refers to
-* the input at a third of their own offset. The outref side reaches vc through the pfet mirror,
-* the out side directly: out above outref raises vc.
-xmna na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn3 np na vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn4 vc nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp3 np np vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp4 vc np vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* loads and the symmetric output: the outref side reaches vc through the pfet mirror, the out
+* side directly, so out above outref raises vc. Each mirror node is a pole of the loop, and half
+* the signal passes na and np, half nb. At 0.42 um wide the nfets (7 um) and pfets (6 um) stay in
+* strong inversion with their poles near 10 MHz, and each mirror adds ~1 mV of offset sigma. The
+* diodes at na and nb are two units on 1 uA against one unit at the outputs: the 2:1 ratio halves
+* the pair's transconductance back to ~10 uS at vc and doubles gm at the two nodes that carry the
+* pair's drain and its wiring.
+xmna1 na na vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmna2 na na vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn3 np na vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnb1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnb2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn4 vc nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp3 np np vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp4 vc np vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Ci: 16 pF at vc, to vss like Mc's source, so supply ripple does not reach Mc's gate. With
-* gm ~ 13 uS and Zt x Gm_c of 1-3, the loop crosses over at 60-280 kHz.
+* ~10 uS at vc and Zt x Gm_c of 1-3, the loop crosses over at 75-280 kHz.
 xci vc vss sky130_fd_pr__cap_mim_m3_1 w=88 l=88
 
 * hold switch: vc to vhold in mode 0, so that enabling starts from Mc at S + 160 uA

@@ -1,9 +1,10 @@
 * tia_ref: outref, a replica of out's zero-signal level
 .subckt tia_ref ibias outref vdd vss
 
-* outref: Rd4's copy, 22 of its units in series on one reference unit (100 uA, gate filtered
-* like vbs), drops what Rd4 does at 22 x Iref. The loop so holds M4 8% under its 24 x Iref, which
-* lifts out ~50 mV, so that a fall of 0.25 mA faster than the loop keeps out above 0.2 V at ss_cold.
+* outref: Rd4's copy, 11 of its units in series on two units of the reference (200 uA, gate
+* filtered like vbs), drops what Rd4 does at 22 x Iref. The loop so holds M4 8% under its 24 x
+* Iref, which lifts out ~50 mV, so that a fall of 0.25 mA faster than the loop keeps out above
+* 0.2 V at ss_cold.
 xrr1 vdd r1 vss sky130_fd_pr__res_high_po w=4 l=1.85
 xrr2 r1 r2 vss sky130_fd_pr__res_high_po w=4 l=1.85
 xrr3 r2 r3 vss sky130_fd_pr__res_high_po w=4 l=1.85
@@ -14,22 +15,16 @@ xrr7 r6 r7 vss sky130_fd_pr__res_high_po w=4 l=1.85
 xrr8 r7 r8 vss sky130_fd_pr__res_high_po w=4 l=1.85
 xrr9 r8 r9 vss sky130_fd_pr__res_high_po w=4 l=1.85
 xrr10 r9 r10 vss sky130_fd_pr__res_high_po w=4 l=1.85
-xrr11 r10 r11 vss sky130_fd_pr__res_high_po w=4 l=1.85
-xrr12 r11 r12 vss sky130_fd_pr__res_high_po w=4 l=1.85
-xrr13 r12 r13 vss sky130_fd_pr__res_high_po w=4 l=1.85
-xrr14 r13 r14 vss sky130_fd_pr__res_high_po w=4 l=1.85
-xrr15 r14 r15 vss sky130_fd_pr__res_high_po w=4 l=1.85
-xrr16 r15 r16 vss sky130_fd_pr__res_high_po w=4 l=1.85
-xrr17 r16 r17 vss sky130_fd_pr__res_high_po w=4 l=1.85
-xrr18 r17 r18 vss sky130_fd_pr__res_high_po w=4 l=1.85
-xrr19 r18 r19 vss sky130_fd_pr__res_high_po w=4 l=1.85
-xrr20 r19 r20 vss sky130_fd_pr__res_high_po w=4 l=1.85
-xrr21 r20 r21 vss sky130_fd_pr__res_high_po w=4 l=1.85
-xrr22 r21 rc vss sky130_fd_pr__res_high_po w=4 l=1.85
-xmrc rc vbsr vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xrr11 r10 rc vss sky130_fd_pr__res_high_po w=4 l=1.85
 
-* 5 pF from rc to vdd: 5.6 kohm and 5 pF filter the copy's own noise above ~6 MHz, and rc still
-* follows vdd as d4 does
+* Rd4 copy's source: two units of the reference's own 4/0.3 um, since the loop puts their
+* mismatch on out's level. A longer copy of the same W/L carries ~60% more than the 0.3 um unit,
+* and its ratio moves over the corners.
+xmrc1 rc vbsr vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xmrc2 rc vbsr vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=4.58 ps=4.58
+
+* 5 pF from rc to vdd: 2.8 kohm and 5 pF filter the copies' own noise above ~11 MHz, and rc
+* still follows vdd as d4 does
 xcrc rc vdd sky130_fd_pr__cap_mim_m3_1 w=49 l=49
 
 * follower copy at 1/10: 4 of M5's 40 fingers, and 1/10 of M6 (4.4 um against 11 x 4 um) on a

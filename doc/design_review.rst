@@ -4,8 +4,9 @@ abbey-peak design review
 Every failing case that the design reviews raised against abbey-peak, with its severity, what
 answers it and the test or run that covers it. R1-R9 come from the review of the plan, F1-F5
 from the review of the first cut, S1 from a second reading of the plan's sign-off structure, G1
-and G2 from the review of the first release, and D1-D4 from the review of the cancellation loop's
-plan.
+and G2 from the review of the first release, D1-D4 from the review of the cancellation loop's
+plan, D5 and D6 from the review of the cancellation release, and E1-E5 from the review of the
+drawing plan.
 Severity: high (a binding row fails or the chain dies), medium (a check or budget would not hold,
 or a row would be judged wrongly), low (a statement to make, no row at risk).
 
@@ -164,9 +165,62 @@ run" means ``make crossings`` as recorded in doc/crossings.md.
      - A fall of the average faster than the loop drives out to the rail, and dccmode only
        stepped upward
      - high
-     - dccmode steps down as well as up. The loop holds out ~50 mV higher (22-unit Rd4 copy, note
-       'A fall of 0.25 mA took out below 0.2 V at ss') so that falls up to 0.25 mA keep out
-       inside 0.2-1.2 V; the large fall recovers without latching
+     - dccmode steps down as well as up. The loop holds out ~50 mV higher (the Rd4 copy drops 22
+       units at Iref, note 'A fall of 0.25 mA took out below 0.2 V at ss') so that falls up to
+       0.25 mA keep out inside 0.2-1.2 V; the large fall recovers without latching
      - rows dcc_settle, dcc_out_min, dcc_out_max, dcc_recovery and dcc_recovery_offset
        (dccmode), every corner; stability_dcc reads 0 degrees for a latched loop (note 'A
        latched cancellation loop read 180 degrees of margin')
+   * - D6
+     - The repair of D4 cost linearity: THD at 315 uA pp rose from 0.47% to 0.68% at tt and from
+       0.53% to 0.88% at ff_cold
+     - low
+     - None in this release: no row is at risk against 3%. A later answer to D4 may win it back
+     - rows thd and thd_mismatch at every corner
+   * - E1
+     - Drawing tia_dcc would void the margins and noiseparts benches, which read Mc by device
+       name, and would leave the circuit fault in a schematic that no bench simulates
+     - high
+     - tia_dcc is a level over three leaf cells (tia_int, tia_sink, tia_ref); margins and
+       noiseparts build it from them through dcc_leaves in benches/core_leaves.sp, as they build
+       the core. The pair's swapped gates are planted in layout/tia_dcc.py
+       (dcc_pair_gates_swapped), rebuilt by the fault's build step
+     - row dcc_mc_headroom on the drawn block at every corner; signoff's faults check
+       (dcc_pair_gates_swapped fails stability_dcc)
+   * - D5, E2
+     - The loop lifts Zt by 1.1 dB near 1 MHz at 160 uA (1.4 dB at 1 mA), which no row saw: out's
+       low-pass and the integrator's long mirrors put ~125 ns of delay in the loop, against ~40 ns
+       for 0.5 dB at a 275 kHz crossover
+     - high
+     - Mirrors of 0.42 um by 7 um (nfet) and 6 um (pfet), the nfet diodes two units against one
+       at the outputs with the pair at 1 uA a side, out's low-pass 20 kohm into the pair's gate
+       alone; crossover and Ci unchanged (note 'Zt 1.1 dB above its 10 MHz value near 1 MHz with
+       the loop running'). ac and dccrange read peaking from 100 kHz up
+     - row dcc_flatness (dccloop, the worst of 25 uA, 160 uA and 1 mA, every corner); rows
+       peaking, dcc_peaking_lo and dcc_peaking_hi from 100 kHz; dcc_offset_mismatch for the
+       shorter mirrors
+   * - E3
+     - dcc_sink reads a triode current, since out 20 mV above outref rails the integrator
+     - low
+     - None needed: dcc_sink is the largest sink current with the integrator at its rail and Mc
+       in triode, and says so. Mc's headroom in the loop is row dcc_mc_headroom's
+     - row dcc_sink (benches/dcc.sp, tia_dcc alone, signoff/tia_dcc.toml) and dcc_mc_headroom,
+       every corner
+   * - E4
+     - The model's fitter cannot fit the integrator, and an open block run of it rails
+     - medium
+     - Not in this release: the loop is not in the model yet (model_dcc in signoff/pending). It
+       comes with the model's low cut-off and flatness rows
+     - none yet; the model's f_L and flatness against dccrange, when built
+   * - E5
+     - out's level under mismatch follows outref's copies and the core's reference diode: sigma
+       15.7 mV over 10 samples at tt, while dcc_out_min has 5.5 mV of margin at ss_cold
+     - medium
+     - Open. The Rd4 copy runs on two units of the reference's own size (about 14 mV expected,
+       12.9 and 16.3 mV read over two sets of 10 samples). The core's reference diode gives 11.8
+       mV of it, which no copy reaches. Of three recorded attempts, a voltage-to-current
+       converter in tia_ref read 4.69 mV on the schematic but needs its own stability run and a
+       new drawing, so the row stays missed and listed in signoff/pending (note 'out's level
+       spreads by 13-16 mV of sigma under mismatch')
+     - row dcc_out_level (ac, 10 samples at tt, sigma at most 5 mV); crossings run (dccmode's
+       least out and Mc's headroom with 10 samples at ss_cold)

@@ -58,10 +58,11 @@ def fit_block(name, f, h, orders, tolerance):
     raise Fail(f"{name}: no stable fit within {tolerance:.1%} ({', '.join(tried)})")
 
 
-def band(f, h, f_low=10e6):
+def band(f, h, f_low=10e6, f_peak=None):
     """Low-frequency value (dB of |h|), -3 dB bandwidth (Hz) and peaking (dB), as the ac
     bench measures them: the first fall below the low-frequency value less 3 dB,
-    interpolated in log frequency, and the largest value up to it."""
+    interpolated in log frequency, and the largest value from f_peak (default f_low) up to
+    it, less the low-frequency value."""
     f = np.asarray(f, dtype=float)
     db = 20 * np.log10(np.abs(h))
     k0 = int(np.argmin(np.abs(f - f_low)))
@@ -71,5 +72,11 @@ def band(f, h, f_low=10e6):
     k = k0 + below[0] - 1
     frac = (db[k0] - 3 - db[k]) / (db[k + 1] - db[k])
     bw = np.exp(np.log(f[k]) + frac * (np.log(f[k + 1]) - np.log(f[k])))
-    peak = db[k0:k + 1].max() - db[k0]
+    if f_peak is None:
+        kp = k0
+    else:
+        if f_peak < f[0] * (1 - 1e-6) or f_peak > f[k0]:
+            raise Fail(f"peaking from {f_peak:.6g} Hz is outside {f[0]:.6g} to {f[k0]:.6g} Hz")
+        kp = int(np.argmin(np.abs(f - f_peak)))
+    peak = db[kp:k + 1].max() - db[k0]
     return db[k0], bw, peak

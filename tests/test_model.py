@@ -72,6 +72,20 @@ def test_band_of_one_pole():
     assert peak == pytest.approx(0.0, abs=1e-3)
 
 
+def test_band_reads_peaking_from_f_peak():
+    print("band: a lift of 0.5 dB at 1 MHz counts from 100 kHz, not from 10 MHz")
+    f = np.logspace(4, 10, 601)
+    x = 1j * f / 1e6
+    lift = (1 + 10 ** (0.5 / 20) * x + x ** 2) / (1 + x + x ** 2)
+    h = 1000 * lift / (1 + 1j * f / 1e9)
+    _, _, peak_from_10mhz = response.band(f, h)
+    _, _, peak_from_100khz = response.band(f, h, 10e6, 100e3)
+    assert peak_from_10mhz == pytest.approx(0.0, abs=1e-3)
+    assert peak_from_100khz == pytest.approx(0.5 - 20 * np.log10(abs(lift[300])), abs=0.01)
+    with pytest.raises(spice.Fail):
+        response.band(f, h, 10e6, 1e3)      # below the sweep
+
+
 def test_band_of_a_peaked_pair():
     q = 1.0
     s = 1j * F / 1e9

@@ -11,12 +11,13 @@ output (outref) at the zero-signal level of out for the next stage's threshold. 
 (dcc_en) can hold the loop at the first release's state. Everything else is transistors,
 resistors and capacitors of the kit, biased from a 100 uA reference.
 
-In this release every block is transistors. The core (tia_core) is laid out by one gdstk script
-and passes DRC and LVS, every row of signoff/tia.toml is judged with the extracted core at the five
-locked corners, and a Python model, fitted from block runs at each corner, is held to the
-transistors' bandwidth. tia_dcc is not drawn yet: every bench simulates it from its schematic
-beside the extracted core (signoff/pending lists its layout). The datasheet (doc/datasheet.md) is
-the user guide, with the results at each corner, the typical curves and how to integrate the IP.
+In this release every block is transistors. The core (tia_core) and the cancellation loop
+(tia_dcc) are two drawn blocks, each laid out by a short gdstk script, each passing DRC and LVS in
+its own configuration with a LEF view, and every row of signoff/tia.toml is judged with both blocks
+extracted at the five locked corners. A Python model, fitted from block runs at each corner, is
+held to the transistors' bandwidth. The datasheet (doc/datasheet.md) is the user guide, with the
+results at each corner, the typical curves and how to integrate the IP. It still comes from the
+run before tia_dcc was drawn (it names that run), because its curves need `make sweeps`.
 
 ## Block diagram
 
@@ -40,19 +41,21 @@ the user guide, with the results at each corner, the typical curves and how to i
   with Rs3 x 8; pfet_01v8_lvt-input amplifier) sets vbn; RC filters on vbn and vbs; vcg from a
   replica of M1; MIM decoupling. fb is tied to g3 in tia.sp, outside the core (tia_core).
 
-  tia_dcc, beside the core in tia.sp, shares in, out and ibias with it:
+  tia_dcc, drawn as a block of its own beside the core's input edge, shares in, out and ibias
+  with it in tia.sp. It is a level over three leaves: tia_int (integrator, mode pin, hold bias),
+  tia_sink (Mc) and tia_ref (outref).
 
-   out -- 30 kohm ---+---(+)                        vc                       in
+   out -- 20 kohm ---+---(+)                        vc                       in
                      |       integrator              |                        |
-                  0.3 pF     pfet_01v8_lvt pair -----+--------+     vc --| Mc nfet (sink,
-                     |       80/4 um, ~1 uA tail     |        |           |  16 x 5 um)
-                    vss  +---(-)                   Ci 16 pF   |       Rc 100 ohm
+                  (pair's    pfet_01v8_lvt pair -----+--------+     vc --| Mc nfet (sink,
+                   gates)    80/4 um, ~2 uA tail     |        |           |  16 x 5 um)
+                         +---(-)                   Ci 16 pF   |       Rc 100 ohm
                          |                           |        |           |
    outref (2 pF) --------+                          vss       |          vss
                                                               |
    dcc_en (weak pull-up) -> hold switch from vc to vhold -----+
-  outref: a copy of Rd4 (22 units in series) on one 100 uA unit, then a copy of the follower at
-  1/10, both on RC-filtered gates. vhold: a 1/16 copy of Mc at S + 160 uA (mode 0).
+  outref: a copy of Rd4 (11 units in series) on two 100 uA units, then a copy of the follower at
+  1/10, all on RC-filtered gates. vhold: a 1/16 copy of Mc at S + 160 uA (mode 0).
 ```
 
 ## Ports
@@ -72,11 +75,13 @@ photocurrent. Below its low cut-off (60 to 230 kHz over the corners and the rang
 transimpedance falls away, so keep long runs of equal bits short. Mc carries a standing share S
 (0.22 to 0.46 mA over the corners) besides the average, so that it stays in regulation at 25 uA.
 
-Files: one block a file in cells/ (tia_bias, tia_cg, tia_tf, tia_cs1, tia_cs2, tia_sf, tia_dcc,
-and the levels tia_core and tia); benches in benches/ (ac, margins, noise, noiseparts, thd, power,
-prbs, loop, biasloop, ratio, core, dccloop, dccrange, dccmode, with thd.py, eye.py, dccrange.py,
-dccmode.py and core_leaves.sp, which the benches on the leaf schematics share); the model in
-model/ (its bench is model/bench.py); the layout script and its plot in layout/; the long sweeps' decks in sweeps/; gm/ID tables in tables/ (`make tables`); the
+Files: one block a file in cells/ (tia_bias, tia_cg, tia_tf, tia_cs1, tia_cs2, tia_sf, tia_int,
+tia_sink, tia_ref, and the levels tia_core, tia_dcc and tia); benches in benches/ (ac, margins,
+noise, noiseparts, thd, power, prbs, loop, biasloop, ratio, core, dcc, dccloop, dccrange, dccmode,
+with thd.py, eye.py, dccrange.py, dccmode.py and core_leaves.sp, which the benches on the leaf
+schematics share); the model in model/ (its bench is model/bench.py); the layout scripts of the two
+drawn blocks, their shared primitives (layout/devices.py), the LEF script (layout/lef.tcl) and the
+plot in layout/; the long sweeps' decks in sweeps/; gm/ID tables in tables/ (`make tables`); the
 PRBS stimulus generator, the writers of the crossings and sweeps records and the datasheet
 generator in tools/; the planted faults in tests/faults/; the datasheet (doc/datasheet.md, made
 from doc/datasheet.in.md), the review table (doc/design_review.rst), the crossings and sweeps
@@ -84,19 +89,19 @@ records (doc/crossings.md, doc/sweeps.md) and the design notes (doc/notes/) in d
 
 ## Results
 
-The table below is generated by tools/datasheet.py (`make datasheet`) from the run named under it:
+The table below is generated by tools/datasheet.py (`make results`) from the run named under it:
 `.ci/run` on a clean clone, which runs `make test` (the unit tests, the layout, then `signoff run`
-on signoff/tia_core.toml and signoff/tia.toml). Worst is over the five locked corners tt, ss_hot,
-ss_cold, ff_cold and ff_hot, and over 10 mismatch samples at tt where stated. Both configurations
-ended in SIGNOFF PASS. doc/datasheet.md gives every figure at each corner, from the same run.
+on signoff/tia_core.toml, signoff/tia_dcc.toml and signoff/tia.toml). Worst is over the five locked
+corners tt, ss_hot, ss_cold, ff_cold and ff_hot, and over 10 mismatch samples at tt where stated.
+{{verdicts}}
 
 The View column says what each figure simulates:
-- extracted core, schematic tia_dcc: the core as Magic extracts it from layout/tia_core.py
-  (capacitance only), with the lumped transformer tia_tf, the wire estimates of tia.sp and tia_dcc
-  from its schematic, since tia_dcc is not drawn yet. signoff marks these rows "on the schematic"
-  because tia_tf, which is never drawn, and tia_dcc are schematic cells.
+- extracted: tia_core and tia_dcc as Magic extracts them from layout/tia_core.py and
+  layout/tia_dcc.py (capacitance only), with the lumped transformer tia_tf and the wire estimates
+  of tia.sp. signoff marks these rows "on the schematic" because tia_tf is never drawn.
 - schematic: stability_bias (the biasloop bench) opens the replica loop inside tia_core, so it
-  builds the core from the leaf schematics, as do the margins and noiseparts benches.
+  builds the core from the leaf schematics, as do the margins and noiseparts benches, which read
+  devices by name. These build tia_dcc from its leaf schematics too (dcc_leaves).
 - model: the Python model of model/, fitted at each corner from block runs on the leaf schematics
   with the extracted core's capacitances. Its bench compares its bandwidth with a whole-circuit .ac
   on the extracted core at the same corner.
@@ -184,11 +189,11 @@ in the datasheet.
 
 Needs: ngspice (45), Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT`, python3 (3.11
 or newer) with venv, make, and `signoff`, the project's sign-off command: it runs the benches at
-each corner, checks the drawn core, and judges every figure against the specification's locked
-limits. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. An
-item of signoff's listed in signoff/pending would give SIGNOFF OPEN. In this release the list
-holds two items of the project's own, which signoff does not judge: the layout of tia_dcc and the
-model's range, neither built yet.
+each corner, checks the two drawn blocks, and judges every figure against the specification's
+locked limits. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off.
+An item of signoff's listed in signoff/pending gives SIGNOFF OPEN. In this release the list holds
+the row dcc_out_level (out's level under mismatch, unmet, see Results) and one item of the
+project's own, which signoff does not judge: the model's range, not built yet.
 
 Both commands below set themselves up on a fresh clone. The first make target that needs Python
 creates build/venv and installs numpy, scipy, gdstk, matplotlib and pytest into it from PyPI, and
@@ -199,7 +204,8 @@ tt):
 
     make sim
 
-Draw the core (build/layout/tia_core.gds) and its plot (doc/layout.png):
+Draw the two blocks (build/layout/tia_core.gds and tia_dcc.gds), their LEF views (written by
+Magic from the GDS, build/layout/*.lef) and their plot (doc/layout.png):
 
     make layout
 
@@ -209,11 +215,12 @@ layout, then `signoff run` whole on each configuration in signoff/):
     make test
 
 `.ci/run` checks the machine's tools and runs `make test`. The core's own configuration
-(signoff/tia_core.toml, with its locked corners and row) runs first and ends in SIGNOFF PASS; the
-product's (signoff/tia.toml) runs last, so its verdict is the last line. It holds the model bench
-and the three planted circuit faults (a transformer winding entered from the wrong end, the g3 wire
-estimate of tia.sp ten times too large, and the integrator of tia_dcc with its inputs swapped);
-the core's holds the planted layout fault.
+(signoff/tia_core.toml) and tia_dcc's (signoff/tia_dcc.toml), each with its locked corners and row,
+run first; the product's (signoff/tia.toml) runs last, so its verdict is the last line. It holds
+the model bench and three planted faults (a transformer winding entered from the wrong end, the g3
+wire estimate of tia.sp ten times too large, and the gates of tia_dcc's integrator pair exchanged
+in layout/tia_dcc.py). Each drawn block's configuration holds a planted layout fault, a via stack
+left out, which lvs must catch.
 
 Run each block's shortest bench once at the three crossings, outside CI, and write the record
 doc/crossings.md:
@@ -226,9 +233,11 @@ and write the record doc/sweeps.md and the data under build/sweeps/:
     make sweeps
 
 Write the datasheet (doc/datasheet.md, from doc/datasheet.in.md), its plots and the README's
-results table from the run in build/signoff and build/sweeps, named by RUN:
+results table from the run in build/signoff and build/sweeps, named by RUN, or the README's table
+alone from build/signoff:
 
     make datasheet RUN="CI run of abc1234, 2026-12-23, signoff 1.6c"
+    make results RUN="CI run of abc1234, 2026-12-23, signoff 1.6c"
 
 ## Model
 
@@ -288,11 +297,45 @@ above the main channel, and the MIM capacitors on top in two columns, each on it
 signoff/tia_core.toml checks the drawn core: DRC in the kit's KLayout deck and in Magic's rules,
 LVS against cells/tia_core.sp and its blocks, the capacitance extraction, the planted layout fault
 (a via stack left out, which lvs must catch) and one row on the extracted core alone. That row is
-the 10 MHz transimpedance with rl, d1, g3 and fb tied (benches/core.sp), at least 50 dBohm at tt,
-ss_hot and ff_hot.
+the 10 MHz transimpedance with rl, d1, g3 and fb tied (benches/core.sp), at least 50 dBohm at the
+five locked corners.
 
-signoff/tia.toml takes the layout, so every bench that instantiates tia_core simulates the
-extracted core, beside tia_dcc from its schematic. The floorplan and the 15 nH windings were chosen
+### tia_dcc
+
+tia_dcc is drawn by layout/tia_dcc.py with the same primitives (layout/devices.py), as a block of
+its own that sits 10 um to the left of the core, bottom edges level, with its ports on the edge
+that faces the core. Ci (88 x 88 um) lies over the sink, the reference row, the mode, tail and hold
+devices, the integrator pair and its mirrors, which are routed in li, met1 and met2 under it. The
+other MIMs (the Rd4 copy's 5 pF, outref's 2 pF and the filter's cap) stand in a column over tia_ref
+and the long resistors. Mc's 16 fingers are M2's 5 um by 0.3 um, gates vertical as M2's, with the
+hold replica beside them as one more finger of the same size, and Rc and the hold replica's
+resistor share one array of units. The integrator pair is common-centroid in two rows (ABBA over
+BAAB) with a dummy at each end of each row, the diode and output units of each mirror stand side
+by side, and outref's current copies are fingers of one row.
+
+| Port | Edge | Metal |
+|---|---|---|
+| in, vcm, vc, dcc_en, out, outref | right, facing the core | met3 |
+| vdd, vss, ibias | right, at the end of the bus channel | met4 |
+
+vc and vcm are separate ports, joined outside in tia.sp, so that the dccloop bench can put its
+probe between them. signoff/tia_dcc.toml checks the drawn block as tia_core.toml checks the core,
+with its own locked corners and one row on the block alone: dcc_sink (benches/dcc.sp), the largest
+sink current with in held at 0.45 V, out 20 mV above outref (the integrator at its rail, Mc in
+triode) and ibias through a reference diode like tia_bias's, at least 1.5 mA.
+
+The two wires between the blocks stay estimates in tia.sp, checked against the drawn distance
+with Magic's sky130A coefficients for each metal (area and perimeter capacitance to substrate).
+Mc's drain reaches the core's in over 14 um of met3, about 1.2 fF, and stays at the 10 fF
+estimate for its via stacks. The sense wire from the core's out to tia_dcc's out crosses the core,
+104 um on met5 (above the core's met4 buses), about 9 fF to substrate and more where it passes over
+the buses, so its estimate went from 5 fF to 15 fF. outref leaves tia_dcc 2 um below out.
+
+Both analog configurations give signoff a LEF view of their block (the lef key), written by Magic
+from the GDS in `make layout` (layout/lef.tcl), and signoff checks each against its layout.
+
+signoff/tia.toml takes both layouts, so every bench that instantiates tia_core or tia_dcc
+simulates its extraction. The floorplan and the 15 nH windings were chosen
 for the bandwidth at ss_hot on the extracted core (design note 'Bandwidth lost to the drawn core's
 wiring'); the first floorplan gave 1.09 GHz there with 13.5 nH. The datasheet gives the
 transimpedance, bandwidth and peaking at each corner.

@@ -39,24 +39,24 @@ from in through its transistor Mc, so M1 carries its design current at every ave
 
   tia_dcc, beside the core in tia.sp, joined to it at in, out and ibias only:
 
-   out -- 30 kohm ---+---(+)                        vc                       in
+   out -- 20 kohm ---+---(+)                        vc                       in
                      |       integrator              |                        |
-                  0.3 pF     pfet_01v8_lvt pair -----+--------+     vc --| Mc nfet (sink)
-                     |       on a ~1 uA tail         |        |           |
-                    vss  +---(-)                   Ci 16 pF   |       Rc 100 ohm
+                  (pair's    pfet_01v8_lvt pair -----+--------+     vc --| Mc nfet (sink)
+                   gates)    on a ~2 uA tail         |        |           |
+                         +---(-)                   Ci 16 pF   |       Rc 100 ohm
                          |                           |        |           |
    outref (2 pF) --------+                          vss       |          vss
                                                               |
    dcc_en (weak pull-up) -> hold switch from vc to vhold -----+
-  outref: a copy of Rd4 (22 units) on one 100 uA unit, and a copy of the follower at 1/10.
+  outref: a copy of Rd4 (11 units) on two 100 uA units, and a copy of the follower at 1/10.
   vhold: a 1/16 copy of Mc at S + 160 uA, which sets vc while dcc_en is low.
 ```
 
 The drawn core is tia_core (cells/tia_core.sp, drawn by layout/tia_core.py). The product level tia
 (cells/tia.sp) adds what you connect around it: the transformer tia_tf, the tie from fb to g3,
 tia_dcc and the capacitance of the wires between them. tia_dcc sits beside the core in tia.sp and
-shares only in, out and ibias with it, besides the supplies. It is a schematic cell and is not
-drawn yet.
+shares only in, out and ibias with it, besides the supplies. It is drawn as a block of its own
+(layout/tia_dcc.py) beside the core's input edge.
 
 ## Ports
 
@@ -64,8 +64,8 @@ drawn yet.
 |---|---|---|---|
 | in | input | left, met3 | Photodiode current, into the source of M1. The photodiode's anode and its pad connect here. |
 | out | output | right, met4 | Output voltage from the source follower, DC coupled |
-| outref | output | tia_dcc, not drawn | Reference level, a 1/N replica of the zero-signal level of out. It is loaded with 100 fF like out. |
-| dcc_en | input | tia_dcc, not drawn | Mode, 1.8 V CMOS and static. 1 runs the loop and is the default through a weak pull-up inside. 0 holds Mc at S + 160 uA, the behaviour of the first release. |
+| outref | output | tia_dcc, right, met3 | Reference level, a 1/N replica of the zero-signal level of out. It is loaded with 100 fF like out. |
+| dcc_en | input | tia_dcc, right, met3 | Mode, 1.8 V CMOS and static. 1 runs the loop and is the default through a weak pull-up inside. 0 holds Mc at S + 160 uA, the behaviour of the first release. |
 | ibias | input | left, met4 | 100 uA reference current, into the reference diode of tia_bias |
 | rl | transformer | bottom, met3 | Load resistor RL, to the dotted end of L1 |
 | d1 | transformer | bottom, met3 | Drain of M1, to the other end of L1 and the dotted end of L2 |
@@ -115,13 +115,11 @@ and the supply current and power are:
 ## Results
 
 Every figure in this section comes from the {{run}}. The View column says what each figure
-simulates. Extracted core, schematic tia_dcc means the core as extracted by Magic (capacitance only)
-with the lumped transformer and its wire estimates, beside tia_dcc from its schematic because
-tia_dcc is not drawn yet. Extracted alone means the core as extracted, with nothing beside it.
-Schematic means the core built from its leaf schematics, which the bias loop's bench needs because
-it opens a loop inside the core, with the schematic tia_dcc beside it. Model means the Python
-model. signoff marks every row that uses the transformer or tia_dcc "on the schematic", because
-tia_tf is never drawn and tia_dcc is not drawn yet, so the Status column leaves those words out.
+simulates. Extracted means tia_core and tia_dcc as extracted by Magic (capacitance only) with the
+lumped transformer and its wire estimates. Schematic means the core and tia_dcc built from their
+leaf schematics, which the bias loop's bench needs because it opens a loop inside the core. Model
+means the Python model. signoff marks every row that uses the transformer "on the schematic",
+because tia_tf is never drawn, so the Status column leaves those words out.
 
 {{results}}
 
@@ -178,12 +176,14 @@ held at that bias, so enabling the loop again starts from the nominal state. Use
 uA average.
 
 The rows of this section are the project's own, judged in the same run as the locked rows. At the
-two ends of the range, 25 uA and 1 mA of average, they are:
+two ends of the range, 25 uA and 1 mA of average, they are as below. The flatness row takes the
+largest transimpedance from the low cut-off to 10 MHz, less its value at 10 MHz, and the worst of
+25 uA, 160 uA and 1 mA of average.
 
 {{dcc_range}}
 
-Under mismatch, the offset at 25 uA is run on samples at tt with fixed seeds and judged on its mean
-less and plus 3 sigma:
+Under mismatch, the offset at 25 uA and the level of out at 160 uA are run on samples at tt with
+fixed seeds. The offset is judged on its mean less and plus 3 sigma, and the level on its sigma:
 
 {{dcc_mismatch}}
 

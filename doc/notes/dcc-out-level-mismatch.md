@@ -1,0 +1,65 @@
+# out's level spreads by 13-16 mV of sigma under mismatch
+
+Runs: `signoff sim signoff/tia.toml ac --corner tt --samples 10`, and an operating-point deck
+at tt that moves the gate of each of outref's devices by 1 mV through a source in series.
+
+Seen: out's level at 160 uA had a sigma of 15.7 mV over 10 samples, against the 5 mV of row
+dcc_out_level, while dcc_out_min keeps only 5.5 mV at ss_cold. outref moves by 3.48 mV for 1 mV
+on the gate of its current copy, 0.36 mV on the follower copy's sink, 0.87 mV on the follower copy
+and 3.84 mV on the node that both sinks share with the reference diode in tia_bias.
+
+Cause: the loop holds out at outref, and outref drops 0.58 V on the Rd4 copy, so 1% of current
+error in the copy is 5.8 mV on out. The copy's current follows the threshold of the single
+4/0.3 um copy (sigma 3.1 mV, 10.6 mV on out) and that of the core's own reference diode, which
+every copy of ibias shares (the same 3.1 mV, 11.8 mV on out). The follower copy adds 3.1 mV.
+
+Fix: a first repair, four 4/1.2 um copies in parallel, put out at 0.29 V at tt and 0.09 V at
+ss_cold, because the 0.3 um reference unit conducts 60% less than a long device of the same W/L
+(and the ratio moves 3% over the corners). The Rd4 copy now takes two units of the reference's own
+size at 200 uA on 11 resistor units, which keeps the ratio over the corners and halves the copy's
+variance, from 10.6 to 7.5 mV on out (16.2 to 14.4 mV in all, from the sensitivities). Ten
+samples read 12.9 mV, and 16.3 mV once the integrator had three more instances, which moves every
+later draw.
+
+Row dcc_out_level stays missed. The reference diode's share alone is 11.8 mV, and no copy inside
+tia_dcc can remove it, since the reference current reaches tia_dcc only as the diode's gate
+voltage. Even a reference diode of 16 times the area in tia_bias and eight copy units (0.8 mA)
+would leave about 6 mV, so the row needs a change in the drawn core and a level reference that is
+less sensitive to its current.
+
+## Third attempt
+
+Runs: on a scratch copy with tia_dcc from its schematic, `signoff sim signoff/tia.toml ac --corner
+tt --samples 10`, then ac, dccmode and dccrange at the five corners with `--samples 0`, and an
+operating-point deck of tia_ref alone that moves the diode's gate by 1 mV.
+
+Degeneration first. With 3 to 24 units of 4/0.3 um over 2 to 5 units of the Rd4 resistor,
+outref still moved 1.5 to 2.8 mV per mV of the diode's threshold, and only the weaker copies
+(1.5 to 1.8 mV/mV) lost the 200 uA. The gate sits at 0.89 V, so the source resistor can drop
+no more than about 0.3 V, and the copy's current still moves at least ~3%/mV. That leaves
+about 6 mV of sigma from the diode alone: source degeneration cannot meet the row.
+
+Tried instead: a voltage-to-current converter. An nfet pair (2 x 32/1 um, tail one 4/1.2 um
+unit on vbsr, pfet_01v8_lvt 32/0.5 um mirror load, 2 pF at its output) forces vbsr onto 17 units
+of the Rd4 resistor through an nfet_01v8_lvt pass device of 160/0.15 um. Its drain current (about
+200 uA at tt) feeds the 11-unit Rd4 copy, so the drop is 11/17 of the diode's gate voltage. That
+current moves 0.11%/mV with the threshold, not 6.6%/mV. outref then moves 0.86 mV per mV of the
+diode's threshold, against 3.82 mV/mV before. The follower copy is now 1/5 of M5 and M6 (8
+fingers, and 8.8 um of sink, 110 uA more supply current), which cuts its share by sqrt(2).
+
+Seen: sigma of out_mv at tt over 10 samples is 5.13 mV with the converter alone, and 4.69 mV
+with the larger follower copy (row dcc_out_level met, with little margin). out's level is 0.570,
+0.451, 0.413, 0.715 and 0.577 V at tt, ss_hot, ss_cold, ff_cold and ff_hot. The drop no longer
+follows the resistor corner, since current and load are both Rd4 units: the level rises 53 mV at
+ss_cold and falls 78 mV at ff_cold. M4 so runs a little under its current at ss and a little
+over at ff. dcc_out_min reads 0.265 V at ss_cold (0.209 V before), and dcc_out_max 1.080 V at
+ff_cold. outref noise is at most 0.080 mV. The worst zt is 52.0 dBohm at ff_hot, THD at most
+0.73%, and offset at most 2.3 mV. Every row of ac, dccmode and dccrange is met at the five corners.
+Not run yet: dccloop, margins, power, noise, the model and dcc_offset_mismatch. The layout of
+tia_dcc must also be redrawn.
+
+Not taken into tia_ref yet. The converter is a feedback amplifier of its own, so it needs a
+stability bench and row at every corner before it can stand, and tia_ref would have to be drawn
+again (a 160 um pass device, 17 more resistor units, the pair, its mirror and a 2 pF MIM, on a
+block already above its 15,000 um2). The drawn design keeps the two reference units, and row
+dcc_out_level stays listed in signoff/pending with their figure; the converter is the next repair.
