@@ -223,4 +223,5 @@ run" means ``make crossings`` as recorded in doc/crossings.md.
        new drawing, so the row stays missed and listed in signoff/pending (note 'out's level
        spreads by 13-16 mV of sigma under mismatch')
      - row dcc_out_level (ac, 10 samples at tt, sigma at most 5 mV); crossings run (dccmode's
-       least out and Mc's headroom with 10 samples at ss_cold)
+       least out and Mc's headroom with 10 samples at ss_cold: Mc keeps 0.11 V, the least out
+       falls to 0.194 V in one sample, listed in signoff/pending)

@@ -1,4 +1,6 @@
 # Layout primitives of abbey-peak
+import os
+
 import gdstk
 
 # GDS layers of sky130A
@@ -357,3 +359,12 @@ def span(fingers, l):
 
 def alternate(a, b, fingers):
     return [(a, b)[i % 2] for i in range(fingers + 1)]
+
+
+def write(cell, path):
+    """The cell alone in a GDS library at path."""
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    lib = gdstk.Library()
+    lib.add(cell)
+    lib.write_gds(path)
+    print(f"layout: wrote {path}")

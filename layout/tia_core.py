@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 # tia_core layout
-import os
 import sys
 
 import gdstk
 
 from devices import (M1, M2, M3, M4, RPM, VIA3, alternate, channel, cuts, draw_into, drop, label,
-                     mim, mos, rect, resistor, span, spine, stretch)
+                     mim, mos, rect, resistor, span, spine, stretch, write)
 
 # Bottom edge of the core: the vss strap and the ports that face the transformer
 BOTTOM = -6.0
@@ -531,11 +530,7 @@ def main(path):
     caps, edge = block_mim(0.0, yc + mim_height + 1.5, yc + mim_height - 3.0)
     channel(yc, mim_buses, to_b, caps, {"vss": (0.0, edge)})
 
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    lib = gdstk.Library()
-    lib.add(top)
-    lib.write_gds(path)
-    print(f"layout: wrote {path}")
+    write(top, path)
 
 
 if __name__ == "__main__":

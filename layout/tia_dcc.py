@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 # tia_dcc layout
-import os
 import sys
 
 import gdstk
 
 from devices import (LI, M1, M2, M3, M4, NSDM, NWELL, PSDM, VIA3, alternate, channel, cuts, draw_into,
-                     drop, label, mim, mos, rect, resistor, span, spine, stretch, via_stack)
+                     drop, label, mim, mos, rect, resistor, span, spine, stretch, via_stack, write)
 
 top = gdstk.Cell("tia_dcc")
 draw_into(top)
@@ -597,11 +596,7 @@ def main(path):
     (bx0, by0), (bx1, by1) = top.bounding_box()
     print(f"layout: tia_dcc {bx1 - bx0:.2f} x {by1 - by0:.2f} um, {(bx1 - bx0) * (by1 - by0):.0f} um2")
 
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    lib = gdstk.Library()
-    lib.add(top)
-    lib.write_gds(path)
-    print(f"layout: wrote {path}")
+    write(top, path)
 
 
 if __name__ == "__main__":

@@ -136,8 +136,10 @@ def build_run(root):
         status.append((row["about"], "met on the schematic" + stretch))
         if row.get("samples"):
             base = PRINTED[bench][name]
-            for value in (base * 0.98, base * 1.02):
-                values.append(f'{row["name"]},"tt, 3sigma of 10 samples",{value},'
+            statistic = row.get("statistic", "3sigma")
+            spread = (base * 0.98, base * 1.02) if statistic == "3sigma" else (base * 0.1,)
+            for value in spread:
+                values.append(f'{row["name"]},"tt, {statistic} of 10 samples",{value},'
                               f'{row.get("unit", "")},schematic')
             continue
         for k, corner in enumerate(corners):
@@ -363,6 +365,30 @@ def test_project_row_with_min_and_max(tmp_path):
     ]
     assert datasheet.corner_table(rows[2:], ["tt", "ff_hot"]).splitlines()[2] == \
         f"| dcc_low_cutoff | Low cut-off | 20 to 500 | kHz | 490 | 40 | {view} | met |"
+
+
+def sigma_rows(tmp_path, lines):
+    write(tmp_path / "values.csv", "row,where,value,unit,netlist\n" + lines)
+    write(tmp_path / "ac" / "tt" / "cells.spice", EXTRACTED + DCC)
+    specs = [{"name": "dcc_out_level", "figure": "ac.out_mv", "max": 5, "unit": "mV",
+              "samples": 10, "statistic": "sigma", "about": "Sigma of out's level"}]
+    status = {"Sigma of out's level": "missed on the schematic"}
+    values = datasheet.read_values(tmp_path / "values.csv")
+    return datasheet.judged_rows(specs, ["tt"], values, status, tmp_path)
+
+
+def test_sigma_row_has_one_value(tmp_path):
+    print("datasheet: a sigma row under mismatch reads one value")
+    rows = sigma_rows(tmp_path, '"dcc_out_level","tt, sigma of 10 samples",12.66,mV,schematic\n')
+    assert datasheet.readme_table(rows).splitlines()[2] == (
+        "| Sigma of out's level | at most 5 | 12.66 | mV | tt, sigma of 10 samples | 12.66 | "
+        "12.66 | extracted tia_core, schematic tia_dcc | missed |")
+
+
+def test_sigma_row_with_two_values_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="2 values"):
+        sigma_rows(tmp_path, '"dcc_out_level","tt, sigma of 10 samples",12.66,mV,schematic\n'
+                             '"dcc_out_level","tt, sigma of 10 samples",3.1,mV,schematic\n')
 
 
 @pytest.mark.parametrize("order", [(1.0, 2.0, 3.0), (3.0, 2.0, 1.0)])

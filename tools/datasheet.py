@@ -272,10 +272,12 @@ def judged_rows(specs, corners, values, status, run):
         row = {"spec": spec, "bench": bench, "status": word, "measured": measured,
                "places": places, "values": {}, "views": set()}
         if measured and spec.get("samples"):
-            if len(found) != 2 or len({place for place, *_ in found}) != 1:
-                fail(f"row {name}: {len(found)} values in {run}/values.csv, not the two bounds")
+            # 3sigma gives the two bounds about the mean, the other statistics one value
+            count = 2 if spec.get("statistic") == "3sigma" else 1
+            if len(found) != count or len({place for place, *_ in found}) != 1:
+                fail(f"row {name}: {len(found)} values in {run}/values.csv, not {count}")
             row["where"] = found[0][0]
-            row["bounds"] = sorted(value for _, value, _, _ in found)
+            row["bounds"] = sorted(value for _, value, _, _ in found) * (3 - count)
             row["views"].add(bench_view(run, bench, "tt", found[0][3]))
         elif measured:
             got = [place for place, *_ in found]

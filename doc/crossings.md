@@ -6,18 +6,18 @@ and rerun the command, never this file.
 The locked corners pair slow transistors with high resistors and capacitors, and fast transistors
 with low ones. The crossings below pair them the other way. Each block's shortest bench (ac,
 margins, noise, thd, loop, biasloop, power, dccloop, dccrange and dccmode) is run once at each
-crossing, outside CI, with the cancellation loop on, the extracted core (the layout key of tia_core
-in signoff/tia.toml), the schematic of tia_dcc and the lumped transformer; the margins and biasloop
-benches build the core from its leaf schematics. The configuration is crossings/tia.toml, which adds
-the crossings to signoff/tia.toml, so that every row status below is signoff's own.
+crossing, outside CI, with the cancellation loop on, the extracted core and tia_dcc (their layout
+keys in signoff/tia.toml) and the lumped transformer. The margins and biasloop benches build the
+core, and tia_dcc with it, from their leaf schematics. The configuration is crossings/tia.toml,
+which adds the crossings to signoff/tia.toml, so that every row status below is signoff's own.
 
 ## Run
 
 | Item | Value |
 |---|---|
 | Command | `make crossings` (`signoff sim crossings/tia.toml BENCHES --corner C --samples 0` at each crossing, and the margins bench at the five corners) |
-| Commit | dca77fb (with uncommitted changes) |
-| Date | 2026-12-23 05:51 UTC |
+| Commit | 5c78109 (with uncommitted changes) |
+| Date | 2026-12-23 12:18 UTC |
 | Tools | signoff 1.6c, ngspice-45 |
 
 ## Crossings
@@ -32,16 +32,16 @@ the crossings to signoff/tia.toml, so that every row status below is signoff's o
 
 | Row | Limit | Unit | ss_cold_rc_low | ff_cold_rc_high | ss_hot_rc_low |
 |---|---|---|---|---|---|
-| zt | at least 50 | dBohm | 52.454 (met) | 56.25 (met) | 51.882 (met) |
-| bw | at least 1.2 | GHz | 1.9915 (met) | 1.4499 (met) | 1.8339 (met) |
-| peaking | at most 1.5 | dB | 1.0196 (met) | 0.0010195 (met) | 0.5056 (met) |
-| noise | at most 2 | uA | 1.0828 (met) | 0.9769 (met) | 1.1672 (met) |
-| thd | at most 3 | % | 0.62885 (met) | 0.61495 (met) | 0.52897 (met) |
-| power | at most 30 | mW | 13.074 (met) | 12.779 (met) | 12.351 (met) |
+| zt | at least 50 | dBohm | 52.519 (met) | 56.311 (met) | 51.919 (met) |
+| bw | at least 1.2 | GHz | 1.9804 (met) | 1.4379 (met) | 1.8253 (met) |
+| peaking | at most 1.5 | dB | 0.97499 (met) | 0.3481 (met) | 0.47883 (met) |
+| noise | at most 2 | uA | 1.0828 (met) | 0.97714 (met) | 1.1673 (met) |
+| thd | at most 3 | % | 0.61832 (met) | 0.62759 (met) | 0.51973 (met) |
+| power | at most 30 | mW | 13.284 (met) | 12.95 (met) | 12.551 (met) |
 | stability | at least 45 | deg | 180 (met) | 180 (met) | 180 (met) |
 | stability_bias | at least 45 | deg | 67.594 (met) | 63.309 (met) | 69.856 (met) |
-| stability_dcc | at least 45 | deg | 79.753 (met) | 77.187 (met) | 81.528 (met) |
-| startup | at most 5 | % | 0.00020717 (met) | 0.00027791 (met) | 5.3633e-05 (met) |
+| stability_dcc | at least 45 | deg | 86.887 (met) | 85.974 (met) | 87.448 (met) |
+| startup | at most 5 | % | 0.032586 (met) | 0.00014781 (met) | 5.3633e-05 (met) |
 
 No locked row would be missed at the crossings.
 
@@ -59,34 +59,35 @@ These rows are the project's own (signoff/tia.toml), not locked.
 
 | Row | Limit | Unit | ss_cold_rc_low | ff_cold_rc_high | ss_hot_rc_low |
 |---|---|---|---|---|---|
-| dcc_zt_lo | at least 50 | dBohm | 52.467 (met) | 56.26 (met) | 51.894 (met) |
-| dcc_bw_lo | at least 1.2 | GHz | 1.9911 (met) | 1.4491 (met) | 1.8336 (met) |
-| dcc_peaking_lo | at most 1.5 | dB | 1.019 (met) | 0.00018706 (met) | 0.50469 (met) |
-| dcc_noise_lo | at most 2 | uA | 1.0782 (met) | 0.96797 (met) | 1.1603 (met) |
-| dcc_thd_lo | at most 3 | % | 0.10011 (met) | 0.096924 (met) | 0.084618 (met) |
-| dcc_offset_lo | at least -10, at most 10 | mV | 1.1882 (met) | 0.29007 (met) | 0.83366 (met) |
-| dcc_low_cutoff_lo | at least 20, at most 500 | kHz | 156.58 (met) | 151.36 (met) | 106.26 (met) |
-| dcc_outref_noise_lo | at most 0.2 | mV | 0.11186 (met) | 0.0986 (met) | 0.1148 (met) |
-| dcc_zt_hi | at least 50 | dBohm | 52.262 (met) | 56.202 (met) | 51.729 (met) |
-| dcc_bw_hi | at least 1.2 | GHz | 1.9968 (met) | 1.4531 (met) | 1.8377 (met) |
-| dcc_peaking_hi | at most 1.5 | dB | 1.0212 (met) | 0.0029108 (met) | 0.50904 (met) |
-| dcc_noise_hi | at most 2 | uA | 1.1069 (met) | 0.99466 (met) | 1.1902 (met) |
-| dcc_thd_hi | at most 3 | % | 0.56452 (met) | 0.60913 (met) | 0.4909 (met) |
-| dcc_offset_hi | at least -10, at most 10 | mV | 1.4584 (met) | 0.58051 (met) | 1.147 (met) |
-| dcc_low_cutoff_hi | at least 20, at most 500 | kHz | 179.43 (met) | 226.5 (met) | 134.96 (met) |
-| dcc_outref_noise_hi | at most 0.2 | mV | 0.11186 (met) | 0.0986 (met) | 0.1148 (met) |
-| dcc_mc_headroom | at least 0.05 | V | 0.064177 (met) | 0.30247 (met) | 0.08276 (met) |
-| dcc_settle | at most 50 | us | 5.14 (met) | 5.1 (met) | 6.24 (met) |
-| dcc_out_min | at least 0.2 | V | 0.37703 (met) | 0.46812 (met) | 0.40833 (met) |
-| dcc_out_max | at most 1.2 | V | 0.81756 (met) | 1.1302 (met) | 0.82983 (met) |
-| dcc_recovery | at most 50 | us | 4.58 (met) | 5.52 (met) | 7.42 (met) |
-| dcc_recovery_offset | at least -10, at most 10 | mV | 1.191 (met) | 0.29007 (met) | 0.83366 (met) |
-| hold_zt | at least 50 | dBohm | 51.822 (met) | 56.329 (met) | 51.689 (met) |
-| hold_bw | at least 1.2 | GHz | 2.0171 (met) | 1.4421 (met) | 1.8366 (met) |
-| hold_peaking | at most 1.5 | dB | 0.98353 (met) | 0 (met) | 0.48027 (met) |
+| dcc_zt_lo | at least 50 | dBohm | 52.529 (met) | 56.31 (met) | 51.928 (met) |
+| dcc_bw_lo | at least 1.2 | GHz | 1.9804 (met) | 1.439 (met) | 1.8253 (met) |
+| dcc_peaking_lo | at most 1.5 | dB | 0.97777 (met) | 0.3026 (met) | 0.48081 (met) |
+| dcc_noise_lo | at most 2 | uA | 1.0782 (met) | 0.96813 (met) | 1.1606 (met) |
+| dcc_thd_lo | at most 3 | % | 0.098927 (met) | 0.099467 (met) | 0.083411 (met) |
+| dcc_offset_lo | at least -10, at most 10 | mV | 1.6465 (met) | 0.32174 (met) | 1.6638 (met) |
+| dcc_low_cutoff_lo | at least 20, at most 500 | kHz | 158.31 (met) | 152.3 (met) | 103.55 (met) |
+| dcc_outref_noise_lo | at most 0.2 | mV | 0.1187 (met) | 0.11148 (met) | 0.1211 (met) |
+| dcc_zt_hi | at least 50 | dBohm | 52.328 (met) | 56.286 (met) | 51.77 (met) |
+| dcc_bw_hi | at least 1.2 | GHz | 1.9853 (met) | 1.4369 (met) | 1.8285 (met) |
+| dcc_peaking_hi | at most 1.5 | dB | 0.97379 (met) | 0.44972 (met) | 0.47809 (met) |
+| dcc_noise_hi | at most 2 | uA | 1.1071 (met) | 0.99497 (met) | 1.1903 (met) |
+| dcc_thd_hi | at most 3 | % | 0.55314 (met) | 0.62212 (met) | 0.48244 (met) |
+| dcc_offset_hi | at least -10, at most 10 | mV | 2.0897 (met) | 0.67786 (met) | 2.2243 (met) |
+| dcc_low_cutoff_hi | at least 20, at most 500 | kHz | 183.07 (met) | 239.67 (met) | 133.23 (met) |
+| dcc_outref_noise_hi | at most 0.2 | mV | 0.11868 (met) | 0.11148 (met) | 0.1211 (met) |
+| dcc_flatness | at most 0.5 | dB | 0.38509 (met) | 0.44935 (met) | 0.35908 (met) |
+| dcc_mc_headroom | at least 0.05 | V | 0.064433 (met) | 0.30251 (met) | 0.083308 (met) |
+| dcc_settle | at most 50 | us | 9.7 (met) | 5.64 (met) | 7.44 (met) |
+| dcc_out_min | at least 0.2 | V | 0.37722 (met) | 0.47433 (met) | 0.40834 (met) |
+| dcc_out_max | at most 1.2 | V | 0.81458 (met) | 1.1293 (met) | 0.82739 (met) |
+| dcc_recovery | at most 50 | us | 4.96 (met) | 6.1 (met) | 7.4 (met) |
+| dcc_recovery_offset | at least -10, at most 10 | mV | 1.6895 (met) | 0.32174 (met) | 1.6638 (met) |
+| hold_zt | at least 50 | dBohm | 51.802 (met) | 56.328 (met) | 51.677 (met) |
+| hold_bw | at least 1.2 | GHz | 2.0149 (met) | 1.4438 (met) | 1.8325 (met) |
+| hold_peaking | at most 1.5 | dB | 0.99804 (met) | 0.15203 (met) | 0.48717 (met) |
 
 No row of the cancellation loop would be missed at the crossings. Not judged at the crossings:
-dcc_offset_mismatch.
+dcc_offset_mismatch, dcc_out_level.
 
 ## Other figures
 
@@ -95,17 +96,17 @@ dcc_offset_mismatch.
 | Bias loop phase margin (deg) | 67.594 | 63.309 | 69.856 |
 | Bias loop crossover (MHz) | 147.93 | 138.45 | 112.14 |
 | Bias loop gain at 1 Hz (dB) | 36.359 | 38.873 | 34.472 |
-| Rf loop gain, largest (dB) | -40.225 | -43.001 | -41.172 |
-| d1 (V) | 0.8742 | 1.2497 | 0.98488 |
-| in (V) | 0.36011 | 0.58779 | 0.41526 |
-| out (V) | 0.48045 | 0.63077 | 0.50551 |
-| M1 margin at a 2.5 uA bit (V) | 0.33776 | 0.52613 | 0.3727 |
-| M2 margin at a 2.5 uA bit (V) | 0.18309 | 0.43914 | 0.2022 |
-| M6 margin (V) | 0.30481 | 0.46381 | 0.28005 |
-| Mc margin at 1 mA + S (V) | 0.064177 | 0.30247 | 0.08276 |
-| Standing share S in Mc (mA) | 0.54477 | 0.26474 | 0.4118 |
-| Cancellation loop crossover at 25 uA (kHz) | 183.29 | 175.38 | 120.76 |
-| Cancellation loop crossover at 1 mA (kHz) | 213.85 | 276.56 | 157.39 |
+| Rf loop gain, largest (dB) | -40.224 | -43.005 | -41.174 |
+| d1 (V) | 0.87287 | 1.2512 | 0.98371 |
+| in (V) | 0.35991 | 0.58804 | 0.41507 |
+| out (V) | 0.47855 | 0.63316 | 0.50403 |
+| M1 margin at a 2.5 uA bit (V) | 0.33805 | 0.52616 | 0.37331 |
+| M2 margin at a 2.5 uA bit (V) | 0.18313 | 0.43914 | 0.20231 |
+| M6 margin (V) | 0.30527 | 0.46385 | 0.28087 |
+| Mc margin at 1 mA + S (V) | 0.064433 | 0.30251 | 0.083308 |
+| Standing share S in Mc (mA) | 0.54377 | 0.26469 | 0.40982 |
+| Cancellation loop crossover at 25 uA (kHz) | 168.69 | 161.41 | 109.62 |
+| Cancellation loop crossover at 1 mA (kHz) | 196.14 | 257.1 | 142.19 |
 
 ## Saturation margin of the bias devices
 
@@ -116,11 +117,21 @@ at every corner and crossing (architecture, DC plan).
 
 | Where | Kind | sat_bias_min_v (V) | sat_min_v (V) |
 |---|---|---|---|
-| tt | corner | 0.17189 | 0.33111 |
-| ss_hot | corner | 0.018578 | 0.15161 |
-| ss_cold | corner | 0.062704 | 0.17956 |
+| tt | corner | 0.17189 | 0.33114 |
+| ss_hot | corner | 0.018578 | 0.15209 |
+| ss_cold | corner | 0.062704 | 0.18 |
 | ff_cold | corner | 0.17263 | 0.30167 |
-| ff_hot | corner | 0.18855 | 0.29206 |
-| ss_cold_rc_low | crossing | 0.12058 | 0.19032 |
-| ff_cold_rc_high | crossing | 0.20972 | 0.45016 |
-| ss_hot_rc_low | crossing | 0.14535 | 0.21044 |
+| ff_hot | corner | 0.18855 | 0.29208 |
+| ss_cold_rc_low | crossing | 0.12058 | 0.19037 |
+| ff_cold_rc_high | crossing | 0.20972 | 0.45017 |
+| ss_hot_rc_low | crossing | 0.14535 | 0.21054 |
+
+## Mismatch at ss_cold
+
+The dccmode and margins benches run again at ss_cold with 10 mismatch samples (fixed seeds), since
+the least out and Mc's headroom have the least room there.
+
+| Figure | Row | Limit | Least | Greatest | Sigma | Every sample |
+|---|---|---|---|---|---|---|
+| dccmode.out_min_v | dcc_out_min | 0.2 V | 0.19362 | 0.23452 | 0.0148 | misses |
+| margins.sat_mc_1ma_v | dcc_mc_headroom | 0.05 V | 0.11236 | 0.18665 | 0.0251 | holds |

@@ -1,0 +1,17 @@
+# Least out of 0.194 V under mismatch at ss_cold
+
+Run: `make crossings` on 5c78109, which runs dccmode and margins at ss_cold with 10 mismatch
+samples (doc/crossings.md, section "Mismatch at ss_cold").
+
+Seen: dccmode's least out after a fall of 0.25 mA ranged from 0.194 to 0.235 V over the samples,
+with a sigma of 15 mV, against the 0.2 V of dcc_out_min. Without mismatch it reads 0.206 V. Mc's
+headroom at 1 mA + S kept at least 0.11 V in every sample.
+
+Cause: the loop holds out at outref, so out's level carries outref's spread (row dcc_out_level,
+12.7 mV of sigma at tt), and the fall takes out down from that level by the same amount in every
+sample.
+
+Fix: not built yet. The voltage-to-current converter of the third attempt in 'out's level spreads
+by 13-16 mV of sigma under mismatch' cuts the spread to 4.7 mV and lifts out by 53 mV at
+ss_cold, which would leave some 100 mV of room. It needs its own stability bench and a new
+drawing of tia_ref, so the case stays listed in signoff/pending.
