@@ -58,8 +58,14 @@ ff_cold. outref noise is at most 0.080 mV. The worst zt is 52.0 dBohm at ff_hot,
 Not run yet: dccloop, margins, power, noise, the model and dcc_offset_mismatch. The layout of
 tia_dcc must also be redrawn.
 
-Not taken into tia_ref yet. The converter is a feedback amplifier of its own, so it needs a
-stability bench and row at every corner before it can stand, and tia_ref would have to be drawn
-again (a 160 um pass device, 17 more resistor units, the pair, its mirror and a 2 pF MIM, on a
-block already above its 15,000 um2). The drawn design keeps the two reference units, and row
-dcc_out_level stays listed in signoff/pending with their figure; the converter is the next repair.
+Taken into tia_ref, with ga (the amplifier's output) and gp (the pass gate) apart in the cell
+and joined in tia_dcc, so that the refloop bench (row stability_ref) can open the converter's
+loop: 88 to 108 deg of margin, crossover 25 to 44 MHz, DC loop gain 9 to 26 dB over the five
+corners (`signoff sim signoff/tia.toml refloop`, schematic). On the whole circuit at the five
+corners every other row holds (dccloop, margins, power, noise, thd, ac, dccmode, dccrange).
+
+Seen after: the same 10-sample run on the schematic reads 5.70 mV, not 4.69 mV, because the draws
+differ once the cells change, and dcc_offset_mismatch reads -6.1 to +6.8 mV. The integrator's own
+offset (sigma 2.2 mV at 25 uA) adds directly to out's level, as do the follower copy (about 2.2
+mV) and the converter's share of the diode (about 2.7 mV), so the row sits near its limit and
+stays missed. A larger integrator pair and follower copy are the next repair.
