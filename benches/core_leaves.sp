@@ -20,7 +20,7 @@ cw_vcg vcg vss 5f
 .subckt dcc_leaves in out outref ibias dcc_en vc vcm vdd vss
 xint out outref ibias dcc_en vc vdd vss tia_int
 xsink in vcm vss tia_sink
-xref ibias outref g g vdd vss tia_ref
+xref ibias outref vdd vss tia_ref
 .ends dcc_leaves
 
 * tia.sp's wiring around core_leaves: the transformer, fb on g3, the wires to the windings, dcc_leaves

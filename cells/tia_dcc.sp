@@ -2,5 +2,5 @@
 .subckt tia_dcc in out outref ibias dcc_en vc vcm vdd vss
 xint out outref ibias dcc_en vc vdd vss tia_int
 xsink in vcm vss tia_sink
-xref ibias outref g g vdd vss tia_ref
+xref ibias outref vdd vss tia_ref
 .ends tia_dcc

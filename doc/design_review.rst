@@ -218,9 +218,9 @@ run" means ``make crossings`` as recorded in doc/crossings.md.
      - medium
      - Open. The Rd4 copy runs on two units of the reference's own size (about 14 mV expected,
        12.9 and 16.3 mV read over two sets of 10 samples). The core's reference diode gives 11.8
-       mV of it, which no copy reaches. Of three recorded attempts, a voltage-to-current
-       converter in tia_ref read 4.69 mV on the schematic but needs its own stability run and a
-       new drawing, so the row stays missed and listed in signoff/pending (note 'out's level
+       mV of it, which no copy reaches. Of four recorded attempts, a voltage-to-current
+       converter in tia_ref read 6.18 mV drawn but lost Mc's headroom at a crossing and was taken
+       out, so the row stays missed and listed in signoff/pending (note 'out's level
        spreads by 13-16 mV of sigma under mismatch')
      - row dcc_out_level (ac, 10 samples at tt, sigma at most 5 mV); crossings run (dccmode's
        least out and Mc's headroom with 10 samples at ss_cold: Mc keeps 0.11 V, the least out

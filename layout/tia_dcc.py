@@ -422,139 +422,76 @@ def block_lowpass(x, y, c1):
     to_lane(rect(M2, c1["outf"] - 0.3, high[1], high[2], high[3]), c1["outf"], M2)
 
 
-# tia_ref: under the vss caps the follower copy (xm5r), its sink (xm6r) and the
-# V-to-I's row (tail, pair, pass device) one over the other; under Crc Rv in two rows with the
-# pfet mirror beside them, Rd4's copy above and Rfr on top
-M6R_FINGERS, M6R_W, M6R_L = 2, 4.4, 0.3
-M5R_FINGERS, M5R_W, M5R_L = 8, 4, 0.15
-TA_W, TA_L = 4, 1.2
-# the pair interdigitated, A xmia on vbsr, B xmib on sv
-VI_PAIR, VI_W, VI_L = "BAABBAAB", 8, 1
-PASS_FINGERS, PASS_W, PASS_L = 16, 10, 0.15
-# the pass device's tracks kept low: its rc track crosses vdd's lane under the integrator's tap
-PASS_TRACK = 2.5
-PM_FINGERS, PM_W, PM_L = 4, 8, 0.5
+# tia_ref: Rd4's copy in series rows of up to RR_PER_ROW units under Crc, Rfr above it; the
+# current copy (xmrc units), the follower copy (xm5r) and its sink (xm6r) in rows under the vss caps
 RR_UNITS, RR_W, RR_L = 11, 4, 1.85
-RV_UNITS, RV_PER_ROW = 17, 9
-R_PITCH = RR_L + 2 * 2.08 + 2.0
+RR_PER_ROW = 11
 RRF_UNITS, RRF_W, RRF_L = 5, 0.35, 20
-CRC_W, COR_W, CFR_W, CG_W = 49, 31, 22, 22
+MRC_UNITS, MRC_W, MRC_L = 2, 4, 0.3
+M5R_FINGERS, M5R_W, M5R_L = 4, 4, 0.15
+M6R_W, M6R_L = 4.4, 0.3
+CRC_W, COR_W, CFR_W = 49, 31, 22
 
 
-def block_ref(x, y, c1, plate, vss_top):
+def block_ref(x, y, c1, plate):
     """Devices from (x, y) up, every net out to the right, to its lane in C1; vss to the plate
-    at the left, below vss_top."""
-    # the follower copy, and xm6r over it, its outref track clear of outf's stack at Rs's head
+    at the left."""
+    # xm6r, the current copy, the follower copy
+    rows = []
+    m6 = mos("nfet", x, y, M6R_W, M6R_L, [(["vbsr"], ["outref", "vss"])], "vss",
+             reaches={"outref": (0, c1["outref"] + 0.3 - x - span(1, M6R_L))})
+    rows.append((m6, x + span(1, M6R_L)))
+    y2 = y + M6R_W + 3.0
+    mrc = mos("nfet", x, y2, MRC_W, MRC_L, [(["vbsr"] * MRC_UNITS, alternate("vss", "rc", MRC_UNITS))], "vss",
+              reaches={"rc": (0, c1["rc"] + 0.3 - x - span(MRC_UNITS, MRC_L))})
+    rows.append((mrc, x + span(MRC_UNITS, MRC_L)))
+    y3 = y2 + MRC_W + 3.0
     fingers = (["rc"] * M5R_FINGERS, alternate("outref", "vdd", M5R_FINGERS))
-    m5 = mos("nfet_lvt", x, y, M5R_W, M5R_L, [fingers],
+    m5 = mos("nfet_lvt", x, y3, M5R_W, M5R_L, [fingers],
              "vss", reaches={"outref": (0, c1["outref"] + 0.3 - x - span(M5R_FINGERS, M5R_L)),
                              "vdd": (0, c1["vdd"] + 0.3 - x - span(M5R_FINGERS, M5R_L))})
-    y2 = y + M5R_W + 3.0
-    m6 = mos("nfet", x, y2, M6R_W, M6R_L, [(["vbsr"] * M6R_FINGERS, alternate("vss", "outref", M6R_FINGERS))],
-             "vss", reaches={"outref": (0, c1["outref"] + 0.3 - x - span(M6R_FINGERS, M6R_L))})
-    for row in (m6, m5):
+    rows.append((m5, x + span(M5R_FINGERS, M5R_L)))
+    for row, _ in rows:
         drop(stretch(row.straps["bulk"], plate - 0.3), plate, M1)
-        for net in ("outref", "vdd"):
+        for net in ("outref", "rc", "vdd"):
             if net in row.tracks:
                 to_lane(row.tracks[net], c1[net], M2)
-    to_lane(stretch(m6.straps["vbsr"], c1["vbsr"] + 0.3), c1["vbsr"], M1)
+    for row in (m6, mrc):
+        to_lane(stretch(row.straps["vbsr"], c1["vbsr"] + 0.3), c1["vbsr"], M1)
     to_lane(stretch(m5.straps["rc"], c1["rc"] + 0.3), c1["rc"], M1)
 
-    # the V-to-I's row: tail, pair, the risers of pa, g and sv, pass device
-    y3 = y2 + M6R_W + 3.0
-    tail = mos("nfet", x, y3, TA_W, TA_L, [(["vbsr"], ["vss", "ta"])], "vss")
-    tail_right = x + span(1, TA_L)
-    x_vb = tail_right + 0.6
-    xq = x_vb + 0.7
-    q_right = xq + span(len(VI_PAIR), VI_L)
-    x_pa, x_g, x_sv = q_right + 0.6, q_right + 1.6, q_right + 2.6
-    xp = x_sv + 0.8
-    drains = {"A": "pa", "B": "g"}
-    sds = [drains[VI_PAIR[0]]]
-    for c in VI_PAIR:
-        sds.append("ta" if sds[-1] != "ta" else drains[c])
-    pair = mos("nfet", xq, y3, VI_W, VI_L, [([{"A": "vbsr", "B": "sv"}[c] for c in VI_PAIR], sds)], "vss",
-               reaches={"ta": (xq - tail_right + 0.3, 0), "pa": (0, x_pa + 0.2 - q_right),
-                        "g": (0, x_g + 0.2 - q_right)})
-    mp = mos("nfet_lvt", xp, y3, PASS_W, PASS_L, [(["g"] * PASS_FINGERS, alternate("sv", "rc", PASS_FINGERS))], "vss",
-             reaches={"sv": (xp - x_sv + 0.2, 0), "rc": (0, c1["rc"] + 0.3 - xp - span(PASS_FINGERS, PASS_L))},
-             track_height=PASS_TRACK)
-    drop(rect(M1, plate - 0.3, tail.straps["bulk"][1], mp.straps["bulk"][2], tail.straps["bulk"][3]), plate, M1)
-    to_lane(mp.tracks["rc"], c1["rc"], M2)
-
-    # vbsr: the pair's lower bar out to its lane under the pass device, and up a riser to the tail
-    bar = stretch(stretch(pair.straps["vbsr"], x_vb - 0.13), c1["vbsr"] + 0.3)
-    to_lane(bar, c1["vbsr"], M1)
-    gate = stretch(tail.straps["vbsr"], x_vb + 0.13)
-    rect(M1, x_vb - 0.13, bar[1], x_vb + 0.13, gate[3])
-
-    # sv: the pair's upper bar over to the pass device's source track
-    sv = stretch(stretch(pair.straps["sv"], x + 1.0), x_sv + 0.2)
-    tie(sv, x_sv, M1, M2)
-    wire(x_sv, mp.tracks["sv"][1], sv[3], M2)
-
-    # g: xmib's drain up to the pass gate, and out to its lane
-    gate = stretch(stretch(mp.straps["g"], x_g - 0.2), c1["g"] + 0.3)
-    tie(gate, x_g, M1, M2)
-    wire(x_g, pair.tracks["g"][1], gate[3], M2)
-    to_lane(gate, c1["g"], M1)
-
-    # Rv under Crc: vss at the first row's first unit, down to the vss plate; the rows joined at
-    # their right ends; sv at the second row's first unit, down to the pair's upper bar
-    yv = y3 + PASS_W + 9.6
-    rows = []
-    for k in range(2):
-        n = min(RV_PER_ROW, RV_UNITS - k * RV_PER_ROW)
-        rows.append(resistor("high", x, yv + k * R_PITCH, RR_W, RR_L, n, link="series"))
-    (vss, end1), (start2, end2) = rows
-    drop(stretch(vss, plate - 0.3), plate, M1)
-    rect(M3, plate - 0.3, vss_top - 1.0, plate + 0.3, vss[3])
-    rect(M1, end1[0], end1[1], end1[2], end2[3])
-    rect(M1, end2[0], end2[1], end1[2], end2[3])
-    x_sr = x + 1.5
-    tie(start2, x_sr, M1, M2)
-    tie(sv, x_sr, M1, M2)
-    wire(x_sr, sv[1], start2[3], M2)
-
-    # the pfet mirror beside Rv, xmpa then xmpb: pa a diode on xmpa's first drain and down to
-    # the pair, g and vdd out to their lanes
-    xm = x + RV_PER_ROW * (RR_W + 1.0) + 5.0
-    pm_right = xm + span(2 * PM_FINGERS, PM_L)
-    pm_sds = alternate("vdd", "pa", PM_FINGERS) + alternate("vdd", "g", PM_FINGERS)[1:]
-    pm = mos("pfet_lvt", xm, yv, PM_W, PM_L, [(["pa"] * 2 * PM_FINGERS, pm_sds)], "vdd",
-             reaches={"pa": (xm - x_pa + 0.2, 0), "vdd": (0, c1["vdd"] + 0.3 - pm_right),
-                      "g": (0, c1["g"] + 0.3 - pm_right)})
-    cx = xm + 0.145 + PM_L + 0.29
-    rect(M1, cx - 0.13, pm.tracks["pa"][1], cx + 0.13, pm.straps["pa"][3])
-    wire(x_pa, pair.tracks["pa"][1], pm.tracks["pa"][3], M2)
-    to_lane(pm.tracks["vdd"], c1["vdd"], M2)
-    to_lane(pm.tracks["g"], c1["g"], M2)
-    to_lane(stretch(pm.straps["bulk"], c1["vdd"] + 0.3), c1["vdd"], M1)
-
-    # Rd4's copy: vdd into its first unit, rc out of its last
-    yr = yv + 2 * R_PITCH
-    start, end = resistor("high", x, yr, RR_W, RR_L, RR_UNITS, link="series")
+    # Rd4's copy: rows in series, vdd into the first, rc out of the last
+    yr = y3 + M5R_W + 6.0
+    ends = []
+    for first in range(0, RR_UNITS, RR_PER_ROW):
+        ends.append(resistor("high", x, yr, RR_W, RR_L, min(RR_PER_ROW, RR_UNITS - first), link="series"))
+        yr += RR_L + 2 * 2.08 + 2.0
+    start = ends[0][0]
     tie(start, start[0] + 0.5, M1, M2)
     to_lane(rect(M2, start[0], start[1], c1["vdd"] + 0.3, start[3]), c1["vdd"], M2)
-    to_lane(stretch(end, c1["rc"] + 0.3), c1["rc"], M1)
+    for (_, end), (start, _) in zip(ends, ends[1:]):
+        mid = (end[3] + start[1]) / 2
+        tie(end, end[2] - 0.5, M1, M2)
+        wire(end[2] - 0.5, end[1], mid + 0.2, M2)
+        rect(M2, start[0] + 0.3, mid - 0.2, end[2] - 0.3, mid + 0.2)
+        tie(start, start[0] + 0.5, M1, M2)
+        wire(start[0] + 0.5, mid - 0.2, start[3], M2)
+    to_lane(stretch(ends[-1][1], c1["rc"] + 0.3), c1["rc"], M1)
 
-    # Rfr above the copy: ibias leaves at its head, above the integrator's gate straps on the lanes
-    # it crosses; vbsr at its foot, in met2 past the other units' heads
-    yf = yr + R_PITCH + 1.0
+    # Rfr from ibias to vbsr, above the copy
+    yf = yr + 1.0
     low, high = resistor("high", x, yf, RRF_W, RRF_L, RRF_UNITS, link="series")
     tie(low, (low[0] + low[2]) / 2, M1, M2)
-    to_lane(rect(M2, low[0], low[1], c1["vbsr"] + 0.3, low[3]), c1["vbsr"], M2)
-    to_lane(stretch(high, c1["ibias"] + 0.3), c1["ibias"], M1)
+    to_lane(rect(M2, low[0], low[1], c1["ibias"] + 0.3, low[3]), c1["ibias"], M2)
+    to_lane(stretch(high, c1["vbsr"] + 0.3), c1["vbsr"], M1)
     return yf + RRF_L + 2.08
 
 
 def small_caps(x, y, top, c1):
-    """Crc at the top on a vdd plate joined to C1's vdd lane; Cfr, Cg and Cor on one vss plate
-    below. Each top plate goes out to its lane in met4, Cfr's and Cg's over Cor."""
-    xg = x + CFR_W + 0.84
-    xo = xg + CG_W + 0.84
+    """Crc at the top on a vdd plate joined to C1's vdd lane; Cfr and Cor on one vss plate below.
+    Each top plate goes out to its lane in met4, Cfr's over Cor."""
+    xo = x + CFR_W + 0.84
     cfr = mim(x, y, CFR_W, CFR_W)
-    cg = mim(xg, y, CG_W, CG_W)
     cor = mim(xo, y, COR_W, COR_W)
     right = xo + COR_W
     rect(M3, x - PLATE, 0.0, right + 0.9, y + max(CFR_W, COR_W) + PLATE)
@@ -575,8 +512,7 @@ def small_caps(x, y, top, c1):
     tab(cor, "outref", [(cor[2], (cor[1] + cor[3]) / 2)])
     tab(crc, "rc", [(crc[2], (crc[1] + crc[3]) / 2)])
     ymid = (cor[3] + crc[1]) / 2
-    tab(cfr, "vbsr", [((cfr[0] + cfr[2]) / 2, ymid + 0.9)])
-    tab(cg, "g", [((cg[0] + cg[2]) / 2, ymid - 0.9)])
+    tab(cfr, "vbsr", [((cfr[0] + cfr[2]) / 2, ymid)])
     return right
 
 
@@ -588,9 +524,9 @@ def main(path):
     # columns from the left: the small caps over tia_ref, their lanes (C1), Ci over tia_int and
     # tia_sink, and the lanes along the right edge (C2), which face the core
     left = PLATE + 0.5
-    cap_right = left + CFR_W + 0.84 + CG_W + 0.84 + COR_W
+    cap_right = left + CFR_W + 0.84 + COR_W
     # vdd's lane joins Crc's plate, wide met3 that keeps 0.4 um from the next lane
-    names = ["vdd", "rc", "g", "vbsr", "outf", "outref", "out", "ibias"]
+    names = ["vdd", "rc", "vbsr", "outf", "outref", "out", "ibias"]
     c1 = {net: cap_right + CAP_CLEAR + 0.3 + LANE_PITCH * k + (0.1 if k else 0.0)
           for k, net in enumerate(names)}
     ci_x, ci_y = c1[names[-1]] + 0.3 + 0.4 + PLATE, CAP_Y
@@ -616,7 +552,7 @@ def main(path):
     block_integrator(x_int, ym - 0.5, rails, c1, plate_left)
     block_lowpass(ci_x + 2.0, ci_y + 2.5, c1)
     print("layout: reference output")
-    block_ref(left + 1.0, ci_y + 2.0, c1, left - PLATE / 2, ci_y + COR_W + PLATE)
+    block_ref(left + 1.0, ci_y + 2.0, c1, left - PLATE / 2)
 
     # caps: the small ones, then Ci over the devices, its plate down to the vss bus and its top
     # plate out to vc's lane

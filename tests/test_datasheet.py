@@ -65,7 +65,6 @@ PRINTED = {
     "prbs": {"eye_mv": 162.8, "eye_latency_ps": 406.25, "swing_mv": 165.6, "eye_pct": 98.29},
     "loop": {"loop_gain_dc_db": -42.67, "loop_gain_max_db": -42.67, "loop_fc_ghz": 0,
              "pm_deg": 180},
-    "refloop": {"loop_gain_dc_db": 23.21, "fc_mhz": 35.35, "pm_deg": 89.83},
     "biasloop": {"loop_gain_dc_db": 36.9, "loop_phase_dc_deg": 0, "loop_gain_max_db": 36.9,
                  "loop_fc_mhz": 128.7, "pm_deg": 66.57},
     "ratio": {"bw_tf_ghz": 1.704, "bw_short_ghz": 0.955, "bw_ratio": 1.784},

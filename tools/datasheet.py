@@ -81,7 +81,7 @@ DCC_LOOP_POINTS = [("25u", "25 uA"), ("160u", "160 uA"), ("1m", "1 mA")]
 DCC_ENDS = [("lo", "25 uA"), ("hi", "1 mA")]
 
 # The project's own rows of the cancellation loop, by the benches that give them
-DCC_TABLES = {"dcc_range": ["dccrange", "margins", "dccloop", "refloop"], "dcc_mode": ["dccmode"],
+DCC_TABLES = {"dcc_range": ["dccrange", "margins", "dccloop"], "dcc_mode": ["dccmode"],
               "dcc_hold": ["ac"]}
 
 # Figures printed beside the rows at both ends of the range, and S at the low end

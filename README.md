@@ -180,10 +180,10 @@ and 0.70% THD (model figures, same run).
 
 out's level under mismatch is the one unmet row: its sigma is 12.7 mV over 10 samples at tt
 against 5 mV, most of it from the threshold of the core's reference diode, which every copy of
-ibias shares (note 'out's level spreads by 13-16 mV of sigma under mismatch'). Three attempts are
-recorded there. The third, a voltage-to-current converter in tia_ref, read 4.69 mV on the
-schematic, but it is a feedback amplifier with no stability bench yet and is not drawn, so the
-drawn design keeps the two reference units.
+ibias shares (note 'out's level spreads by 13-16 mV of sigma under mismatch'). Four attempts are
+recorded there. The fourth, a voltage-to-current converter in tia_ref, was drawn and read 6.18 mV,
+but its drop does not follow the resistor corner, so Mc's headroom fell to 36 mV at the
+ss_cold_rc_low crossing, and the design keeps the two reference units.
 
 At the three crossings of transistors against passives (ss 0 C and ss 85 C at 1.7 V with low
 resistors, ff 0 C 1.9 V with high resistors), with the cancellation loop on and both blocks

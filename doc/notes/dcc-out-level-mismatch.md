@@ -58,14 +58,20 @@ ff_cold. outref noise is at most 0.080 mV. The worst zt is 52.0 dBohm at ff_hot,
 Not run yet: dccloop, margins, power, noise, the model and dcc_offset_mismatch. The layout of
 tia_dcc must also be redrawn.
 
-Taken into tia_ref, with ga (the amplifier's output) and gp (the pass gate) apart in the cell
-and joined in tia_dcc, so that the refloop bench (row stability_ref) can open the converter's
-loop: 88 to 108 deg of margin, crossover 25 to 44 MHz, DC loop gain 9 to 26 dB over the five
-corners (`signoff sim signoff/tia.toml refloop`, schematic). On the whole circuit at the five
-corners every other row holds (dccloop, margins, power, noise, thd, ac, dccmode, dccrange).
+Taken into tia_ref and drawn, then taken out again. ga (the amplifier's output) and gp (the pass
+gate) were apart in the cell and joined in tia_dcc, so that a Tian-probe bench could open the
+converter's loop: 88 to 108 deg of margin, crossover 25 to 44 MHz, DC loop gain 9 to 26 dB over
+the five corners. tia_dcc grew to 18,357 um2. `.ci/run` on that commit (9a404e1) met every row at
+the five corners but dcc_out_level, which read 6.18 mV: the integrator's own offset (sigma 2.2
+mV) and the follower copy add to out's level directly. `make crossings` on it held the least out
+under mismatch at ss_cold (0.257 V at worst), but Mc's headroom at 1 mA + S fell to 36 mV at
+ss_cold_rc_low (64 mV before), and the standing share S fell to 0.137 mA at ff_cold_rc_high (0.26
+mA before), under the loop's static error at 3 sigma.
 
-Seen after: the same 10-sample run on the schematic reads 5.70 mV, not 4.69 mV, because the draws
-differ once the cells change, and dcc_offset_mismatch reads -6.1 to +6.8 mV. The integrator's own
-offset (sigma 2.2 mV at 25 uA) adds directly to out's level, as do the follower copy (about 2.2
-mV) and the converter's share of the diode (about 2.7 mV), so the row sits near its limit and
-stays missed. A larger integrator pair and follower copy are the next repair.
+Cause: the converter's drop is a fraction of a voltage, so it no longer follows the resistor
+corner as d4 does. The loop then sets M4's current to drop that voltage on Rd4, which moves M1's
+current and S with the resistor corner, and the crossings pair resistors against transistors.
+
+Fix: none yet, so tia_ref keeps its two reference units and row dcc_out_level stays listed. A
+converter whose current follows the Rd4 resistor (its voltage taken across a resistor of another
+kind, or from a replica of Rd4's drop) and a larger integrator pair are the next repair.

@@ -11,7 +11,7 @@ Cause: the loop holds out at outref, so out's level carries outref's spread (row
 12.7 mV of sigma at tt), and the fall takes out down from that level by the same amount in every
 sample.
 
-Fix: not built yet. The voltage-to-current converter of the third attempt in 'out's level spreads
-by 13-16 mV of sigma under mismatch' cuts the spread to 4.7 mV and lifts out by 53 mV at
-ss_cold, which would leave some 100 mV of room. It needs its own stability bench and a new
-drawing of tia_ref, so the case stays listed in signoff/pending.
+Fix: not built yet. The voltage-to-current converter of 'out's level spreads by 13-16 mV of
+sigma under mismatch' held the least out at 0.257 V or more over the same samples, but it was taken
+out again because Mc's headroom fell to 36 mV at the ss_cold_rc_low crossing with it, so the case
+stays listed in signoff/pending.
