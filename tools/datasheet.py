@@ -277,7 +277,8 @@ def judged_rows(specs, corners, values, status, run):
             if len(found) != count or len({place for place, *_ in found}) != 1:
                 fail(f"row {name}: {len(found)} values in {run}/values.csv, not {count}")
             row["where"] = found[0][0]
-            row["bounds"] = sorted(value for _, value, _, _ in found) * (3 - count)
+            bounds = sorted(value for _, value, _, _ in found)
+            row["bounds"] = bounds if count == 2 else bounds * 2
             row["views"].add(bench_view(run, bench, "tt", found[0][3]))
         elif measured:
             got = [place for place, *_ in found]
