@@ -209,19 +209,23 @@ run" means ``make crossings`` as recorded in doc/crossings.md.
    * - E4
      - The model's fitter cannot fit the integrator, and an open block run of it rails
      - medium
-     - Not in this release: the loop is not in the model yet (model_dcc in signoff/pending). It
-       comes with the model's low cut-off and flatness rows
-     - none yet; the model's f_L and flatness against dccrange, when built
+     - H_int is fitted on 1 kHz to 20 MHz with the frequency scale a parameter of the fitter (1
+       MHz), and a known integrator (DC gain 4000, poles at 32 Hz, 2.4 MHz and 5 MHz) fits to
+       rounding error there and fails on 1 GHz, as a test. The tia_dcc block run holds vc through
+       1 GH to its settled level, a servo whose corner sits near 10 mHz
+     - rows model_fl_lo, model_fl_hi (the model's f_L within 15% of the transistors' at 25 uA
+       and 1 mA) and model_flatness (within 0.2 dB), every corner; tests/test_model.py
    * - E5
      - out's level under mismatch follows outref's copies and the core's reference diode: sigma
        15.7 mV over 10 samples at tt, while dcc_out_min has 5.5 mV of margin at ss_cold
      - medium
-     - Open. The Rd4 copy runs on two units of the reference's own size (about 14 mV expected,
-       12.9 and 16.3 mV read over two sets of 10 samples). The core's reference diode gives 11.8
-       mV of it, which no copy reaches. Of four recorded attempts, a voltage-to-current
-       converter in tia_ref read 6.18 mV drawn but lost Mc's headroom at a crossing and was taken
-       out, so the row stays missed and listed in signoff/pending (note 'out's level
-       spreads by 13-16 mV of sigma under mismatch')
+     - Out of reach with the drawn core. The Rd4 copy runs on two units of the reference's own
+       size (12.66 mV in CI). The core's reference diode gives 11.8 mV of it, and only a copy of
+       that diode follows the resistor corner as d4 does. Of four recorded attempts, a
+       voltage-to-current converter in tia_ref read 6.18 mV drawn but lost Mc's headroom at a
+       crossing and was taken out. The first release's own level (mode 0) spreads by 30.7 mV.
+       The row keeps its limit, is listed in signoff/pending and carries out_of_reach (note
+       'out's level spreads by 13-16 mV of sigma under mismatch')
      - row dcc_out_level (ac, 10 samples at tt, sigma at most 5 mV); crossings run (dccmode's
        least out and Mc's headroom with 10 samples at ss_cold: Mc keeps 0.11 V, the least out
        falls to 0.194 V in one sample, listed in signoff/pending)

@@ -35,8 +35,9 @@ STAGES = [
 BIAS = ["iref vdd ibias 100u",
         "xbias ibias vbn vbs vcg vbno vbno vdd 0 tia_bias"]
 
-# Levels of the whole circuit's operating point that the block runs hold: vc (Mc's gate) and out.
-SETTLED = {"vc": "v(xdut.vc)", "out": "v(out)"}
+# Levels of the whole circuit's operating point that the block runs hold: vc (Mc's gate), out,
+# and in (Mc's drain in the loop's run).
+SETTLED = {"vc": "v(xdut.vc)", "out": "v(out)", "in": "v(in)"}
 
 # Nets that the core joins outside its blocks: fb on g3, vss on ground.
 JOINED = {"fb": "g3", "vss": "0"}
@@ -70,8 +71,9 @@ def wires(caps, present):
 
 def deck(k, root, header, netlist, caps, source_dc, sweep, settled):
     """Deck of stage k loaded by the next stage: operating point, .ac of the output over the
-    input, .noise, and the DC transfer over `sweep` (low, high, points). `settled` holds the
-    whole circuit's levels named in SETTLED."""
+    input, .noise, and the DC transfer over `sweep` (low, high, points); without a sweep, the
+    operating point and the .ac only. `settled` holds the whole circuit's levels named in
+    SETTLED."""
     name, net_in, net_out, _, _ = STAGES[k]
     lines = []
     for stage in STAGES[k:k + 2]:
@@ -81,8 +83,15 @@ def deck(k, root, header, netlist, caps, source_dc, sweep, settled):
         lines.insert(0, f"vin {net_in} 0 dc {source_dc:.9g} ac 1")
     source = "iph" if k == 0 else "vin"
     present = nets(lines + BIAS) | {"0"}
-    low, high, points = sweep
-    step = (high - low) / (points - 1)
+    analyses = []
+    if sweep is not None:
+        low, high, points = sweep
+        step = (high - low) / (points - 1)
+        analyses = [f"noise v({net_out}) {source} dec 20 10e6 1.2e9 1",
+                    "setplot noise1",
+                    "wrdata noise.txt all",
+                    f"dc {source} {low:.9g} {high:.9g} {step:.9g}",
+                    f"wrdata dc.txt v({net_out})"]
     return "\n".join(
         [f"model block {name}", f".include {header}", f".include {netlist}",
          "vdd vdd 0 {vdd}"] + BIAS + lines + wires(caps, present) +
@@ -91,29 +100,26 @@ def deck(k, root, header, netlist, caps, source_dc, sweep, settled):
          "op",
          *[f"let op_{n} = v({n})" for n in sorted(present - {"0"})],
          *[f'echo "op_{n} = $&op_{n}"' for n in sorted(present - {"0"})],
-         "ac dec 50 1e6 20e9",
+         "ac dec 50 1e3 20e9",
          "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
          f"let h = v({net_out})",
          "wrdata ac.txt h",
-         f"noise v({net_out}) {source} dec 20 10e6 1.2e9 1",
-         "setplot noise1",
-         "wrdata noise.txt all",
-         f"dc {source} {low:.9g} {high:.9g} {step:.9g}",
-         f"wrdata dc.txt v({net_out})",
+         *analyses,
          ".endc", ".end", ""])
 
 
-def whole(root, header, netlist):
-    """Deck of the whole circuit (tia.sp over the core): its settled levels (SETTLED, echoed as
-    settled_<name>) and the transistors' .ac."""
+def whole(root, header, netlist, photocurrent=PHOTOCURRENT, name="whole"):
+    """Deck of the whole circuit (tia.sp over the core) with the loop running at an average
+    photocurrent: its settled levels (SETTLED, echoed as settled_<name>) and the transistors'
+    .ac from 1 kHz, which holds the low cut-off, into <name>.txt."""
     return "\n".join(
         ["model comparison: the whole circuit", f".include {header}", f".include {netlist}",
          f".include {root}/cells/tia.sp", f".include {root}/benches/frontend.sp",
          "xdut in out outref ibias vdd vdd 0 tia", "xfe in out outref ibias vdd frontend",
-         "vdd vdd 0 {vdd}", f"iph vdd in dc {PHOTOCURRENT:g} ac 1",
+         "vdd vdd 0 {vdd}", f"iph vdd in dc {photocurrent:g} ac 1",
          ".control", "set num_threads=1", "op",
          *[f"let settled_{n} = {v}" for n, v in SETTLED.items()],
          *[f'echo "settled_{n} = $&settled_{n}"' for n in SETTLED],
-         "ac dec 50 1e6 20e9",
+         "ac dec 50 1e3 20e9",
          "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-         "let h = v(out)", "wrdata whole.txt h", ".endc", ".end", ""])
+         "let h = v(out)", f"wrdata {name}.txt h", ".endc", ".end", ""])

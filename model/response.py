@@ -3,7 +3,7 @@ import numpy as np
 
 from spice import Fail
 
-F0 = 1e9               # frequency scale of the fit, Hz
+F0 = 1e9               # frequency scale of a signal-path fit, Hz
 
 
 class PoleZero:
@@ -26,11 +26,13 @@ class PoleZero:
                         np.concatenate([self.poles, other.poles]))
 
 
-def fit(f, h, poles, zeros, iterations=40):
+def fit(f, h, poles, zeros, scale=F0, iterations=40):
     """Sanathanan-Koerner fit of N(s)/D(s), D(0) = 1, to the samples h at f, weighted to
-    relative error; returns a PoleZero."""
+    relative error, with s taken in units of 2 pi scale; returns a PoleZero. The scale must lie
+    near the middle of the fitted band, because the powers of s are the columns of the least
+    squares and lose the band's far end to rounding otherwise."""
     f, h = np.asarray(f, dtype=float), np.asarray(h, dtype=complex)
-    s = 1j * f / F0
+    s = 1j * f / scale
     weight = 1.0 / np.abs(h)
     for _ in range(iterations):
         columns = [s ** k for k in range(zeros + 1)] + [-h * s ** k for k in range(1, poles + 1)]
@@ -40,17 +42,17 @@ def fit(f, h, poles, zeros, iterations=40):
                                 rcond=None)
         num, den = x[:zeros + 1], np.concatenate([[1.0], x[zeros + 1:]])
         weight = 1.0 / np.abs(h * np.polyval(den[::-1], s))
-    scale = 2 * np.pi * F0
-    gain = num[-1] / den[-1] * scale ** (poles - zeros)
-    return PoleZero(gain, np.roots(num[::-1]) * scale, np.roots(den[::-1]) * scale)
+    w = 2 * np.pi * scale
+    gain = num[-1] / den[-1] * w ** (poles - zeros)
+    return PoleZero(gain, np.roots(num[::-1]) * w, np.roots(den[::-1]) * w)
 
 
-def fit_block(name, f, h, orders, tolerance):
+def fit_block(name, f, h, orders, tolerance, scale=F0):
     """The first (poles, zeros) order whose fit is stable and within `tolerance` rms
     relative error; fails when none is."""
     tried = []
     for poles, zeros in orders:
-        model = fit(f, h, poles, zeros)
+        model = fit(f, h, poles, zeros, scale)
         error = np.sqrt(np.mean(np.abs(model(f) / h - 1) ** 2))
         tried.append(f"{poles}p{zeros}z {error:.2%}")
         if np.all(model.poles.real < 0) and error <= tolerance:
@@ -80,3 +82,17 @@ def band(f, h, f_low=10e6, f_peak=None):
         kp = int(np.argmin(np.abs(f - f_peak)))
     peak = db[kp:k + 1].max() - db[k0]
     return db[k0], bw, peak
+
+
+def flatness(f, h, f_ref=10e6):
+    """Largest |h| from the low cut-off up to f_ref over |h(f_ref)|, in dB, as the dccloop bench
+    measures it: the walk goes down from f_ref and stops before the first point more than 3 dB
+    below h(f_ref). Fails when no point is, since then the sweep holds no low cut-off."""
+    f = np.asarray(f, dtype=float)
+    db = 20 * np.log10(np.abs(h))
+    k0 = int(np.argmin(np.abs(f - f_ref)))
+    below = np.nonzero(db[:k0 + 1][::-1] < db[k0] - 3)[0]
+    if len(below) == 0:
+        raise Fail(f"Zt does not fall 3 dB below {db[k0]:.4g} dB by {f[0]:.6g} Hz")
+    k = k0 - below[0] + 1
+    return db[k:k0 + 1].max() - db[k0]

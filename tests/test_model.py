@@ -14,11 +14,13 @@ import bench  # noqa: E402
 import blocks  # noqa: E402
 import compression  # noqa: E402
 import eye  # noqa: E402
+import loop  # noqa: E402
 import noise  # noqa: E402
 import response  # noqa: E402
 import spice  # noqa: E402
 
-F = np.logspace(6, np.log10(20e9), 217)        # the block runs' .ac grid
+F = np.logspace(6, np.log10(20e9), 217)        # the signal path's fitted band
+F_LOOP = np.logspace(3, np.log10(20e6), 217)   # the loop's fitted band
 
 
 # Pole-zero fits and band figures
@@ -98,6 +100,84 @@ def test_band_of_a_peaked_pair():
 def test_band_fails_without_a_crossing():
     with pytest.raises(spice.Fail):
         response.band(F, np.full(len(F), 100.0 + 0j))
+
+
+# The cancellation loop
+
+def known_integrator(f):
+    """DC gain 4000, poles at 32 Hz, 2.4 MHz and 5 MHz."""
+    s = 2j * np.pi * f
+    return 4000 / ((1 + s / (2 * np.pi * 32)) * (1 + s / (2 * np.pi * 2.4e6))
+                   * (1 + s / (2 * np.pi * 5e6)))
+
+
+def test_fit_of_an_integrator_on_its_own_scale():
+    print("fit: a known integrator on the loop's band, scaled by 1 MHz")
+    model, error = response.fit_block("int", F_LOOP, known_integrator(F_LOOP), loop.INT_ORDERS,
+                                      0.01, loop.SCALE)
+    assert error < 1e-6
+    assert sorted(-model.poles.real) == pytest.approx([2 * np.pi * x for x in (32, 2.4e6, 5e6)],
+                                                      rel=1e-6)
+    assert model(np.zeros(1))[0] == pytest.approx(4000, rel=1e-6)
+
+
+def test_fit_of_an_integrator_on_the_ghz_scale_fails():
+    print("fit: the same integrator scaled by 1 GHz fits at no order")
+    with pytest.raises(spice.Fail):
+        response.fit_block("int", F_LOOP, known_integrator(F_LOOP), loop.INT_ORDERS, 0.01,
+                           response.F0)
+
+
+def test_fit_zt_keeps_a_doublet_below_1mhz():
+    print("fit: a 1% lift below 300 kHz in one block survives the loop-band fit")
+    s = 2j * np.pi * F_LOOP
+    lifted = 360 * (1 + s / (2 * np.pi * 303e3)) / (1 + s / (2 * np.pi * 300e3))
+    rolled = 0.78 / (1 + s / (2 * np.pi * 50e6))
+    runs = [{"name": "cg", "f": F_LOOP, "h": lifted}, {"name": "cs1", "f": F_LOOP, "h": rolled}]
+    zt, error = loop.fit_zt(runs)
+    assert error < loop.ZT_TOLERANCE
+    assert zt(F_LOOP) == pytest.approx(lifted * rolled, rel=1e-5)
+
+
+def test_closed_loop_of_an_ideal_integrator():
+    print("loop: Zt = 500 ohm, H_int = K/s, Gm_c = 4 mS give f_L = Zt Gm_c K / 2 pi")
+    k = 2 * np.pi * 30e3
+    zt = response.PoleZero(500.0, [], [])
+    h_int = response.PoleZero(k, [], [0.0])
+    closed = loop.Loop(zt, h_int, 4e-3)
+    f = np.logspace(3, 7, 801)
+    assert closed.gain(f) == pytest.approx(500 * 4e-3 * k / (2j * np.pi * f), rel=1e-12)
+    # The cut-off is read 3 dB down, a hair below half power.
+    half = 10 ** -0.3
+    expected = 500 * 4e-3 * 30e3 * np.sqrt(half / (1 - half))
+    assert loop.low_cutoff(f, closed(f)) == pytest.approx(expected, rel=1e-4)
+    assert loop.flatness(f, closed(f)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_flatness_of_a_peaked_high_pass():
+    print("flatness: a second-order high-pass at 100 kHz with Q = 1 peaks 1.25 dB")
+    f = np.logspace(3, 7, 201)
+    x = 1j * f / 100e3
+    h = 500 * x ** 2 / (x ** 2 + x + 1)
+    assert loop.flatness(f, h) == pytest.approx(10 * np.log10(1 / 0.75), abs=0.01)
+
+
+def test_flatness_stops_at_the_first_fall():
+    print("flatness: a peak below a notch deeper than 3 dB is not counted")
+    f = np.logspace(3, 7, 201)
+    x = 1j * f / 1e6
+    notch = (x ** 2 + 0.1 * x + 1) / (x ** 2 + x + 1)
+    x = 1j * f / 20e3
+    peak = x ** 2 / (x ** 2 + 0.3 * x + 1)
+    assert loop.flatness(f, 500 * notch * peak) == pytest.approx(0.0, abs=0.01)
+    assert loop.flatness(f, 500 * peak) > 3
+
+
+def test_flatness_fails_without_a_low_cutoff():
+    with pytest.raises(spice.Fail):
+        loop.flatness(F_LOOP, np.full(len(F_LOOP), 500.0 + 0j))
+    with pytest.raises(spice.Fail):
+        loop.low_cutoff(F_LOOP, np.full(len(F_LOOP), 500.0 + 0j))
 
 
 # Compression
@@ -195,6 +275,29 @@ def test_prbs_eye_of_a_wide_response():
     assert gap / swing > 0.95
 
 
+def test_runs_are_exactly_their_length():
+    print("eye: PRBS7 with runs of 31 ones and 31 zeros inserted")
+    bits = eye.with_runs(eye.prbs(7, 127), 31)
+    edges = np.nonzero(np.diff(np.concatenate([bits, bits[:1]]).astype(int)))[0]
+    runs = np.diff(np.concatenate([edges, [edges[0] + len(bits)]]))
+    assert len(bits) == 127 + 62
+    assert sorted(runs)[-2:] == [31, 31]
+
+
+def test_runs_eye_sees_a_high_pass():
+    print("eye: runs through a high-pass at 1 MHz close the eye, at 1 kHz they do not")
+    wide = response.PoleZero(500 * 2 * np.pi * 20e9, [], [-2 * np.pi * 20e9])
+    openings = []
+    for corner in (1e3, 1e6):
+        def closed(f, corner=corner):
+            return wide(f) * (1j * f / corner) / (1 + 1j * f / corner)
+        gap, swing, _ = eye.runs_eye(closed, 500.0, Polynomial([0, 500]), lambda f: 0 * f,
+                                     order=7)
+        openings.append(gap / swing)
+    assert openings[0] > 0.99
+    assert openings[1] < openings[0] - 0.03
+
+
 # Block runs and their files
 
 def test_read_table_pairs_complex_columns(tmp_path):
@@ -240,13 +343,19 @@ def test_wires_join_and_ground():
     assert lines == ["cx0 d3 d4 1e-15", "cx2 d3 0 3e-15", "cx3 g3 0 4e-15"]
 
 
-SETTLED = {"vc": 0.81, "out": 0.52}
+SETTLED = {"vc": 0.81, "out": 0.52, "in": 0.49}
 
 
 def test_deck_loads_each_block_with_the_next_stage():
     d = blocks.deck(1, "/r", "h.spice", "n.spice", [], 0.9, (0.8, 1.0, 5), SETTLED)
     assert "xcs1 g3 g3 d3 vdd 0 tia_cs1" in d and "xcs2 d3 d4 vdd 0 tia_cs2" in d
     assert "tia_sf" not in d and "vin g3 0 dc 0.9 ac 1" in d
+
+
+def test_deck_without_a_sweep_runs_the_ac_only():
+    d = blocks.deck(2, "/r", "h.spice", "n.spice", [], 0.6, None, SETTLED)
+    assert "ac dec 50 1e3 20e9" in d
+    assert "noise" not in d and "wrdata dc.txt" not in d
 
 
 def test_cg_deck_holds_mc_at_the_settled_levels():
@@ -288,34 +397,96 @@ def test_a_missing_or_garbled_block_run_fails(tmp_path, monkeypatch, garble):
         bench.simulate_blocks(str(ROOT), str(tmp_path), "h.spice", "n.spice", [], SETTLED)
 
 
+def test_ac_only_block_runs_need_no_sweep_files(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "run", fake_run({"dc.txt": None, "noise.txt": None}))
+    runs = bench.simulate_blocks(str(ROOT), str(tmp_path), "h.spice", "n.spice", [], SETTLED,
+                                 25e-6, full=False)
+    assert [r["name"] for r in runs] == ["cg", "cs1", "cs2", "sf"]
+    assert runs[0]["op_in"] == 25e-6 and "dc" not in runs[0]
+
+
 def fake_whole(log):
     """A stand-in for ngspice that writes the whole circuit's log and .ac."""
     def run(name, deck, folder):
         f = np.logspace(6, 10, 20)
         with open(os.path.join(folder, name + ".log"), "w") as out:
             out.write(log)
-        with open(os.path.join(folder, "whole.txt"), "w") as out:
+        with open(os.path.join(folder, name + ".txt"), "w") as out:
             out.write(" frequency h h\n" + "".join(f" {x:.6e} 1.0 0.0\n" for x in f))
     return run
 
 
 def test_whole_run_reads_the_settled_levels(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench, "run", fake_whole("settled_vc = 0.81\nsettled_out = 0.52\n"))
-    settled, f, h = bench.simulate_whole(str(ROOT), str(tmp_path), "h.spice", "n.spice")
+    log = "settled_vc = 0.81\nsettled_out = 0.52\nsettled_in = 0.49\n"
+    monkeypatch.setattr(bench, "run", fake_whole(log))
+    settled, f, h = bench.simulate_whole(str(ROOT), str(tmp_path), "h.spice", "n.spice",
+                                         1e-3, "whole_1m")
     assert settled == pytest.approx(SETTLED)
     assert len(f) == len(h) == 20
 
 
+def test_whole_deck_runs_the_loop_from_1khz():
+    d = blocks.whole("/r", "h.spice", "n.spice", 25e-6, "whole_25u")
+    assert "iph vdd in dc 2.5e-05 ac 1" in d and "xdut in out outref ibias vdd vdd 0 tia" in d
+    assert "ac dec 50 1e3 20e9" in d and "wrdata whole_25u.txt h" in d
+
+
 @pytest.mark.parametrize("log", [
-    "settled_out = 0.52\n",
-    "settled_vc = nan\nsettled_out = 0.52\n",
-    "settled_vc = Error: no such vector\nsettled_out = 0.52\n",
+    "settled_out = 0.52\nsettled_in = 0.49\n",
+    "settled_vc = nan\nsettled_out = 0.52\nsettled_in = 0.49\n",
+    "settled_vc = Error: no such vector\nsettled_out = 0.52\nsettled_in = 0.49\n",
+    "settled_vc = 0.81\nsettled_out = 0.52\n",
 ])
 def test_whole_run_without_a_settled_level_fails(tmp_path, monkeypatch, log):
     print("whole: a missing or unread settled level fails")
     monkeypatch.setattr(bench, "run", fake_whole(log))
     with pytest.raises(spice.Fail):
         bench.simulate_whole(str(ROOT), str(tmp_path), "h.spice", "n.spice")
+
+
+def test_dcc_deck_holds_vc_with_a_servo():
+    print("deck: tia_dcc with in and out on sources, vc held through 1 GH")
+    d = loop.deck("h.spice", "n.spice", SETTLED)
+    assert "xdcc in out outref ibias vdd vc vc vdd 0 tia_dcc" in d
+    assert "vin in 0 dc 0.49" in d and "vout out 0 dc 0.52 ac 1" in d
+    assert "lservo vc vtarget 1e9" in d and "vtarget vtarget 0 dc 0.81" in d
+    assert "let h_int = v(vc)/v(out)" in d and "let gm_c = -i(vin)/v(vc)" in d
+
+
+def fake_dcc(log, table):
+    """A stand-in for ngspice that writes the loop's block run."""
+    def run(name, deck, folder):
+        with open(os.path.join(folder, "dcc.log"), "w") as out:
+            out.write(log)
+        if table is not None:
+            with open(os.path.join(folder, "dcc.txt"), "w") as out:
+                out.write(table)
+    return run
+
+
+def dcc_table():
+    h = known_integrator(F_LOOP)
+    return " frequency h_int h_int gm_c gm_c\n" + "".join(
+        f" {x:.9e} {y.real:.12e} {y.imag:.12e} 4e-3 0\n" for x, y in zip(F_LOOP, h))
+
+
+def test_dcc_run_gives_h_int_and_gm_c(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "run", fake_dcc("op_sink = 5e-4\nop_servo = 1e-12\n", dcc_table()))
+    h_int, error, gm_c, sink, servo = loop.simulate(str(tmp_path), "h.spice", "n.spice",
+                                                    SETTLED, 0.01)
+    assert len(h_int.poles) == 3 and error < 1e-6
+    assert (gm_c, sink, servo) == (4e-3, 5e-4, 1e-12)
+
+
+@pytest.mark.parametrize("log, table", [
+    ("op_servo = 1e-12\n", dcc_table()),
+    ("op_sink = 5e-4\nop_servo = 1e-12\n", None),
+    ("op_sink = 5e-4\nop_servo = 1e-12\n", " frequency h_int h_int\n 1e3 1 0\n 1e4 1 0\n"),
+])
+def test_a_missing_or_garbled_dcc_run_fails(tmp_path, monkeypatch, log, table):
+    monkeypatch.setattr(loop, "run", fake_dcc(log, table))
+    with pytest.raises(spice.Fail):
+        loop.simulate(str(tmp_path), "h.spice", "n.spice", SETTLED, 0.01)
 
 
 def test_bench_fails_outside_signoff():

@@ -75,3 +75,25 @@ current and S with the resistor corner, and the crossings pair resistors against
 Fix: none yet, so tia_ref keeps its two reference units and row dcc_out_level stays listed. A
 converter whose current follows the Rd4 resistor (its voltage taken across a resistor of another
 kind, or from a replica of Rd4's drop) and a larger integrator pair are the next repair.
+
+## Why the row is out of reach with the drawn core
+
+Run: on a scratch copy with dcc_en held low in the ac bench (mode 0, the first release's
+behaviour), `signoff sim signoff/tia.toml ac --corner tt --samples 10`.
+
+Seen: out's level spreads by 30.7 mV of sigma in mode 0, against 12.7 mV with the loop holding out
+at outref. The loop already removes most of the core's own spread.
+
+Cause: out's level is outref's, and outref drops 0.58 V on the Rd4 copy. The loop needs that drop
+to follow Iref x Rd4 over the resistor corner, as d4's does, or M4's current moves with the
+resistor corner and takes Mc's headroom and the standing share with it (the fourth attempt). The
+only current on the chip that follows Iref is a copy of the core's single 4/0.3 um reference diode,
+and such a copy moves 0.58 V x gm/I (3.5-3.8 mV per mV) with the diode's threshold (sigma 3.1
+mV): 11.8 mV of sigma before any copy of tia_dcc's own is counted. A drop taken from a voltage
+removes that term (6.18 mV drawn) but stops following the resistor, and degeneration trades one
+for the other in the same proportion. Every resistor of the kit moves the same way at the
+resistor corners, so no ratio of two resistors restores the tracking.
+
+Fix: none within tia_dcc. The row needs a larger reference diode in the drawn core, with every copy
+of ibias rescaled and the core redrawn. The row keeps its limit, stays listed in signoff/pending
+and carries its four attempts as out_of_reach in signoff/tia.toml.

@@ -15,3 +15,20 @@ Fix: not built yet. The voltage-to-current converter of 'out's level spreads by 
 sigma under mismatch' held the least out at 0.257 V or more over the same samples, but it was taken
 out again because Mc's headroom fell to 36 mV at the ss_cold_rc_low crossing with it, so the case
 stays listed in signoff/pending.
+
+## Second attempt
+
+Run: on a scratch copy, the follower copy's sink xm6r at 3.6 um instead of 4.4 um (1/12 of M6),
+tia_dcc redrawn, then `signoff sim crossings/tia.toml dccmode margins --corner ss_cold --samples
+10` and the same benches at ss_cold_rc_low and ff_cold_rc_high.
+
+Seen: outref and out rose 10 mV at ss_cold (least out 0.216 V without mismatch), Mc's headroom
+at ss_cold_rc_low rose to 0.069 V and dcc_out_max read 1.133 V at ff_cold_rc_high. Under mismatch
+the least out read 0.175 to 0.254 V: the redrawn block's extraction numbers its devices anew, so
+the draw changed, and one sample put out's level 50 mV under the mean (sigma 20 mV at ss_cold).
+
+Cause: the least out under mismatch is out's level less about 3 sigma of its spread, so a fixed
+lift of 10 mV cannot hold it while out's level spreads by 15-20 mV of sigma.
+
+Fix: none. The sink keeps its 4.4 um, and the case stays listed with row dcc_out_level, whose
+cause it shares (note 'out's level spreads by 13-16 mV of sigma under mismatch').
