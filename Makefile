@@ -8,13 +8,16 @@
 #   make cases      the PRBS7 stimulus in tests/cases/ from tools/prbs.py
 #   make crossings  the shortest benches once at the crossings (crossings/tia.toml, outside CI),
 #                   recorded in doc/crossings.md
-#   make sweeps     the long sweeps on transistors (sweeps/tia.toml, outside CI, about 100 minutes):
-#                   Zt, noise density, THD against amplitude and frequency, a PRBS15 eye; data in
-#                   build/sweeps, recorded in doc/sweeps.md
+#   make sweeps     the long sweeps on transistors (sweeps/tia.toml, outside CI, about 115 minutes):
+#                   Zt, noise density, THD against amplitude, frequency and average, Zt from 1 kHz
+#                   with the loop running, a PRBS15 eye; data in build/sweeps, recorded in
+#                   doc/sweeps.md
 #   make datasheet  doc/datasheet.md, its plots and the README's results table from the run in
 #                   build/signoff and build/sweeps, named by RUN, e.g.
 #                   make datasheet RUN="CI run of abc1234, 2026-12-23, signoff 1.6c"
 #   make results    the README's results table alone from the run in build/signoff, named by RUN
+#   make release    `signoff run --release` on each configuration (build/release), every verdict
+#                   printed, failing if any configuration fails
 SIGNOFF ?= signoff
 
 # Python packages in a virtual environment inside build/, first on PATH, so that the layout
@@ -29,7 +32,7 @@ DRAWN   := tia_core tia_dcc
 PDK_ROOT ?= /opt/pdk
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test test-unit layout signoff tables cases crossings sweeps datasheet results clean
+.PHONY: sim test test-unit layout signoff release tables cases crossings sweeps datasheet results clean
 
 $(VENV)/ready:
 	python3 -m venv $(VENV)
@@ -59,6 +62,15 @@ layout: $(VENV)/ready
 # the product's verdict.
 signoff: layout
 	@for c in $(CONFIGS); do $(SIGNOFF) run $$c || exit 1; done
+
+# The release bars on each configuration, the whole product last. Every configuration runs, so
+# that each verdict is printed, and any failure fails the target.
+release: layout
+	@failed=""; for c in $(CONFIGS); do \
+	  name=$$(basename $$c .toml); \
+	  $(SIGNOFF) run $$c --release --out build/release/$$name || failed="$$failed $$name"; \
+	done; \
+	[ -z "$$failed" ] || { echo "release: failed:$$failed"; exit 1; }
 
 tables: $(VENV)/ready
 	$(PYTHON) tables/gmid.py
@@ -90,11 +102,13 @@ crossings: layout
 	  --out build/crossings/mismatch > build/crossings/mismatch.log 2>&1 || cat build/crossings/mismatch.log
 	$(PYTHON) tools/crossings.py
 
-# Each sweep in turn, two ngspice runs at a time; THD against amplitude and frequency at tt and at
-# the corner where the thd bench reads the most. A failed sweep is recorded, not fatal, so that
-# the record shows it.
+# Each sweep in turn, two ngspice runs at a time; THD against amplitude, frequency and average at
+# tt and at the corner where the thd bench reads the most, and Zt with the loop running at tt and
+# at the corner where the dccloop bench reads the least flat Zt. A failed sweep is recorded, not
+# fatal, so that the record shows it.
 THD_AMPS  := 40e-6 80e-6 120e-6 160e-6 200e-6 240e-6 280e-6 315e-6
 THD_FREQS := 50e6 100e6 150e6 200e6 300e6 400e6 500e6 600e6
+THD_AVGS  := 160e-6 250e-6 400e-6 630e-6 1e-3
 comma     := ,
 space     := $(subst ,, )
 sweeps: layout
@@ -110,6 +124,12 @@ sweeps: layout
 	case "$$worst" in ""|tt) swept=tt;; *) swept=tt,$$worst;; esac; \
 	sweep thd_amp thd --corner $$swept --at ipp=$(subst $(space),$(comma),$(THD_AMPS)); \
 	sweep thd_freq thd --corner $$swept --at fsig=$(subst $(space),$(comma),$(THD_FREQS)); \
+	sweep thd_avg thdavg --corner $$swept --at iavg=$(subst $(space),$(comma),$(THD_AVGS)); \
+	sweep flatness_corners dccloop --corner $(CORNERS); \
+	least_flat=$$($(PYTHON) tools/sweeps.py worst build/sweeps/flatness_corners.log \
+	  --bench dccloop --figure flatness_db); \
+	case "$$least_flat" in ""|tt) loop_swept=tt;; *) loop_swept=tt,$$least_flat;; esac; \
+	sweep zt_dcc ztdcc --corner $$loop_swept; \
 	$(PYTHON) tools/prbs.py --order 15 --periods 1 --outdir build/sweeps --name prbs15 && \
 	  sweep prbs15 prbs15 --corner tt; true
 	$(PYTHON) tools/sweeps.py record --amplitudes $(THD_AMPS) --frequencies $(THD_FREQS)
