@@ -1,7 +1,8 @@
-"""Parsing, tables and refusals of tools/datasheet.py."""
+"""Known answers and refusals of tools/datasheet.py."""
 import importlib.util
 import json
 import math
+import re
 import shutil
 import struct
 import subprocess
@@ -11,11 +12,15 @@ import pytest
 
 from helpers import ROOT
 
+sys.path.insert(0, str(ROOT / "tools"))
 SCRIPT = ROOT / "tools" / "datasheet.py"
 RUN = "CI run of abc1234, 2026-12-23, signoff 1.6c"
 spec = importlib.util.spec_from_file_location("datasheet", SCRIPT)
 datasheet = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(datasheet)
+Fail = datasheet.Fail
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+PLOTS = ["zt", "zt_dcc", "noise", "thd", "eye", "dccmode"]
 
 EXTRACTED = """* The cells of bench ac
 * tia_core, extracted by Magic
@@ -50,6 +55,45 @@ xxsink_xmc in vcm xsink_sc vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16
 .ends tia_dcc
 """
 NOISE = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Rows : 1\n"
+
+# The product level and its blocks' ports, as cells/*.sp give them
+NETLISTS = {
+    "cells/tia.sp": "* tia\n.subckt tia in out outref ibias dcc_en vdd vss\n"
+                    "xcore in out ibias rl d1 g3 g3 vdd vss tia_core\nxtf rl d1 g3 tia_tf\n"
+                    "xdcc in out outref ibias dcc_en vc vc vdd vss tia_dcc\n"
+                    "cw_rl rl vss 20f\n.ends tia\n",
+    "cells/tia_core.sp": "* tia_core\n.subckt tia_core in out ibias rl d1 g3 fb vdd vss\n.ends\n",
+    "cells/tia_dcc.sp": "* tia_dcc\n.subckt tia_dcc in out outref ibias dcc_en vc vcm vdd vss\n"
+                        ".ends\n",
+    "cells/tia_tf.sp": "* tia_tf\n.subckt tia_tf rl d1 g3\n.ends\n",
+}
+
+# LEF views: origin, size, and each pin's layer and rectangle
+LEFS = {
+    "tia_core": ((4.7, 6.0), (92.495, 218.425), {
+        "in": ("met3", "-4.100 2.700 -3.500 9.300"), "d1": ("met3", "-0.900 -6.000 -0.300 9.810"),
+        "rl": ("met3", "-2.500 -6.000 -1.900 20.220"), "g3": ("met3", "33.575 -6.000 34.175 18.375"),
+        "fb": ("met3", "50.705 -6.000 51.305 -4.980"), "vdd": ("met4", "-4.700 54.570 6.040 57.570"),
+        "ibias": ("met4", "-4.700 61.770 7.015 62.370"), "vss": ("met4", "-4.700 50.570 0.640 53.570"),
+        "out": ("met4", "66.015 63.370 87.795 63.970")}),
+    "tia_dcc": ((0.6, 0.0), (161.68, 99.0), {
+        "vss": ("met4", "154.940 0.500 161.080 2.000"), "vdd": ("met4", "154.040 2.500 161.080 4.500"),
+        "ibias": ("met4", "154.940 5.000 161.080 5.600"), "out": ("met3", "158.980 6.560 159.580 70.200"),
+        "outref": ("met3", "158.080 7.660 158.680 68.200"), "in": ("met3", "159.880 10.000 160.480 14.690"),
+        "vcm": ("met3", "157.180 16.265 157.780 17.265"), "vc": ("met3", "156.280 40.750 156.880 41.750"),
+        "dcc_en": ("met3", "155.380 45.550 155.980 46.550")}),
+}
+
+
+def lef(cell):
+    (x, y), (width, height), pins = LEFS[cell]
+    text = f"VERSION 5.7 ;\nMACRO {cell}\n  CLASS BLOCK ;\n  FOREIGN {cell} ;\n  ORIGIN {x} {y} ;\n"
+    text += f"  SIZE {width} BY {height} ;\n"
+    for name, (layer, rect) in pins.items():
+        text += f"  PIN {name}\n    PORT\n      LAYER {layer} ;\n        RECT {rect} ;\n    END\n"
+        text += f"  END {name}\n"
+    return text + f"  OBS\n      LAYER met1 ;\n        RECT 0 0 1 1 ;\n  END\nEND {cell}\nEND LIBRARY\n"
+
 
 # Printed figures of each bench at tt; the other corners add 1% a step, but for the Rf loop
 PRINTED = {
@@ -120,12 +164,27 @@ def status_table(rows):
                           for about, status in rows)
 
 
-def build_run(root):
+def report(name, failed=()):
+    return json.dumps({"version": "1.6c", "name": name, "verdict": "OPEN" if failed else "PASS",
+                       "checks": {"spec": {"status": "open", "items": [
+                           {"name": row, "status": "fail"} for row in failed]}}})
+
+
+def dccmode_wave(scale):
+    """A short wrdata record of the mode bench: out, outref, dcc_en and the average."""
+    lines = ["time v(out) v(outref) v(den) v(avg)"]
+    for n in range(50):
+        t = n * 1e-6
+        lines.append(f"{t:.6e} {0.5 * scale + 0.01 * math.sin(n):.6e} {0.5 * scale:.6e} "
+                     f"{0 if 5 <= n < 15 else 1.8:.6e} {0.16 if n < 25 else 1.0:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def build_run(root, config=None):
     """A whole signoff run of tia and tia_core under root/build/signoff, model not measured."""
-    limits = datasheet.tomllib.loads((ROOT / datasheet.LIMITS).read_text())
-    own = datasheet.tomllib.loads((ROOT / datasheet.CONFIG).read_text())["spec"]
-    corners = [c["name"] for c in limits["corner"]]
-    run = root / datasheet.RUN_TIA
+    limits = datasheet.runs.read_toml(ROOT / datasheet.LIMITS)
+    own = datasheet.runs.read_toml(root / datasheet.CONFIG)["spec"]
+    run = root / datasheet.RUN
     values, status = ["row,where,value,unit,netlist"], []
     for row in limits["spec"] + own:
         bench, name = row["figure"].split(".")
@@ -142,16 +201,17 @@ def build_run(root):
                 values.append(f'{row["name"]},"tt, {statistic} of 10 samples",{value},'
                               f'{row.get("unit", "")},schematic')
             continue
-        for k, corner in enumerate(corners):
+        for k, corner in enumerate(CORNERS):
             scale = 1 if bench == "loop" else 1 + 0.01 * k
-            if corner in row.get("corners", corners):
+            if corner in row.get("corners", CORNERS):
                 values.append(f'{row["name"]},{corner},{PRINTED[bench][name] * scale},'
                               f'{row.get("unit", "")},schematic')
-    write(run / "values.csv", "\n".join(values) + "\n")
-    write(run / "table.md", status_table(status))
+    write(run / "spec" / "values.csv", "\n".join(values) + "\n")
+    write(run / "spec" / "table.md", status_table(status))
+    write(run / "report.json", report("tia"))
     for bench, figures in PRINTED.items():
-        for k, corner in enumerate(corners):
-            folder = run / bench / corner
+        for k, corner in enumerate(CORNERS):
+            folder = run / "spec" / bench / corner
             scale = 1 if bench == "loop" else 1 + 0.01 * k
             lines = [f"{name} = {value * scale:g}" for name, value in figures.items()
                      if name not in POSTED.get(bench, [])]
@@ -161,21 +221,24 @@ def build_run(root):
             write(folder / "cells.spice", cells + DCC)
             if posted:
                 write(folder / "post.log", "\n".join(posted) + "\n")
-    core = root / datasheet.RUN_CORE
-    write(core / "values.csv", "row,where,value,unit,netlist\n" + "".join(
-        f"zt_core,{corner},{54.0 - 0.5 * k},dBohm,layout\n" for k, corner in enumerate(corners)))
-    write(core / "table.md", status_table(
+            if bench == "dccmode":
+                write(folder / "dccmode.txt", dccmode_wave(scale))
+    core = root / f"{datasheet.RUN}_core"
+    write(core / "spec" / "values.csv", "row,where,value,unit,netlist\n" + "".join(
+        f"zt_core,{corner},{54.0 - 0.5 * k},dBohm,layout\n" for k, corner in enumerate(CORNERS)))
+    write(core / "spec" / "table.md", status_table(
         [("Transimpedance of the core alone at 10 MHz, transformer ports tied", "met")]))
-    for corner in corners:
-        write(core / "core" / corner / "run.log", NOISE + "zt_dbohm = 54.0\n")
-        write(core / "core" / corner / "cells.spice", EXTRACTED)
+    write(core / "report.json", report("tia_core"))
+    for corner in CORNERS:
+        write(core / "spec" / "core" / corner / "run.log", NOISE + "zt_dbohm = 54.0\n")
+        write(core / "spec" / "core" / corner / "cells.spice", EXTRACTED)
 
 
 def build_sweeps(root, bits=127, per_ui=16):
-    """Small sweeps in the layout of the sweep data formats, with ff_cold as the worst THD."""
+    """Small sweeps as tools/sweeps.py leaves them, with ff_cold the worst THD and ss_hot the
+    worst flatness."""
     folder = root / datasheet.SWEEPS
-    corners = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
-    for k, corner in enumerate(corners):
+    for k, corner in enumerate(CORNERS):
         bw = 1.3e9 + 0.15e9 * k
         rows = ["f_hz,zt_dbohm"]
         for n in range(211):
@@ -189,6 +252,16 @@ def build_sweeps(root, bits=127, per_ui=16):
             f"{a},{a / 600:.4f},{a / 700:.4f},{a / 3000:.4f}\n" for a in (50, 100, 200, 315)))
         write(folder / f"thd_freq_{corner}.csv", "f_mhz,thd_pct,hd2_pct,hd3_pct\n" + "".join(
             f"{f},{0.4 + f / 2000:.4f},{0.4:.4f},{f / 5000:.4f}\n" for f in (50, 200, 400, 600)))
+        write(folder / f"thd_avg_{corner}.csv", "iavg_ua,thd_pct,hd2_pct,hd3_pct\n" + "".join(
+            f"{a},{a / 1000:.4f},{a / 1200:.4f},{a / 4000:.4f}\n" for a in (160, 500, 1000)))
+    for corner in ["tt", "ss_hot"]:
+        rows = ["f_hz,zt_25u_dbohm,zt_160u_dbohm,zt_1m_dbohm"]
+        for n in range(331):
+            f = 1e3 * 10 ** (n / 50)
+            rows.append(f"{f:.6e}," + ",".join(
+                f"{54 - 10 * math.log10(1 + (fl / f) ** 2) - 10 * math.log10(1 + (f / 1.6e9) ** 4):.4f}"
+                for fl in (1e5, 1.5e5, 2e5)))
+        write(folder / f"zt_dcc_{corner}.csv", "\n".join(rows) + "\n")
     ui, step, t0 = 400e-12, 400e-12 / per_ui, 1e-9
     state, pattern = 0x7F, []
     for _ in range(bits + 8):
@@ -206,44 +279,26 @@ def build_sweeps(root, bits=127, per_ui=16):
          "swing_mv": 165.0, "bits": bits}))
     write(folder / "run.json", json.dumps(
         {"commit": "abc1234", "dirty": False, "date": "2026-12-23", "signoff": "1.6c",
-         "worst_thd_corner": "ff_cold", "failed": []}))
+         "worst_thd_corner": "ff_cold", "worst_flatness_corner": "ss_hot", "failed": []}))
 
 
 @pytest.fixture
 def tree(tmp_path):
     for path in [ROOT / datasheet.TEMPLATE] + sorted((ROOT / "signoff").glob("*.toml")):
-        name = path.relative_to(ROOT)
-        write(tmp_path / name, path.read_text())
+        write(tmp_path / path.relative_to(ROOT), path.read_text())
+    for name, text in NETLISTS.items():
+        write(tmp_path / name, text)
+    for cell in LEFS:
+        write(tmp_path / "build" / "layout" / f"{cell}.lef", lef(cell))
     write(tmp_path / "README.md", f"# x\n\n{datasheet.BEGIN}\nold\n{datasheet.END}\n\nafter\n")
     build_run(tmp_path)
     build_sweeps(tmp_path)
     return tmp_path
 
 
-def generate(root):
-    return subprocess.run([sys.executable, str(SCRIPT), "--run", RUN, "--root", str(root)],
-                          capture_output=True, text=True)
-
-
-def test_table_only_needs_no_sweeps(tree):
-    print("datasheet: the README's table alone, with build/sweeps removed")
-    shutil.rmtree(tree / datasheet.SWEEPS)
-    p = subprocess.run([sys.executable, str(SCRIPT), "--run", RUN, "--root", str(tree),
-                        "--table-only"], capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
-    readme = (tree / "README.md").read_text()
-    assert "| Phase margin of the DC photocurrent cancellation loop" in readme
-    assert readme.endswith(f"Generated by tools/datasheet.py from the {RUN}.\n"
-                           f"{datasheet.END}\n\nafter\n")
-    assert not (tree / datasheet.SHEET).exists()
-
-
-def test_table_only_fails_without_the_run(tree):
-    shutil.rmtree(tree / datasheet.RUN_TIA)
-    p = subprocess.run([sys.executable, str(SCRIPT), "--run", RUN, "--root", str(tree),
-                        "--table-only"], capture_output=True, text=True)
-    assert p.returncode != 0
-    assert "old" in (tree / "README.md").read_text()
+def generate(root, *options):
+    return subprocess.run([sys.executable, str(SCRIPT), "--run", RUN, "--root", str(root),
+                           *options], capture_output=True, text=True)
 
 
 def png_size(path):
@@ -251,37 +306,65 @@ def png_size(path):
     return width, height
 
 
+# A whole run
+
 def test_whole_run(tree):
+    print("datasheet: a whole made-up run, its tables, plots and the README's table")
     p = generate(tree)
     assert p.returncode == 0, p.stderr
     assert "datasheet: wrote doc/datasheet.md" in p.stdout
     sheet = (tree / datasheet.SHEET).read_text()
     assert sheet.startswith("<!-- Generated by tools/datasheet.py")
     assert RUN in sheet.splitlines()[0]
-    assert "{{" not in sheet
+    assert "{{" not in sheet and "Template of doc/datasheet.md" not in sheet
     assert "| zt | Low-frequency transimpedance (at 10 MHz) | at least 50 | dBohm | 54.41 |" in sheet
     assert "| model_bw | Model bandwidth against the transistors' at the same corner | at most 10 " \
            "| % | not measured |" in sheet
-    assert "so signoff reads model_bw and eye_model as not measured" in sheet
+    assert "This run has no model bench, so signoff reads model_bw and eye_model" in \
+        " ".join(sheet.split())
     assert "0.5 to 0.5335 V" in sheet
-    assert "at tt and ff_cold" in sheet
+    assert "signoff's verdict on this run is PASS. A dash marks" in " ".join(sheet.split())
     assert "| stability_dcc | Phase margin of the DC photocurrent cancellation loop, worst over " \
            "25 uA to 1 mA | at least 45 | deg | 80.52 | 81.33 | 82.13 | 82.94 | 83.74 | " \
            "extracted tia_core, schematic tia_dcc | met |" in sheet
-    assert "| ss_hot | 1 mA | 65.08 | 192.2 | 81.33 |" in sheet
-    assert "| dcc_offset_lo | Offset, mean of out - outref, 25 uA average | -10 to 10 | mV | " \
-           "0.2225 |" in sheet
+    assert "| Rf loop crossover (GHz) | none | none | none | none | none |" in sheet
+    assert "| Margin (deg) at 1 mA | 80.52 | 81.33 | 82.13 | 82.94 | 83.74 |" in sheet
+    assert "| Flatness (dB) at 160 uA | 0.31 | 0.3131 |" in sheet
+    assert "| Group delay variation over 100 MHz to 1.2 GHz (ps) | 44.4 | 44.84 |" in sheet
+
+    # Each of the project's own rows in its table of the cancellation release
+    range_table = sheet.split("### Range of average photocurrent")[1].split("### outref")[0]
+    outref = sheet.split("### outref")[1].split("### Modes of dcc_en")[0]
+    modes = sheet.split("### Modes of dcc_en")[1].split("## Typical curves")[0]
+    assert "| dcc_low_cutoff_lo | Low cut-off of the transimpedance, 25 uA average | 20 to 500 | " \
+           "kHz | 80.24 |" in range_table
     assert "| dcc_mc_headroom | Mc's VDS - Vdsat at 1 mA + S | at least 0.05 | V | 0.121 | " \
-           "0.1222 | 0.1234 | 0.1246 | 0.1258 | schematic | met |" in sheet
+           "0.1222 | 0.1234 | 0.1246 | 0.1258 | schematic | met |" in range_table
+    assert "| dcc_flatness |" in range_table and "dcc_offset" not in range_table
+    assert "| Standing share S in Mc at 25 uA (mA) | 0.274 |" in range_table
+    assert "| dcc_offset_lo | Offset, mean of out - outref, 25 uA average | -10 to 10 | mV | " \
+           "0.2225 |" in outref
+    assert "| dcc_outref_noise_hi |" in outref
     assert "| dcc_offset_mismatch | Offset at 25 uA under mismatch, mean and 3 sigma | -10 to 10 " \
-           "| mV | tt, 3sigma of 10 samples | 0.218 | 0.227 |" in sheet
-    assert "| Large fall 1 of the average | Least out (V) | 0.1003 | 0.1013 |" in sheet
+           "| mV | tt, 3sigma of 10 samples | 0.218 | 0.227 |" in outref
+    assert "| dcc_out_level | Sigma of out's level at 160 uA under mismatch | at most 5 | mV | " \
+           "tt, sigma of 10 samples | 51.3 | 51.3 |" in outref
+    assert "| Supply ripple of out - outref at 100 MHz, 1 mA (uA/mV) | 0.8315 |" in outref
     assert "| hold_bw | -3 dB bandwidth with dcc_en low, 160 uA | at least 1.2 | GHz | 1.698 |" \
-        in sheet
-    assert "| Supply ripple of out less outref at 100 MHz, referred to in (uA/mV) | 1 mA | " \
-           "0.8315 |" in sheet
-    assert "| Standing share S in Mc (mA) | 25 uA | 0.274 |" in sheet
-    assert "| out at 1 mA average (V) | 0.51 |" in sheet
+        in modes
+    assert "| dcc_recovery | Settling to 1% after a fall of 1 mA to 25 uA |" in modes
+    assert "| Large fall 1 of the average | Least out (V) | 0.1003 | 0.1013 |" in modes
+    assert "| dcc_en to 0 | Final offset (mV) | -13.46 |" in modes
+    assert "![Mode changes and steps of the average](dccmode.png)" in modes
+
+    # The sweeps, the integration and the README
+    prose = " ".join(sheet.split())
+    assert "at tt and ff_cold." in prose and "at tt and ss_hot." in prose
+    assert "tia_core is 92.495 by 218.425 um and tia_dcc 161.68 by 99 um" in prose
+    assert "| in | in (left, met3) | in (right, met3) | - | yes |" in sheet
+    assert "| g3 | g3 (bottom, met3) and fb (bottom, met3) | - | yes | - |" in sheet
+    assert "| vc | - | vc (right, met3) and vcm (right, met3) | - | - |" in sheet
+    assert "| vss | vss (left, met4) | vss (right, met4) | - | yes |" in sheet
     readme = (tree / "README.md").read_text()
     assert readme.startswith("# x\n\n" + datasheet.BEGIN + "\n| Row | Limit | Worst |")
     own, after = readme.split("The project's own rows for the cancellation loop")
@@ -290,25 +373,103 @@ def test_whole_run(tree):
     assert "dcc_" not in own and "Offset, mean of out - outref" not in own
     assert "| Offset, mean of out - outref, 1 mA average | -10 to 10 | 0.5894 | mV | ff_hot | " \
            "0.5667 | 0.5894 | extracted tia_core, schematic tia_dcc | met |" in after
-    assert "| Transimpedance at 10 MHz with dcc_en low, 160 uA | at least 50 | 54.38 | dBohm | " \
-           "tt |" in after
     assert readme.endswith(f"Generated by tools/datasheet.py from the {RUN}.\n"
                            f"{datasheet.END}\n\nafter\n")
-    for path in datasheet.PLOTS.values():
-        assert png_size(tree / path) == (640, 400)
+    for name in PLOTS:
+        assert png_size(tree / "doc" / f"{name}.png") == (640, 400)
+
+
+def test_output_folder(tree, tmp_path_factory):
+    print("datasheet: --out writes doc/ and README.md elsewhere, and leaves the root alone")
+    out = tmp_path_factory.mktemp("out")
+    shutil.copy(tree / "README.md", out / "README.md")
+    p = generate(tree, "--out", str(out))
+    assert p.returncode == 0, p.stderr
+    assert (out / datasheet.SHEET).exists() and (out / "doc" / "dccmode.png").exists()
+    assert not (tree / datasheet.SHEET).exists() and "\nold\n" in (tree / "README.md").read_text()
+
+
+def test_table_only_needs_no_sweeps(tree):
+    print("datasheet: the README's table alone, with build/sweeps removed")
+    shutil.rmtree(tree / datasheet.SWEEPS)
+    p = generate(tree, "--table-only")
+    assert p.returncode == 0, p.stderr
+    readme = (tree / "README.md").read_text()
+    assert "| Phase margin of the DC photocurrent cancellation loop" in readme
+    assert readme.endswith(f"Generated by tools/datasheet.py from the {RUN}.\n"
+                           f"{datasheet.END}\n\nafter\n")
+    assert not (tree / datasheet.SHEET).exists()
+
+
+def test_new_rows_appear_without_code(tree):
+    print("datasheet: a new model row and a new range row of the configuration appear")
+    config = tree / datasheet.CONFIG
+    config.write_text(config.read_text() + """
+[[spec]]
+name = "model_new_row"
+figure = "model.new_err_pct"
+max = 20
+unit = "%"
+about = "A new row on the model bench"
+
+[[spec]]
+name = "dcc_irn_lo"
+figure = "dccrange.irn_ua_lo"
+max = 2
+unit = "uA"
+about = "A new row on the range bench"
+""")
+    build_run(tree)
+    run = tree / datasheet.RUN
+    specs = datasheet.runs.read_config(tree, datasheet.CONFIG)[0]["spec"]
+    model = {spec["name"]: spec["figure"].split(".")[1] for spec in specs
+             if spec["figure"].startswith("model.")}
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text() + "".join(
+        f"{name},{c},{2.5 + k},%,schematic\n" for name in model for k, c in enumerate(CORNERS)))
+    table = (run / "spec" / "table.md").read_text()
+    table = table.replace("| not measured |", "| met on the schematic |")
+    table = table.replace("| not measured (stretch) |", "| met on the schematic (stretch) |")
+    (run / "spec" / "table.md").write_text(table)
+    for k, c in enumerate(CORNERS):
+        write(run / "spec" / "model" / c / "command.log", "model: ran cg\n" + "".join(
+            f"{name} = {2.5 + k}\n" for name in model.values())
+            + f"model_bw_ghz = {1.7 + 0.1 * k}\nmodel_cs1_poles = 3\nmodel_fl_khz_lo = 150\n"
+              f"transistor_fl_khz_lo = {140 + k}\nmodel_new_figure = 7\n")
+    p = generate(tree)
+    assert p.returncode == 0, p.stderr
+    sheet = (tree / datasheet.SHEET).read_text()
+    section = sheet.split("## Model")[1].split("## Integration")[0]
+    assert "| model_bw | Model bandwidth against the transistors' at the same corner | at most 10 " \
+           "| % | 2.5 | 3.5 | 4.5 | 5.5 | 6.5 | model | met |" in section
+    assert "| model_new_row | A new row on the model bench | at most 20 | % | 2.5 | 3.5 | 4.5 | " \
+           "5.5 | 6.5 | model | met |" in section
+    assert "| Bandwidth (GHz) | model_bw_ghz | 1.7 | 1.8 | 1.9 | 2 | 2.1 |" in section
+    assert "| Low cut-off of the closed loop, 25 uA (kHz) | model_fl_khz_lo | 150 |" in section
+    assert "| Low cut-off on transistors, 25 uA (kHz) | transistor_fl_khz_lo | 140 | 141 |" in section
+    assert "| model_new_figure | model_new_figure | 7 | 7 | 7 | 7 | 7 |" in section
+    assert not any(f"| {name} |" in section for name in model.values())
+    assert "| dcc_irn_lo | A new row on the range bench | at most 2 | uA | 1.062 |" in sheet
+
+    # Refuse a model run that printed no model_* figure
+    write(run / "spec" / "model" / "ss_cold" / "command.log",
+          "".join(f"{name} = 4.5\n" for name in model.values()))
+    (tree / datasheet.SHEET).unlink()
+    p = generate(tree)
+    assert p.returncode != 0 and "no figure named model_*" in p.stderr
+
+
+# Rows and tables
+
+def rows_of(tmp_path, specs, lines, status, views):
+    write(tmp_path / "spec" / "values.csv", "row,where,value,unit,netlist\n" + lines)
+    write(tmp_path / "spec" / "table.md", status_table(status.items()))
+    for bench, corner, text in views:
+        write(tmp_path / "spec" / bench / corner / "cells.spice", text)
+    return datasheet.judged_rows(specs, ["tt", "ff_hot"], tmp_path)
 
 
 def test_known_values_give_known_table(tmp_path):
-    write(tmp_path / "values.csv", "row,where,value,unit,netlist\n"
-                                   "zt,tt,54.4094,dBohm,schematic\n"
-                                   "zt,ff_hot,51.8134,dBohm,schematic\n"
-                                   "peaking,tt,0.01105,dB,schematic\n"
-                                   "peaking,ff_hot,0.474178,dB,schematic\n"
-                                   'thd_mismatch,"tt, 3sigma of 10 samples",0.8589,%,schematic\n'
-                                   'thd_mismatch,"tt, 3sigma of 10 samples",-0.166,%,schematic\n')
-    write(tmp_path / "ac" / "tt" / "cells.spice", EXTRACTED)
-    write(tmp_path / "ac" / "ff_hot" / "cells.spice", EXTRACTED)
-    write(tmp_path / "thd" / "tt" / "cells.spice", LEAVES)
     specs = [
         {"name": "zt", "figure": "ac.zt_dbohm", "min": 50, "unit": "dBohm", "about": "Zt"},
         {"name": "peaking", "figure": "ac.peak_db", "max": 1.5, "unit": "dB", "about": "Peak"},
@@ -317,11 +478,16 @@ def test_known_values_give_known_table(tmp_path):
         {"name": "model_bw", "figure": "model.bw_err_pct", "max": 10, "unit": "%",
          "about": "Model"},
     ]
-    status = {"Zt": "met on the schematic", "Peak": "met on the schematic",
-              "THD": "met on the schematic", "Model": "not measured"}
-    values = datasheet.read_values(tmp_path / "values.csv")
-    rows = datasheet.judged_rows(specs, ["tt", "ff_hot"], values, status, tmp_path)
-    assert datasheet.readme_table(rows).splitlines() == [
+    rows = rows_of(tmp_path, specs, "zt,tt,54.4094,dBohm,schematic\n"
+                                    "zt,ff_hot,51.8134,dBohm,schematic\n"
+                                    "peaking,tt,0.01105,dB,schematic\n"
+                                    "peaking,ff_hot,0.474178,dB,schematic\n"
+                                    'thd_mismatch,"tt, 3sigma of 10 samples",0.8589,%,schematic\n'
+                                    'thd_mismatch,"tt, 3sigma of 10 samples",-0.166,%,schematic\n',
+                   {"Zt": "met on the schematic", "Peak": "met on the schematic",
+                    "THD": "met on the schematic", "Model": "not measured"},
+                   [("ac", "tt", EXTRACTED), ("ac", "ff_hot", EXTRACTED), ("thd", "tt", LEAVES)])
+    assert datasheet.row_table(rows, readme=True).splitlines() == [
         "| Row | Limit | Worst | Unit | Where | Least | Greatest | View | Status |",
         "|---|---|---|---|---|---|---|---|---|",
         "| Zt | at least 50 | 51.81 | dBohm | ff_hot | 51.81 | 54.41 | extracted | met |",
@@ -330,21 +496,15 @@ def test_known_values_give_known_table(tmp_path):
         "| met |",
         "| Model | at most 10 | not measured | % | - | - | - | model | not measured |",
     ]
-    assert datasheet.corner_table(rows[:2], ["tt", "ff_hot"]).splitlines()[2] == \
+    assert datasheet.row_table(rows[:2], ["tt", "ff_hot"]).splitlines()[2] == \
         "| zt | Zt | at least 50 | dBohm | 54.41 | 51.81 | extracted | met |"
+    assert datasheet.row_table(rows[2:3]).splitlines()[2] == \
+        "| thd_mismatch | THD | at most 3 | % | tt, 3sigma of 10 samples | -0.166 | 0.8589 | " \
+        "schematic | met |"
 
 
 def test_project_row_with_min_and_max(tmp_path):
     samples = '"tt, 3sigma of 10 samples"'
-    write(tmp_path / "values.csv", "row,where,value,unit,netlist\n"
-                                   "dcc_offset,tt,3.0,mV,schematic\n"
-                                   "dcc_offset,ff_hot,-8.0,mV,schematic\n"
-                                   f"dcc_offset_mismatch,{samples},4.2,mV,schematic\n"
-                                   f"dcc_offset_mismatch,{samples},-9.1,mV,schematic\n"
-                                   "dcc_low_cutoff,tt,490,kHz,schematic\n"
-                                   "dcc_low_cutoff,ff_hot,40,kHz,schematic\n")
-    for corner in ["tt", "ff_hot"]:
-        write(tmp_path / "dccrange" / corner / "cells.spice", EXTRACTED + DCC)
     specs = [
         {"name": "dcc_offset", "figure": "dccrange.offset_mv_lo", "min": -10, "max": 10,
          "unit": "mV", "about": "Offset"},
@@ -353,40 +513,40 @@ def test_project_row_with_min_and_max(tmp_path):
         {"name": "dcc_low_cutoff", "figure": "dccrange.fl_khz_lo", "min": 20, "max": 500,
          "unit": "kHz", "about": "Low cut-off"},
     ]
-    status = {spec["about"]: "met on the schematic" for spec in specs}
-    values = datasheet.read_values(tmp_path / "values.csv")
-    rows = datasheet.judged_rows(specs, ["tt", "ff_hot"], values, status, tmp_path)
+    rows = rows_of(tmp_path, specs, "dcc_offset,tt,3.0,mV,schematic\n"
+                                    "dcc_offset,ff_hot,-8.0,mV,schematic\n"
+                                    f"dcc_offset_mismatch,{samples},4.2,mV,schematic\n"
+                                    f"dcc_offset_mismatch,{samples},-9.1,mV,schematic\n"
+                                    "dcc_low_cutoff,tt,490,kHz,schematic\n"
+                                    "dcc_low_cutoff,ff_hot,40,kHz,schematic\n",
+                   {spec["about"]: "met on the schematic" for spec in specs},
+                   [("dccrange", c, EXTRACTED + DCC) for c in ["tt", "ff_hot"]])
     view = "extracted tia_core, schematic tia_dcc"
-    assert datasheet.readme_table(rows).splitlines()[2:] == [
+    assert datasheet.row_table(rows, readme=True).splitlines()[2:] == [
         f"| Offset | -10 to 10 | -8 | mV | ff_hot | -8 | 3 | {view} | met |",
         f"| Offset under mismatch | -10 to 10 | -9.1 | mV | tt, 3sigma of 10 samples | -9.1 | 4.2 "
         f"| {view} | met |",
         f"| Low cut-off | 20 to 500 | 490 | kHz | tt | 40 | 490 | {view} | met |",
     ]
-    assert datasheet.corner_table(rows[2:], ["tt", "ff_hot"]).splitlines()[2] == \
-        f"| dcc_low_cutoff | Low cut-off | 20 to 500 | kHz | 490 | 40 | {view} | met |"
 
 
 def sigma_rows(tmp_path, lines):
-    write(tmp_path / "values.csv", "row,where,value,unit,netlist\n" + lines)
-    write(tmp_path / "ac" / "tt" / "cells.spice", EXTRACTED + DCC)
     specs = [{"name": "dcc_out_level", "figure": "ac.out_mv", "max": 5, "unit": "mV",
               "samples": 10, "statistic": "sigma", "about": "Sigma of out's level"}]
-    status = {"Sigma of out's level": "missed on the schematic"}
-    values = datasheet.read_values(tmp_path / "values.csv")
-    return datasheet.judged_rows(specs, ["tt"], values, status, tmp_path)
+    return rows_of(tmp_path, specs, lines, {"Sigma of out's level": "missed on the schematic"},
+                   [("ac", "tt", EXTRACTED + DCC)])
 
 
 def test_sigma_row_has_one_value(tmp_path):
     print("datasheet: a sigma row under mismatch reads one value")
     rows = sigma_rows(tmp_path, '"dcc_out_level","tt, sigma of 10 samples",12.66,mV,schematic\n')
-    assert datasheet.readme_table(rows).splitlines()[2] == (
+    assert datasheet.row_table(rows, readme=True).splitlines()[2] == (
         "| Sigma of out's level | at most 5 | 12.66 | mV | tt, sigma of 10 samples | 12.66 | "
         "12.66 | extracted tia_core, schematic tia_dcc | missed |")
 
 
 def test_sigma_row_with_two_values_fails(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="2 values"):
+    with pytest.raises(Fail, match="row dcc_out_level: .*values.csv has tt, sigma"):
         sigma_rows(tmp_path, '"dcc_out_level","tt, sigma of 10 samples",12.66,mV,schematic\n'
                              '"dcc_out_level","tt, sigma of 10 samples",3.1,mV,schematic\n')
 
@@ -427,65 +587,27 @@ def test_view_of_the_cells(tmp_path, text, expected):
     assert datasheet.view(tmp_path) == expected
 
 
-def test_figures_of_a_log(tmp_path):
-    write(tmp_path / "run.log", NOISE + "out_v = 0.513243\nstartup_err_pct = 2.73042E-05\n")
-    write(tmp_path / "post.log", "eye_mv = 162.8\n")
-    write(tmp_path / "whole.log", "v = not a figure\n")
-    assert datasheet.read_figures(tmp_path) == {"out_v": 0.513243, "startup_err_pct": 2.73042e-05,
-                                                "eye_mv": 162.8}
-
-
-@pytest.mark.parametrize("line", ["out_v = 0.51x", "out_v = $&out_v", "out_v = nan", "out_v ="])
-def test_garbled_log_line_fails(tmp_path, line):
-    write(tmp_path / "run.log", NOISE + line + "\n")
-    with pytest.raises(datasheet.DatasheetError, match="run.log line 3"):
-        datasheet.read_figures(tmp_path)
-
-
-def test_log_missing_fails(tmp_path):
-    (tmp_path / "tt").mkdir()
-    with pytest.raises(datasheet.DatasheetError, match="neither run.log nor command.log"):
-        datasheet.read_figures(tmp_path / "tt")
-
-
-@pytest.mark.parametrize("text,match", [
-    ("row,where,value,unit\nzt,tt,54.4,dBohm\n", "header"),
-    ("row,where,value,unit,netlist\nzt,tt,54.4,dBohm\n", "line 2: 4 fields"),
-    ("row,where,value,unit,netlist\nzt,tt,fifty,dBohm,schematic\n", "'fifty' is not a number"),
-    ("row,where,value,unit,netlist\nzt,tt,54.4,dBohm,drawn\n", "netlist 'drawn'"),
-    ("row,where,value,unit,netlist\nzt,tt,,dBohm,schematic\n", "'' is not a number"),
-])
-def test_garbled_values_fail(tmp_path, text, match):
-    write(tmp_path / "values.csv", text)
-    with pytest.raises(datasheet.DatasheetError, match=match):
-        datasheet.read_values(tmp_path / "values.csv")
-
-
-@pytest.mark.parametrize("text,match", [
-    ("f_hz,zt\n1e6,54\n2e6,54\n", "header"),
-    ("f_hz,zt_dbohm\n1e6,54\n2e6\n", "line 3: 1 fields"),
-    ("f_hz,zt_dbohm\n1e6,54\n2e6,high\n", "'high' is not a number"),
-    ("f_hz,zt_dbohm\n2e6,54\n1e6,54\n", "does not rise"),
-    ("f_hz,zt_dbohm\n1e6,54\n", "fewer than two rows"),
-])
-def test_garbled_sweep_fails(tmp_path, text, match):
-    write(tmp_path / "zt_tt.csv", text)
-    with pytest.raises(datasheet.DatasheetError, match=match):
-        datasheet.read_sweep(tmp_path / "zt_tt.csv", ["f_hz", "zt_dbohm"])
-
+# Refusals of a whole run: nothing is written
 
 def refused(root, match):
     p = generate(root)
     assert p.returncode != 0
     assert match in p.stderr, p.stderr
     assert not (root / datasheet.SHEET).exists()
-    assert not any((root / path).exists() for path in datasheet.PLOTS.values())
+    assert not any((root / "doc" / f"{name}.png").exists() for name in PLOTS)
     assert "\nold\n" in (root / "README.md").read_text()
 
 
+def test_table_only_fails_without_the_run(tree):
+    shutil.rmtree(tree / datasheet.RUN)
+    p = generate(tree, "--table-only")
+    assert p.returncode != 0 and "values.csv is missing" in p.stderr
+    assert "old" in (tree / "README.md").read_text()
+
+
 @pytest.mark.parametrize("name", ["zt_ss_hot.csv", "noise_tt.csv", "thd_amp_ff_cold.csv",
-                                  "thd_freq_tt.csv", "prbs15_tt.csv", "prbs15_tt.json",
-                                  "run.json"])
+                                  "thd_freq_tt.csv", "thd_avg_ff_cold.csv", "zt_dcc_ss_hot.csv",
+                                  "zt_dcc_tt.csv", "prbs15_tt.csv", "prbs15_tt.json", "run.json"])
 def test_missing_sweep_fails(tree, name):
     (tree / datasheet.SWEEPS / name).unlink()
     refused(tree, f"{name} is missing")
@@ -494,7 +616,7 @@ def test_missing_sweep_fails(tree, name):
 def test_failed_sweep_fails(tree):
     path = tree / datasheet.SWEEPS / "run.json"
     run = json.loads(path.read_text())
-    run["failed"] = [{"sweep": "prbs15", "reason": "ngspice stopped"}]
+    run["failed"] = [{"sweep": "zt_dcc", "reason": "it did not run (no log)"}]
     path.write_text(json.dumps(run))
     refused(tree, "lists failed sweeps")
 
@@ -507,7 +629,8 @@ def test_short_prbs_fails(tree):
 
 
 @pytest.mark.parametrize("key,value", [("commit", ""), ("dirty", "no"), ("failed", None),
-                                       ("worst_thd_corner", "ff_warm")])
+                                       ("worst_thd_corner", "ff_warm"),
+                                       ("worst_flatness_corner", None)])
 def test_garbled_sweep_run_fails(tree, key, value):
     path = tree / datasheet.SWEEPS / "run.json"
     run = json.loads(path.read_text())
@@ -517,85 +640,105 @@ def test_garbled_sweep_run_fails(tree, key, value):
 
 
 def test_missing_values_file_fails(tree):
-    (tree / datasheet.RUN_TIA / "values.csv").unlink()
+    (tree / datasheet.RUN / "spec" / "values.csv").unlink()
     refused(tree, "values.csv is missing")
 
 
+def test_missing_report_fails(tree):
+    (tree / f"{datasheet.RUN}_core" / "report.json").unlink()
+    refused(tree, "report.json is missing")
+
+
+def test_report_of_another_configuration_fails(tree):
+    (tree / datasheet.RUN / "report.json").write_text(report("tia_core"))
+    refused(tree, "is not a report of tia")
+
+
 def test_missing_row_fails(tree):
-    path = tree / datasheet.RUN_TIA / "values.csv"
+    path = tree / datasheet.RUN / "spec" / "values.csv"
     path.write_text("".join(line for line in path.read_text().splitlines(True)
                             if not line.startswith("noise,")))
-    refused(tree, "row noise is missing from")
+    refused(tree, "row noise: ")
+
+
+def test_stray_row_fails(tree):
+    print("datasheet: a row that the configuration does not hold means another configuration")
+    path = tree / datasheet.RUN / "spec" / "values.csv"
+    path.write_text(path.read_text() + "stability_ref,tt,89.8,deg,schematic\n")
+    refused(tree, "holds rows that the configuration does not (stability_ref)")
 
 
 def test_missing_corner_fails(tree):
-    path = tree / datasheet.RUN_TIA / "values.csv"
+    path = tree / datasheet.RUN / "spec" / "values.csv"
     path.write_text("".join(line for line in path.read_text().splitlines(True)
                             if not line.startswith("bw,ss_cold,")))
     refused(tree, "row bw:")
 
 
 def test_missing_log_figure_fails(tree):
-    path = tree / datasheet.RUN_TIA / "ac" / "ff_hot" / "run.log"
+    path = tree / datasheet.RUN / "spec" / "ac" / "ff_hot" / "run.log"
     path.write_text(path.read_text().replace("out_v", "outv"))
     refused(tree, "ac/ff_hot: no figure out_v")
 
 
 def test_garbled_log_in_run_fails(tree):
-    path = tree / datasheet.RUN_TIA / "loop" / "tt" / "run.log"
+    path = tree / datasheet.RUN / "spec" / "loop" / "tt" / "run.log"
     path.write_text(path.read_text() + "pm_deg = ?\n")
-    refused(tree, "'?' is not a number")
+    refused(tree, "'?' is not a finite number")
 
 
 @pytest.mark.parametrize("bench,corner,log,name", [
     ("dccloop", "ss_hot", "run.log", "pm_deg_1m"),
-    ("dccloop", "tt", "run.log", "fc_khz_25u"),
+    ("dccloop", "tt", "run.log", "flatness_db_25u"),
     ("dccrange", "ff_cold", "run.log", "psr_diff_100mhz_ua_per_mv_hi"),
     ("dccrange", "tt", "run.log", "out_v_lo"),
     ("dccrange", "ss_cold", "run.log", "out_noise_mv_hi"),
     ("dccmode", "ss_cold", "post.log", "out_min_v_large_fall1"),
     ("dccmode", "ff_hot", "post.log", "offset_mv_mode_off"),
     ("margins", "ff_hot", "run.log", "standing_share_ma"),
+    ("ac", "tt", "run.log", "gd_var_ps"),
 ])
 def test_missing_dcc_figure_fails(tree, bench, corner, log, name):
-    path = tree / datasheet.RUN_TIA / bench / corner / log
+    path = tree / datasheet.RUN / "spec" / bench / corner / log
     lines = path.read_text().splitlines(True)
     path.write_text("".join(line for line in lines if not line.startswith(f"{name} =")))
     refused(tree, f"{bench}/{corner}: no figure {name}")
 
 
 def test_dccmode_without_events_fails(tree):
-    (tree / datasheet.RUN_TIA / "dccmode" / "tt" / "post.log").unlink()
-    refused(tree, "dccmode/tt: no figure named settle_us_*")
+    (tree / datasheet.RUN / "spec" / "dccmode" / "tt" / "post.log").unlink()
+    refused(tree, "dccmode/tt: the events none are not those")
 
 
 def test_dccmode_with_other_events_fails(tree):
-    path = tree / datasheet.RUN_TIA / "dccmode" / "ff_cold" / "post.log"
+    path = tree / datasheet.RUN / "spec" / "dccmode" / "ff_cold" / "post.log"
     path.write_text(path.read_text() + "settle_us_fall1 = 2.5\n")
-    refused(tree, "dccmode/ff_cold: the events mode_off, mode_on, rise1, large_fall1, fall1 are not")
+    refused(tree, "dccmode/ff_cold: the events mode_off, mode_on, rise1, large_fall1, fall1 are")
+
+
+@pytest.mark.parametrize("case", ["missing", "columns", "garbled"])
+def test_dccmode_waveform_refused(tree, case):
+    path = tree / datasheet.RUN / "spec" / "dccmode" / "ss_hot" / "dccmode.txt"
+    if case == "missing":
+        path.unlink()
+    elif case == "columns":
+        path.write_text(path.read_text().replace("v(outref)", "v(ref)"))
+    else:
+        path.write_text(path.read_text().replace("e-06 ", "e-06x ", 1))
+    refused(tree, {"missing": "dccmode.txt: no such file", "columns": "columns time v(out) v(ref)",
+                   "garbled": "is not numeric"}[case])
 
 
 def test_missing_dcc_bench_run_fails(tree):
-    folder = tree / datasheet.RUN_TIA / "dccloop" / "ff_hot"
-    for path in folder.iterdir():
-        path.unlink()
-    folder.rmdir()
+    shutil.rmtree(tree / datasheet.RUN / "spec" / "dccloop" / "ff_hot")
     refused(tree, "dccloop/ff_hot/cells.spice is missing")
 
 
 def test_missing_project_row_fails(tree):
-    path = tree / datasheet.RUN_TIA / "values.csv"
+    path = tree / datasheet.RUN / "spec" / "values.csv"
     path.write_text("".join(line for line in path.read_text().splitlines(True)
                             if not line.startswith("dcc_offset_hi,")))
-    refused(tree, "row dcc_offset_hi is missing from")
-
-
-def test_dcc_margin_not_the_least_fails(tree):
-    path = tree / datasheet.RUN_TIA / "dccloop" / "ss_cold" / "run.log"
-    lines = path.read_text().splitlines(True)
-    path.write_text("".join("pm_deg_160u = 60\n" if line.startswith("pm_deg_160u =") else line
-                            for line in lines))
-    refused(tree, "dccloop/ss_cold: pm_deg is not the least of pm_deg_25u, pm_deg_160u, pm_deg_1m")
+    refused(tree, "row dcc_offset_hi: ")
 
 
 def test_config_without_the_lock_fails(tree):
@@ -604,55 +747,48 @@ def test_config_without_the_lock_fails(tree):
     refused(tree, "does not include signoff/tia.limits.toml")
 
 
-def test_project_rows_out_of_place_fail():
-    limits = datasheet.tomllib.loads((ROOT / datasheet.LIMITS).read_text())
-    locked = dict(limits["spec"][0])
-    with pytest.raises(datasheet.DatasheetError, match="repeats the locked rows zt"):
-        datasheet.own_rows({"spec": [locked]}, limits)
-    with pytest.raises(datasheet.DatasheetError, match="has no \\[\\[spec\\]\\] row of its own"):
-        datasheet.own_rows({}, limits)
-    twin = {"name": "dcc_twin", "figure": "ac.zt_dbohm", "min": 50, "about": locked["about"]}
-    with pytest.raises(datasheet.DatasheetError, match="share the about text"):
-        datasheet.own_rows({"spec": [twin]}, limits)
-    stray = {"spec": {"name": "dcc_noise_mid"}, "bench": "noise"}
-    with pytest.raises(datasheet.DatasheetError, match="on bench noise, which no table"):
-        datasheet.dcc_tables([stray], ["tt"])
-
-
 def test_missing_readme_marker_fails(tree):
     (tree / "README.md").write_text(f"# x\n\n{datasheet.BEGIN}\nold\n")
-    refused(tree, "results marker")
-
-
-def test_measured_model_fills_in(tree):
-    run = tree / datasheet.RUN_TIA
-    limits = datasheet.tomllib.loads((ROOT / datasheet.LIMITS).read_text())
-    corners = [c["name"] for c in limits["corner"]]
-    values = run / "values.csv"
-    values.write_text(values.read_text() + "".join(
-        f"model_bw,{c},{2.5 + k},%,schematic\neye_model,{c},{80 + k},%,schematic\n"
-        for k, c in enumerate(corners)))
-    table = (run / "table.md").read_text()
-    table = table.replace("| not measured |", "| met on the schematic |")
-    table = table.replace("| not measured (stretch) |", "| met on the schematic (stretch) |")
-    (run / "table.md").write_text(table)
-    for k, c in enumerate(corners):
-        write(run / "model" / c / "command.log",
-              f"model: ran cg\nbw_err_pct = {2.5 + k}\neye_pct = {80 + k}\n"
-              f"model_bw_ghz = {1.7 + 0.1 * k}\nmodel_cs1_fit_err_pct = 0.5\n")
     p = generate(tree)
-    assert p.returncode == 0, p.stderr
-    sheet = (tree / datasheet.SHEET).read_text()
-    assert "| model_bw | Model bandwidth against the transistors' at the same corner | at most 10 " \
-           "| % | 2.5 | 3.5 | 4.5 | 5.5 | 6.5 | model | met |" in sheet
-    assert "| Bandwidth (GHz) | model_bw_ghz | 1.7 | 1.8 | 1.9 | 2 | 2.1 |" in sheet
-    assert "| Fit error of cs1, rms (%) | model_cs1_fit_err_pct | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |" \
-        in sheet
-    assert "| bw_err_pct |" not in sheet
+    assert p.returncode != 0 and "results marker" in p.stderr
 
-    # Refuse a model run that printed no model_* figure
-    write(run / "model" / "ss_cold" / "command.log", "bw_err_pct = 4.5\neye_pct = 82\n")
-    (tree / datasheet.SHEET).unlink()
-    p = generate(tree)
-    assert p.returncode != 0
-    assert "no figure named model_*" in p.stderr
+
+@pytest.mark.parametrize("cell", ["tia_core", "tia_dcc"])
+def test_missing_lef_fails(tree, cell):
+    (tree / "build" / "layout" / f"{cell}.lef").unlink()
+    refused(tree, f"build/layout/{cell}.lef is missing")
+
+
+@pytest.mark.parametrize("case,match", [
+    ("stray", "pin extra has no rectangle, or is no port of tia_dcc"),
+    ("lost", "tia_dcc.lef does not hold every port of tia_dcc"),
+    ("size", "tia_dcc.lef has no ORIGIN and SIZE")])
+def test_lef_against_the_cells_fails(tree, case, match):
+    path = tree / "build" / "layout" / "tia_dcc.lef"
+    text = path.read_text()
+    if case == "stray":
+        text = text.replace("  OBS", "  PIN extra\n    PORT\n      LAYER met3 ;\n        RECT 1 1 2 2 ;"
+                                    "\n    END\n  END extra\n  OBS")
+    elif case == "lost":
+        text = re.sub(r"  PIN vcm\n.*?  END vcm\n", "", text, flags=re.S)
+    else:
+        text = text.replace("  SIZE", "  BOX")
+    path.write_text(text)
+    refused(tree, match)
+
+
+def test_garbled_template_table_fails(tree):
+    path = tree / datasheet.TEMPLATE
+    path.write_text(path.read_text().replace("Power (mW) = power.p_mw", "Power (mW) = p_mw"))
+    refused(tree, "a line of a figures table is not 'label = bench.figure'")
+
+
+def test_missing_template_fails(tree):
+    (tree / datasheet.TEMPLATE).unlink()
+    refused(tree, "doc/datasheet.in.md is missing")
+
+
+def test_template_value_unknown_fails(tree):
+    path = tree / datasheet.TEMPLATE
+    path.write_text(path.read_text().replace("{{eye}}", "{{eyes}}"))
+    refused(tree, "no value for, or no use of, eye, eyes")

@@ -10,12 +10,13 @@ from helpers import ROOT, write
 
 sys.path.insert(0, str(ROOT / "tools"))
 import sweeps  # noqa: E402
-from wrdata import Fail  # noqa: E402
+from runs import Fail  # noqa: E402
 
 SCRIPT = ROOT / "tools" / "sweeps.py"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 AMPS = [40e-6, 160e-6, 315e-6]
 FREQS = [50e6, 200e6, 600e6]
+AVGS = [160e-6, 500e-6, 1e-3]
 
 
 def grid(start=1e6, stop=20e9, per_decade=50):
@@ -26,61 +27,6 @@ def second_order(f, f0, q, z0=54.0):
     """Zt in dBohm of z0 dBohm times a second-order low-pass at f0 with quality q."""
     x = f / f0
     return z0 - 10 * np.log10((1 - x**2) ** 2 + (x / q) ** 2)
-
-
-# Log lines of signoff sim
-
-def test_sim_lines_figures_reasons_and_parameters():
-    log = "\n".join([
-        "thd tt: thd_pct=0.44587, hd2_out_pct=0.44057, hd3_out_pct=-0.068562",
-        "thd ss_hot fsig=600000000.0: the post of bench thd exited with 1: thd.py: short",
-        "thd ff_cold ipp=4e-05: thd_pct=0.066674, hd3_out_pct=7.2509e-04",
-        "row thd, met on the schematic: 0.52612 % (at most 3) at ff_cold",
-        "zt tt: zt_10mhz_dbohm=54.409",
-    ])
-    found = sweeps.sim_lines(log, "thd")
-    assert found[("tt", None)] == {"thd_pct": 0.44587, "hd2_out_pct": 0.44057,
-                                   "hd3_out_pct": -0.068562}
-    assert found[("ss_hot", 600e6)].startswith("the post of bench thd exited with 1")
-    assert found[("ff_cold", 4e-5)]["hd3_out_pct"] == pytest.approx(7.2509e-4)
-    assert len(found) == 3
-    assert sweeps.sim_lines(log, "zt") == {("tt", None): {"zt_10mhz_dbohm": 54.409}}
-
-
-@pytest.mark.parametrize("text", ["no line 'name = number' was printed", "a=1, b=x", "a=nan",
-                                  "a=1,b=2"])
-def test_garbled_figures_read_as_a_reason(text):
-    assert sweeps.figures_or_reason(text) == text
-
-
-def test_garbled_parameter_value_fails():
-    with pytest.raises(Fail, match="not a number"):
-        sweeps.sim_lines("thd tt fsig=fast: thd_pct=1", "thd")
-
-
-# The worst corner
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_corner_in_both_orders(order):
-    values = dict(zip(CORNERS[::order], [0.3, 0.1, 0.7, 0.2, 0.5]))
-    found = {(c, None): {"thd_pct": v} for c, v in values.items()}
-    name, read = sweeps.worst_corner(found, CORNERS)
-    assert name == CORNERS[::order][2]
-    assert read == values
-
-
-@pytest.mark.parametrize("case,message", [
-    ("missing", "printed nothing"), ("failed", "exited with 1"), ("no_figure", "no thd_pct")])
-def test_worst_corner_refuses_a_gap(case, message):
-    found = {(c, None): {"thd_pct": 0.1} for c in CORNERS}
-    if case == "missing":
-        del found[("ff_cold", None)]
-    elif case == "failed":
-        found[("ff_cold", None)] = "the post of bench thd exited with 1"
-    else:
-        found[("ff_cold", None)] = {"hd2_out_pct": 0.1}
-    with pytest.raises(Fail, match=message):
-        sweeps.worst_corner(found, CORNERS)
 
 
 # Curves
@@ -143,15 +89,9 @@ def test_curve_refuses(tmp_path, case, message):
         sweeps.curve(path, "zt_dbohm", (1e6, 20e9), 50)
 
 
-def test_uniform_refuses_a_raw_time_base():
-    t = np.cumsum(np.random.default_rng(2).uniform(1e-12, 9e-12, 1000))
-    with pytest.raises(Fail, match="not uniform"):
-        sweeps.uniform(t, np.zeros_like(t), "prbs15.txt")
-
-
 # A whole record from a made-up run
 
-def fake_run(run, worst="ff_cold", drop=()):
+def fake_run(run, worst="ff_cold", flattest="ss_hot", drop=()):
     """A run folder as `make sweeps` leaves it: logs, exit codes, times and the wrdata files."""
     def log(name, lines, rc=0):
         (run / f"{name}.log").write_text("\n".join(lines) + "\n")
@@ -177,16 +117,39 @@ def fake_run(run, worst="ff_cold", drop=()):
     thd[worst] = 0.5
     log("thd_corners", [f"thd {c}: thd_pct={v}, hd2_out_pct={v}, hd3_out_pct=0.01"
                         for c, v in thd.items()])
-    for name, key, points in (("thd_amp", "ipp", AMPS), ("thd_freq", "fsig", FREQS)):
+    for name, bench, key, points in (("thd_amp", "thd", "ipp", AMPS),
+                                     ("thd_freq", "thd", "fsig", FREQS),
+                                     ("thd_avg", "thdavg", "iavg", AVGS)):
         lines = []
-        for corner in ("tt", worst):
+        for corner in dict.fromkeys(("tt", worst)):
             for k, value in enumerate(points):
                 if (name, corner, value) in drop:
-                    lines.append(f"thd {corner} {key}={value!r}: the post of bench thd exited with 1")
+                    lines.append(f"{bench} {corner} {key}={value!r}: the post of bench {bench} "
+                                 "exited with 1")
                 else:
-                    lines.append(f"thd {corner} {key}={value!r}: thd_pct={k + 1}, "
+                    lines.append(f"{bench} {corner} {key}={value!r}: thd_pct={k + 1}, "
                                  f"hd2_out_pct={k + 0.5}, hd3_out_pct={k + 0.25}, fund_out_mvpp=100")
         log(name, lines, rc=1 if drop else 0)
+
+    # The flatness at the corners, a long line as signoff sim cuts it
+    flat = {c: 0.3 for c in CORNERS}
+    flat[flattest] = 0.45
+    log("flatness_corners", [f"dccloop {c}: pm_deg_25u=87, flatness_db_25u=0.2, pm_deg=86, "
+                             f"flatness_db={v} and 12 more" for c, v in flat.items()])
+    fd = grid(1e3, 5e9, 50)
+    lines = []
+    for corner in dict.fromkeys(("tt", flattest)):
+        folder = run / "zt_dcc" / "spec" / "ztdcc" / corner
+        folder.mkdir(parents=True)
+        items = []
+        for k, point in enumerate(("25u", "160u", "1m")):
+            zdb = second_order(fd, 1.6e9, 0.6) - 10 * np.log10(1 + (1e5 * (k + 1) / fd) ** 2)
+            write(folder / f"zt_{point}.txt", ["frequency", "zt_dbohm"], [fd, zdb])
+            items += [f"zt_dbohm_{point}=54.{k}", f"fl_khz_{point}={100 * (k + 1)}",
+                      f"flatness_db_{point}=0.3{k}", f"bw_ghz_{point}=1.6{k}",
+                      f"peak_db_{point}=0.{k}"]
+        lines.append(f"ztdcc {corner}: " + ", ".join(items))
+    log("zt_dcc", lines)
 
     subprocess.run([sys.executable, str(ROOT / "tools" / "prbs.py"), "--order", "15",
                     "--periods", "1", "--outdir", str(run), "--name", "prbs15"], check=True)
@@ -209,23 +172,32 @@ def read_csv(path):
     return lines[0], np.array([[float(x) for x in line.split(",")] for line in lines[1:]])
 
 
-@pytest.mark.parametrize("worst", ["ff_cold", "ss_hot"])
-def test_record_of_a_whole_run(tmp_path, worst):
-    fake_run(tmp_path / "run", worst=worst)
+@pytest.mark.parametrize("worst,flattest", [("ff_cold", "ss_hot"), ("ss_hot", "ff_cold")])
+def test_record_of_a_whole_run(tmp_path, worst, flattest):
+    print(f"sweeps: a whole made-up run, worst THD at {worst}, least flat at {flattest}")
+    fake_run(tmp_path / "run", worst=worst, flattest=flattest)
     p = record(tmp_path)
     assert p.returncode == 0, p.stderr
     run = tmp_path / "run"
     info = json.loads((run / "run.json").read_text())
     assert info["worst_thd_corner"] == worst and info["failed"] == []
-    assert set(info) == {"commit", "dirty", "date", "signoff", "worst_thd_corner", "failed"}
+    assert info["worst_flatness_corner"] == flattest
+    assert set(info) == {"commit", "dirty", "date", "signoff", "worst_thd_corner",
+                         "worst_flatness_corner", "failed"}
 
     # Curves converted, units included
     head, zt = read_csv(run / "zt_ss_hot.csv")
     assert head == "f_hz,zt_dbohm" and zt[0, 0] == pytest.approx(1e6) and zt[-1, 0] == pytest.approx(20e9)
     head, noise = read_csv(run / "noise_tt.csv")
     assert head == "f_hz,in_pa_rthz" and noise[:, 1] == pytest.approx(30.0)
+    for corner in dict.fromkeys(("tt", flattest)):
+        head, loop = read_csv(run / f"zt_dcc_{corner}.csv")
+        assert head == "f_hz,zt_25u_dbohm,zt_160u_dbohm,zt_1m_dbohm"
+        assert loop[0, 0] == pytest.approx(1e3) and loop[-1, 0] == pytest.approx(5e9)
+        assert loop[0, 1] > loop[0, 2] > loop[0, 3]         # the low cut-off rises with the average
+    assert not (run / "zt_dcc_ff_hot.csv").exists()
 
-    # THD tables in uA pp and MHz, one a corner
+    # THD tables in uA pp, MHz and uA, one a corner
     for corner in ("tt", worst):
         head, amp = read_csv(run / f"thd_amp_{corner}.csv")
         assert head == "ipp_ua,thd_pct,hd2_pct,hd3_pct"
@@ -233,6 +205,8 @@ def test_record_of_a_whole_run(tmp_path, worst):
         assert amp[2, 1:] == pytest.approx([3, 2.5, 2.25])
         head, freq = read_csv(run / f"thd_freq_{corner}.csv")
         assert head == "f_mhz,thd_pct,hd2_pct,hd3_pct" and freq[:, 0] == pytest.approx([50, 200, 600])
+        head, avg = read_csv(run / f"thd_avg_{corner}.csv")
+        assert head == "iavg_ua,thd_pct,hd2_pct,hd3_pct" and avg[:, 0] == pytest.approx([160, 500, 1000])
     assert not (run / "thd_amp_ff_hot.csv").exists()
 
     # PRBS15 eye and its record on a uniform step
@@ -246,25 +220,63 @@ def test_record_of_a_whole_run(tmp_path, worst):
     text = (tmp_path / "sweeps.md").read_text()
     assert text.startswith("# Sweeps\n\nThis file is generated by tools/sweeps.py")
     assert f"| Worst THD corner | {worst} |" in text
+    assert f"| Worst flatness corner | {flattest} |" in text
+    assert f"| zt_dcc | ztdcc | tt, {flattest} | 1 | 7 | 0 | 0 |" in text
+    assert f"| thd_avg | thdavg | tt, {worst} | 3 | 7 | 0 | 0 |" in text
+    assert "| Flatness (dB) | 0.3 | " in text
+    assert f"| {flattest} | 1 mA | 54.2 | 300 | 0.32 | 1.62 | 0.2 |" in text
+    assert "| 1000 | 3 | 2.5 | 2.25 |" in text
     assert "No sweep failed" in text
 
 
 def test_record_lists_what_failed(tmp_path):
-    fake_run(tmp_path / "run", drop={("thd_freq", "ff_cold", 600e6)})
+    fake_run(tmp_path / "run", drop={("thd_freq", "ff_cold", 600e6), ("thd_avg", "tt", 500e-6)})
     (tmp_path / "run" / "noise" / "spec" / "noisedensity" / "tt" / "noise.txt").unlink()
+    (tmp_path / "run" / "zt_dcc" / "spec" / "ztdcc" / "ss_hot" / "zt_1m.txt").unlink()
     for name in ("prbs15.log", "prbs15.rc", "prbs15.seconds"):
         (tmp_path / "run" / name).unlink()
     p = record(tmp_path)
     assert p.returncode == 0, p.stderr
     run = tmp_path / "run"
     failed = {item["sweep"]: item["reason"] for item in json.loads((run / "run.json").read_text())["failed"]}
-    assert set(failed) == {"thd_freq ff_cold at 600", "noise tt", "prbs15"}
+    assert set(failed) == {"thd_freq ff_cold at 600", "thd_avg tt at 500", "noise tt",
+                           "zt_dcc ss_hot", "prbs15"}
     assert "exited with 1" in failed["thd_freq ff_cold at 600"]
-    assert "no such file" in failed["noise tt"]
+    assert "no such file" in failed["noise tt"] and "zt_1m.txt: no such file" in failed["zt_dcc ss_hot"]
     _, freq = read_csv(run / "thd_freq_ff_cold.csv")
     assert freq[:, 0] == pytest.approx([50, 200])
     assert not (run / "noise_tt.csv").exists() and not (run / "prbs15_tt.json").exists()
-    assert "| prbs15 | it did not run (no log) |" in (tmp_path / "sweeps.md").read_text()
+    assert not (run / "zt_dcc_ss_hot.csv").exists() and (run / "zt_dcc_tt.csv").exists()
+    text = (tmp_path / "sweeps.md").read_text()
+    assert "| prbs15 | it did not run (no log) |" in text
+    assert "| ss_hot | 1 mA | failed | failed | failed | failed | failed |" in text
+
+
+@pytest.mark.parametrize("name", ["thd_avg", "flatness_corners", "zt_dcc"])
+def test_absent_new_sweep_is_failed(tmp_path, name):
+    print(f"sweeps: {name} absent from the run is printed as failed")
+    fake_run(tmp_path / "run")
+    for end in ("log", "rc", "seconds"):
+        (tmp_path / "run" / f"{name}.{end}").unlink()
+    p = record(tmp_path)
+    assert p.returncode == 0, p.stderr
+    text = (tmp_path / "sweeps.md").read_text()
+    bench = sweeps.BENCHES[name]
+    assert f"| {name} | {bench} |" in text and "| not run | none | 1 |" in text
+    assert f"| {name} | it did not run (no log) |" in text
+    failed = json.loads((tmp_path / "run" / "run.json").read_text())["failed"]
+    assert {"sweep": name, "reason": "it did not run (no log)"} in failed
+
+
+def test_record_refuses_a_raw_time_base(tmp_path):
+    fake_run(tmp_path / "run")
+    path = tmp_path / "run" / "prbs15" / "spec" / "prbs15" / "tt" / "prbs15.txt"
+    t = np.cumsum(np.random.default_rng(2).uniform(1e-12, 9e-12, 1000))
+    write(path, ["time", "v(out)"], [t, np.zeros_like(t)])
+    p = record(tmp_path)
+    assert p.returncode == 0, p.stderr
+    failed = json.loads((tmp_path / "run" / "run.json").read_text())["failed"]
+    assert failed[0]["sweep"] == "prbs15 tt" and "not uniform" in failed[0]["reason"]
 
 
 def test_record_without_a_worst_corner_sweeps_tt_alone(tmp_path):
@@ -276,12 +288,32 @@ def test_record_without_a_worst_corner_sweeps_tt_alone(tmp_path):
     assert p.returncode == 0, p.stderr
     info = json.loads((tmp_path / "run" / "run.json").read_text())
     assert info["worst_thd_corner"] is None
-    assert {item["sweep"] for item in info["failed"]} == {"thd_corners", "thd_amp, thd_freq"}
+    assert {item["sweep"] for item in info["failed"]} == {"thd_corners",
+                                                           "thd_amp, thd_freq, thd_avg"}
     assert (tmp_path / "run" / "thd_amp_tt.csv").exists()
 
 
-def worst(log):
-    return subprocess.run([sys.executable, str(SCRIPT), "worst", str(log)], cwd=ROOT,
+@pytest.mark.parametrize("case", ["missing", "garbled"])
+def test_record_refuses_its_template(tmp_path, case):
+    print(f"sweeps: the record's template {case}")
+    fake_run(tmp_path / "run")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "tia.limits.toml").write_text(
+        (ROOT / "signoff" / "tia.limits.toml").read_text())
+    if case == "garbled":
+        (tmp_path / "doc").mkdir()
+        (tmp_path / "doc" / "sweeps.in.md").write_text(
+            (ROOT / "doc" / "sweeps.in.md").read_text().replace("{{eye}}", "{{eyes}}"))
+    p = subprocess.run([sys.executable, str(SCRIPT), "--run", "run", "--record", "sweeps.md",
+                        "record", "--amplitudes", *map(repr, AMPS), "--frequencies",
+                        *map(repr, FREQS)], cwd=tmp_path, capture_output=True, text=True)
+    assert p.returncode != 0 and not (tmp_path / "sweeps.md").exists()
+    assert ("doc/sweeps.in.md is missing" if case == "missing"
+            else "doc/sweeps.in.md: no value for, or no use of, eye, eyes") in p.stderr, p.stderr
+
+
+def worst(log, *options):
+    return subprocess.run([sys.executable, str(SCRIPT), "worst", str(log), *options], cwd=ROOT,
                           capture_output=True, text=True)
 
 
@@ -290,6 +322,16 @@ def test_worst_command(tmp_path):
     p = worst(tmp_path / "run" / "thd_corners.log")
     assert p.returncode == 0, p.stderr
     assert p.stdout.strip() == "ss_cold"
+
+
+@pytest.mark.parametrize("flattest", ["ff_hot", "tt", "ss_hot"])
+def test_worst_command_of_another_bench(tmp_path, flattest):
+    print(f"sweeps: the least flat corner of a dccloop log, {flattest}")
+    fake_run(tmp_path / "run", flattest=flattest)
+    p = worst(tmp_path / "run" / "flatness_corners.log", "--bench", "dccloop", "--figure",
+              "flatness_db")
+    assert p.returncode == 0, p.stderr
+    assert p.stdout.strip() == flattest
 
 
 @pytest.mark.parametrize("case", ["missing", "garbled"])

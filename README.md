@@ -15,9 +15,9 @@ In this release every block is transistors. The core (tia_core) and the cancella
 (tia_dcc) are two drawn blocks, each laid out by a short gdstk script, each passing DRC and LVS in
 its own configuration with a LEF view, and every row of signoff/tia.toml is judged with both blocks
 extracted at the five locked corners. A Python model, fitted from block runs at each corner, is
-held to the transistors' bandwidth. The datasheet (doc/datasheet.md) is the user guide, with the
-results at each corner, the typical curves and how to integrate the IP. It still comes from the
-run before tia_dcc was drawn (it names that run), because its curves need `make sweeps`.
+held to the transistors' bandwidth, and with the cancellation loop in it to their low cut-off and
+flatness. The datasheet (doc/datasheet.md) is the user guide, with the results at each corner, the
+release's range, modes and reference output, the typical curves and how to integrate the IP.
 
 ## Block diagram
 
@@ -205,9 +205,10 @@ or newer) with venv, make, and `signoff`, the project's sign-off command: it run
 each corner, checks the two drawn blocks, and judges every figure against the specification's
 locked limits. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off.
 An item of signoff's listed in signoff/pending gives SIGNOFF OPEN. In this release the list holds
-the row dcc_out_level (out's level under mismatch, unmet, see Results) and two items of the
-project's own, which signoff does not judge: the least out under mismatch at ss_cold, found by
-`make crossings`, and the model's range, not built yet.
+the row dcc_out_level (out's level under mismatch, unmet and out of reach with the drawn core, see
+Results), which carries its four recorded attempts as out_of_reach, so that it may stand at a
+release, and one item of the project's own, which signoff does not judge: the least out under
+mismatch at ss_cold, found by `make crossings`, which has the same cause.
 
 Both commands below set themselves up on a fresh clone. The first make target that needs Python
 creates build/venv and installs numpy, scipy, gdstk, matplotlib and pytest into it from PyPI, and
@@ -241,7 +242,7 @@ doc/crossings.md:
 
     make crossings
 
-Run the long sweeps on transistors (about 100 minutes, most of it the PRBS15 transient), outside CI,
+Run the long sweeps on transistors (about 115 minutes, most of it the PRBS15 transient), outside CI,
 and write the record doc/sweeps.md and the data under build/sweeps/:
 
     make sweeps
@@ -252,6 +253,11 @@ alone from build/signoff:
 
     make datasheet RUN="CI run of abc1234, 2026-12-23, signoff 1.6c"
     make results RUN="CI run of abc1234, 2026-12-23, signoff 1.6c"
+
+Cut the release: `signoff run --release` on each configuration, into build/release/, with every
+verdict printed (the target fails if any configuration fails):
+
+    make release
 
 ## Model
 
@@ -266,6 +272,16 @@ the fitted density. bench.py runs all of this through signoff at each corner and
 bandwidth with the whole circuit's on transistors. The whole circuit runs first: its operating
 point gives the settled vc of the cancellation loop, and the cg stage carries tia_dcc with Mc's
 gate held there, so that M1 runs at its working current and Mc's capacitance and noise are on in.
+
+loop.py adds the cancellation loop at 25 uA, 160 uA and 1 mA. A block run of tia_dcc, with in and
+out held at the whole circuit's settled levels and vc held at its own through 1 GH (a servo whose
+corner sits near 10 mHz, far below the low cut-off), gives the integrator's transfer H_int from out
+to vc and Mc's Gm_c. H_int is fitted on 1 kHz to 20 MHz with the frequency scaled by 1 MHz, since
+on the signal path's 1 GHz scale no order fits an integrator, and the signal path is fitted again on
+the same band for Zt. The loop gain is T = H_int Gm_c Zt and the closed loop Zt / (1 + T), from
+which the model reads its low cut-off and its flatness below 10 MHz against the whole circuit's
+own at the same points (rows model_fl_lo, model_fl_hi and model_flatness). The eye also runs a
+PRBS15 with a run of 31 ones and one of 31 zeros through the closed loop, and prints its opening.
 
 ## Layout
 

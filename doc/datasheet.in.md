@@ -1,3 +1,7 @@
+<!-- Template of doc/datasheet.md, filled by tools/datasheet.py, which leaves this comment out.
+{{name}} is a value of the run. {{figures HEADER}} over lines 'label = bench.figure' is a table of
+those printed figures at each corner. {{model}} over lines 'figure = label' is the model's section,
+which lists every other figure that the model bench prints under its own name. -->
 # abbey-peak datasheet
 
 abbey-peak is a transimpedance amplifier for the photodiode of a 2.5 Gb/s NRZ optical receiver, in
@@ -105,12 +109,25 @@ transformer, as cells/tia.sp states. Wires with more capacitance were not simula
 The design is verified at five locked corners, which pair the process with the supply, the
 temperature and the kit's resistor and capacitor corners:
 
+| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
 {{corners}}
 
 The levels of the signal path at each corner at 160 uA average, out at the two ends of the range,
 and the supply current and power are:
 
-{{levels}}
+{{figures Level
+in (V) = ac.in_v
+d1 (V) = ac.d1_v
+d3 (V) = ac.d3_v
+d4 (V) = ac.d4_v
+out (V) = ac.out_v
+out at 25 uA average (V) = dccrange.out_v_lo
+out at 1 mA average (V) = dccrange.out_v_hi
+vbn (V) = ac.vbn_v
+Supply current (mA) = ac.idd_ma
+Power (mW) = power.p_mw
+}}
 
 ## Results
 
@@ -123,8 +140,8 @@ because tia_tf is never drawn, so the Status column leaves those words out.
 
 {{results}}
 
-{{single}} Stretch rows are printed and gate nothing. The model's rows are given under Model, and
-the rows of the project's own for the cancellation loop under DC cancellation.
+{{verdict}}. {{single}} Stretch rows are printed and gate nothing. The model's rows are given under
+Model, and the rows of the project's own for the cancellation loop under DC cancellation.
 
 Under mismatch, each row is run on samples at tt with fixed seeds and judged on its mean less or
 plus 3 sigma. Least and Greatest are the two bounds, and Where gives the number of samples.
@@ -138,7 +155,19 @@ the core's sign-off, next to its DRC and LVS:
 
 These figures of the same run stand beside the rows:
 
-{{beside}}
+{{figures Figure
+Transimpedance at d1, 10 MHz (ohm) = ac.zt1_ohm
+Gain of CS1 at 10 MHz = ac.a_cs1
+Gain of CS2 at 10 MHz = ac.a_cs2
+Gain of the follower at 10 MHz = ac.a_sf
+Group delay, least over 100 MHz to 1.2 GHz (ps) = ac.gd_min_ps
+Group delay variation over 100 MHz to 1.2 GHz (ps) = ac.gd_var_ps
+Output swing at 315 uA pp, 200 MHz (mV pp) = thd.fund_out_mvpp
+HD2 at out (%) = thd.hd2_out_pct
+PRBS7 swing (mV) = prbs.swing_mv
+PRBS7 eye over swing (%) = prbs.eye_pct
+Bandwidth with the inductors shorted (GHz) = ratio.bw_short_ghz
+}}
 
 ## Stability
 
@@ -146,15 +175,41 @@ The shunt-feedback loop through Rf, the replica bias loop and the cancellation l
 by a probe, and the phase margin is read where the loop gain falls through 1. Rf is far larger than
 RL, so the Rf loop gain is small, and the largest loop gain is listed beside its margin.
 
-{{loop}}
+{{figures Figure
+Rf loop margin (deg) = loop.pm_deg
+Rf loop gain, largest (dB) = loop.loop_gain_max_db
+Rf loop gain at 1 MHz (dB) = loop.loop_gain_dc_db
+Rf loop crossover (GHz) = loop.loop_fc_ghz
+Bias loop margin (deg) = biasloop.pm_deg
+Bias loop crossover (MHz) = biasloop.loop_fc_mhz
+}}
 
 {{loop_text}}
 
 The cancellation loop is opened at vc, between the integrator and the gate of Mc, at three averages.
 Its row stability_dcc takes the least margin of the three at each corner. A loop whose gain never
-falls through 1 does not hold the working point, so the bench reads its margin as 0 deg.
+falls through 1 does not hold the working point, so the bench reads its margin as 0 deg. The same
+bench closes the loop again and reads the low cut-off of the transimpedance and its flatness, the
+largest rise from the low cut-off to 10 MHz above the 10 MHz value. Row dcc_flatness takes the worst
+of the three averages.
 
-{{dcc_loop}}
+{{figures Figure
+Loop gain at 1 Hz (dB) at 25 uA = dccloop.loop_gain_dc_db_25u
+Crossover (kHz) at 25 uA = dccloop.fc_khz_25u
+Margin (deg) at 25 uA = dccloop.pm_deg_25u
+Low cut-off (kHz) at 25 uA = dccloop.fl_khz_25u
+Flatness (dB) at 25 uA = dccloop.flatness_db_25u
+Loop gain at 1 Hz (dB) at 160 uA = dccloop.loop_gain_dc_db_160u
+Crossover (kHz) at 160 uA = dccloop.fc_khz_160u
+Margin (deg) at 160 uA = dccloop.pm_deg_160u
+Low cut-off (kHz) at 160 uA = dccloop.fl_khz_160u
+Flatness (dB) at 160 uA = dccloop.flatness_db_160u
+Loop gain at 1 Hz (dB) at 1 mA = dccloop.loop_gain_dc_db_1m
+Crossover (kHz) at 1 mA = dccloop.fc_khz_1m
+Margin (deg) at 1 mA = dccloop.pm_deg_1m
+Low cut-off (kHz) at 1 mA = dccloop.fl_khz_1m
+Flatness (dB) at 1 mA = dccloop.flatness_db_1m
+}}
 
 ## DC cancellation
 
@@ -164,28 +219,71 @@ settles at outref. outref follows the process, the supply and the temperature as
 it is built from copies of Rd4 and of the follower on mirrors of the reference. You can therefore
 take out and outref as a pseudo-differential pair, whose difference has zero mean for balanced
 data. Mc carries a standing share S of the bias of M1 beside the average, so that it stays in
-regulation at the least average. S at each corner is printed at the end of this section.
+regulation at the least average.
 
-The loop takes out the average, so the transimpedance falls off below the low cut-off in the first
-table of this section, and a long run of equal bits droops. Use a line code or a scrambler that
-keeps runs short.
+The loop takes out the average, so the transimpedance falls off below the low cut-off (under
+Stability and in the range table below), and a long run of equal bits droops. Use a line code or a
+scrambler that keeps runs short.
 
 With dcc_en low, a hold switch ties the integrator's output to a bias that makes Mc sink S + 160
 uA, which is the behaviour of the first release at 160 uA average. The integrator's capacitor is
 held at that bias, so enabling the loop again starts from the nominal state. Use mode 0 only at 160
 uA average.
 
-The rows of this section are the project's own, judged in the same run as the locked rows. At the
-two ends of the range, 25 uA and 1 mA of average, they are as below. The flatness row takes the
-largest transimpedance from the low cut-off to 10 MHz, less its value at 10 MHz, and the worst of
-25 uA, 160 uA and 1 mA of average.
+The rows of this section are the project's own, judged in the same run as the locked rows.
+
+### Range of average photocurrent
+
+The loop holds the signal path from 25 uA to 1 mA of average photocurrent. At the two ends of the
+range the rows are as below. The low cut-off is read from the transimpedance at each end, and the
+flatness and Mc's headroom cover the whole range.
 
 {{dcc_range}}
+
+The standing share S that Mc carries beside the average is:
+
+{{figures Figure
+Standing share S in Mc at 25 uA (mA) = margins.standing_share_ma
+}}
+
+### outref
+
+outref gives the zero-signal level of out. The offset is the mean of out - outref after the loop
+has settled, and outref's noise is its rms over 10 MHz to 1.2 GHz.
+
+{{dcc_offset}}
 
 Under mismatch, the offset at 25 uA and the level of out at 160 uA are run on samples at tt with
 fixed seeds. The offset is judged on its mean less and plus 3 sigma, and the level on its sigma:
 
 {{dcc_mismatch}}
+
+The range bench also prints these figures, which are not rows. The supply ripple is referred to in,
+in uA of photocurrent for each mV on vdd, for out alone and for the difference of out and outref.
+
+{{figures Figure
+Noise at out, rms over 10 MHz to 1.2 GHz, 25 uA (mV) = dccrange.out_noise_mv_lo
+Supply ripple of out at 1 MHz, 25 uA (uA/mV) = dccrange.psr_out_1mhz_ua_per_mv_lo
+Supply ripple of out at 10 MHz, 25 uA (uA/mV) = dccrange.psr_out_10mhz_ua_per_mv_lo
+Supply ripple of out at 100 MHz, 25 uA (uA/mV) = dccrange.psr_out_100mhz_ua_per_mv_lo
+Supply ripple of out - outref at 1 MHz, 25 uA (uA/mV) = dccrange.psr_diff_1mhz_ua_per_mv_lo
+Supply ripple of out - outref at 10 MHz, 25 uA (uA/mV) = dccrange.psr_diff_10mhz_ua_per_mv_lo
+Supply ripple of out - outref at 100 MHz, 25 uA (uA/mV) = dccrange.psr_diff_100mhz_ua_per_mv_lo
+Noise at out, rms over 10 MHz to 1.2 GHz, 1 mA (mV) = dccrange.out_noise_mv_hi
+Supply ripple of out at 1 MHz, 1 mA (uA/mV) = dccrange.psr_out_1mhz_ua_per_mv_hi
+Supply ripple of out at 10 MHz, 1 mA (uA/mV) = dccrange.psr_out_10mhz_ua_per_mv_hi
+Supply ripple of out at 100 MHz, 1 mA (uA/mV) = dccrange.psr_out_100mhz_ua_per_mv_hi
+Supply ripple of out - outref at 1 MHz, 1 mA (uA/mV) = dccrange.psr_diff_1mhz_ua_per_mv_hi
+Supply ripple of out - outref at 10 MHz, 1 mA (uA/mV) = dccrange.psr_diff_10mhz_ua_per_mv_hi
+Supply ripple of out - outref at 100 MHz, 1 mA (uA/mV) = dccrange.psr_diff_100mhz_ua_per_mv_hi
+}}
+
+### Modes of dcc_en
+
+With dcc_en high (the default) the loop runs. With dcc_en low at 160 uA average, Mc is held at S +
+160 uA and the signal path keeps the transimpedance, bandwidth and peaking of the first release:
+
+{{dcc_hold}}
 
 The mode bench switches dcc_en to 0 and back, then steps the average up and down between 25 uA and
 1 mA. Its rows take the worst over the mode changes, the rises and the falls of up to 0.25 mA. The
@@ -198,16 +296,11 @@ Each event of the mode bench, in the order in which it runs, gives these figures
 
 {{dcc_events}}
 
-With dcc_en low at 160 uA average, the signal path keeps the transimpedance, bandwidth and peaking
-of the first release:
+![Mode changes and steps of the average](dccmode.png)
 
-{{dcc_hold}}
-
-The range and margins benches also print these figures, which are not rows. The supply ripple is
-referred to in, in uA of photocurrent for each mV on vdd, for out alone and for the difference of
-out and outref.
-
-{{dcc_printed}}
+out (solid) and outref (dotted) at each corner through the mode bench, above the average
+photocurrent and dcc_en. dcc_en is low from 5 us to 65 us, and the fall of 1 mA to 25 uA comes at
+365 us.
 
 ## Typical curves
 
@@ -220,25 +313,27 @@ Transimpedance against frequency at the five corners, on the extracted core with
 transformer. The dashed line marks the bandwidth limit, and the dotted line lies 3 dB below the
 transimpedance limit.
 
+![Transimpedance with the loop running](zt_dcc.png)
+
+Transimpedance from 1 kHz to 5 GHz with the loop running at 25 uA (solid), 160 uA (dashed) and
+1 mA (dotted) of average photocurrent, at {{flat_corners}}. The second corner is the one where the
+cancellation loop's bench reads the largest flatness. The shaded band is 10 MHz to 1.2 GHz.
+
 ![Input-referred noise density](noise.png)
 
 Input-referred noise current density at tt, from .noise with the photodiode and pad in place. The
 shaded band is the 10 MHz to 1.2 GHz over which the noise row integrates it.
 
-![THD against amplitude and frequency](thd.png)
+![THD against amplitude, frequency and average](thd.png)
 
-THD, HD2 and HD3 at out against the photocurrent amplitude at 200 MHz, and against frequency at 315
-uA pp, both on 160 uA average, at {{thd_corners}}.
+THD, HD2 and HD3 at out against the photocurrent amplitude at 200 MHz and against frequency at 315
+uA pp, both on 160 uA average, and against the average photocurrent at 315 uA pp and 200 MHz, at
+{{thd_corners}}.
 
 ![PRBS15 eye](eye.png)
 
 The eye at out for PRBS15 at 2.5 Gb/s at tt (2.5 and 317.5 uA, 60 ps edges), folded on the best
 sampling instant: {{eye}}.
-
-![tia_core layout](layout.png)
-
-The drawn core. The transformer ports rl, d1, g3 and fb lie on the bottom edge, in on the left edge
-and out on the right edge.
 
 ## Model
 
@@ -248,11 +343,59 @@ on its nets. Each stage's response is fitted with poles and zeros and the fits a
 The model adds the input-referred noise density and a third-order compression polynomial from a DC
 sweep of each stage, and runs a PRBS15 eye through the result. Its bench compares the model's
 bandwidth with a run of the whole circuit on transistors at the same corner (row model_bw) and holds
-the model's eye to the stretch row eye_model.
+the model's eye to the stretch row eye_model. The model also closes the cancellation loop, with the
+integrator and Mc fitted from a block run of tia_dcc, and compares the low cut-off and the flatness
+of the closed loop with the whole circuit's at the same corner.
 
-{{model}}
+{{model
+model_cg_poles = Poles fitted to cg
+model_cg_fit_err_pct = Fit error of cg, rms (%)
+model_cs1_poles = Poles fitted to cs1
+model_cs1_fit_err_pct = Fit error of cs1, rms (%)
+model_cs2_poles = Poles fitted to cs2
+model_cs2_fit_err_pct = Fit error of cs2, rms (%)
+model_sf_poles = Poles fitted to sf
+model_sf_fit_err_pct = Fit error of sf, rms (%)
+model_zt_dbohm = Transimpedance at 10 MHz (dBohm)
+model_bw_ghz = Bandwidth (GHz)
+transistor_bw_ghz = Bandwidth of the whole circuit on transistors (GHz)
+model_peak_db = Peaking (dB)
+model_irn_ua = Input noise, rms over 10 MHz to 1.2 GHz (uA)
+model_noise_1ghz_pa_rthz = Input noise density at 1 GHz (pA/rtHz)
+model_noise_fit_err_pct = Noise fit error, rms (%)
+model_thd_pct = THD at 315 uA pp from the compression polynomial (%)
+model_eye_mv = PRBS15 eye opening (mV)
+model_swing_mv = PRBS15 swing (mV)
+model_fl_khz_lo = Low cut-off of the closed loop, 25 uA (kHz)
+transistor_fl_khz_lo = Low cut-off on transistors, 25 uA (kHz)
+model_fl_khz_hi = Low cut-off of the closed loop, 1 mA (kHz)
+transistor_fl_khz_hi = Low cut-off on transistors, 1 mA (kHz)
+model_flatness_db_25u = Flatness of the closed loop, 25 uA (dB)
+transistor_flatness_db_25u = Flatness on transistors, 25 uA (dB)
+model_flatness_db_160u = Flatness of the closed loop, 160 uA (dB)
+transistor_flatness_db_160u = Flatness on transistors, 160 uA (dB)
+model_flatness_db_1m = Flatness of the closed loop, 1 mA (dB)
+transistor_flatness_db_1m = Flatness on transistors, 1 mA (dB)
+model_runs_eye_mv = PRBS15 eye with 31-bit runs through the closed loop (mV)
+model_runs_swing_mv = PRBS15 swing with 31-bit runs (mV)
+runs_eye_pct = PRBS15 eye with 31-bit runs over its swing (%)
+}}
 
 ## Integration
+
+The two drawn blocks are placed side by side, with the transformer outside both:
+
+![tia_dcc beside tia_core](layout.png)
+
+tia_core is {{core_size}} and tia_dcc {{dcc_size}}, as their LEF views give them. tia_dcc is placed
+beside the core's input edge, so that the wire from Mc to in stays short. The table lists each net
+of tia (cells/tia.sp) that a pin of the two LEF views lies on, with the edge and the metal of each
+pin. A net with pins in both columns is joined between the blocks, and a port of tia is brought
+out to your own wiring.
+
+| Net of tia | tia_core pins | tia_dcc pins | Transformer | Port of tia |
+|---|---|---|---|---|
+{{pins}}
 
 Place the transformer beside the bottom edge of the core, where rl, d1, g3 and fb face it, and keep
 the three wires to it short. Tie fb to g3 with a short wire. The results were simulated with the two
