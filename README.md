@@ -97,6 +97,16 @@ The configurations of tia_core and tia_dcc ended in SIGNOFF PASS, and the produc
 SIGNOFF OPEN: every row is met but dcc_out_level, which signoff/pending lists as out of reach with
 the drawn core. doc/datasheet.md gives the same run's figures at each corner.
 
+The release run is `make release` on a clean clone of dab82d2 (2026-12-23, signoff 1.6c), which
+differs from 1029f9d only in notes, the README and dcc_out_level's out_of_reach list. It exited 0
+with these verdicts under the release bars:
+
+| Configuration | Verdict |
+|---|---|
+| signoff/tia_core.toml | SIGNOFF PASS |
+| signoff/tia_dcc.toml | SIGNOFF PASS |
+| signoff/tia.toml | SIGNOFF OPEN: 47 of 48 rows met, dcc_out_level unmet and recorded as out of reach (12.66 mV) |
+
 The View column says what each figure simulates:
 - extracted: tia_core and tia_dcc as Magic extracts them from layout/tia_core.py and
   layout/tia_dcc.py (capacitance only), with the lumped transformer tia_tf and the wire estimates
