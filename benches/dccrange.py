@@ -25,12 +25,10 @@ def low_cutoff(f, zt, f_ref=F_REF):
     """Low -3 dB frequency of Zt: the first fall below Zt(f_ref) less 3 dB going down from
     f_ref, interpolated in log frequency."""
     f = np.asarray(f, dtype=float)
-    db = 20 * np.log10(np.abs(zt))
-    k0 = int(np.argmin(np.abs(f - f_ref)))
-    below = np.nonzero(db[:k0 + 1][::-1] < db[k0] - 3)[0]
-    if len(below) == 0:
-        raise Fail(f"Zt does not fall 3 dB below {db[k0]:.4g} dB by {f[0]:.6g} Hz")
-    k = k0 - below[0]
+    try:
+        db, k0, k = response.low_edge(f, zt, f_ref)
+    except ModelFail as e:
+        raise Fail(str(e))
     frac = (db[k0] - 3 - db[k]) / (db[k + 1] - db[k])
     return float(np.exp(np.log(f[k]) + frac * (np.log(f[k + 1]) - np.log(f[k]))))
 

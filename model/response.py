@@ -84,15 +84,21 @@ def band(f, h, f_low=10e6, f_peak=None):
     return db[k0], bw, peak
 
 
-def flatness(f, h, f_ref=10e6):
-    """Largest |h| from the low cut-off up to f_ref over |h(f_ref)|, in dB, as the dccloop bench
-    measures it: the walk goes down from f_ref and stops before the first point more than 3 dB
-    below h(f_ref). Fails when no point is, since then the sweep holds no low cut-off."""
-    f = np.asarray(f, dtype=float)
+def low_edge(f, h, f_ref):
+    """dB of |h|, the index of f_ref, and the index of the first point more than 3 dB below
+    h(f_ref) going down from f_ref. Fails when no point is, since then the sweep holds no low
+    cut-off."""
     db = 20 * np.log10(np.abs(h))
-    k0 = int(np.argmin(np.abs(f - f_ref)))
+    k0 = int(np.argmin(np.abs(np.asarray(f, dtype=float) - f_ref)))
     below = np.nonzero(db[:k0 + 1][::-1] < db[k0] - 3)[0]
     if len(below) == 0:
         raise Fail(f"Zt does not fall 3 dB below {db[k0]:.4g} dB by {f[0]:.6g} Hz")
-    k = k0 - below[0] + 1
-    return db[k:k0 + 1].max() - db[k0]
+    return db, k0, k0 - below[0]
+
+
+def flatness(f, h, f_ref=10e6):
+    """Largest |h| from the low cut-off up to f_ref over |h(f_ref)|, in dB, as the dccloop bench
+    measures it: the walk goes down from f_ref and stops before the first point more than 3 dB
+    below h(f_ref)."""
+    db, k0, k = low_edge(f, h, f_ref)
+    return db[k + 1:k0 + 1].max() - db[k0]
