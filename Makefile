@@ -124,7 +124,7 @@ sweeps: layout
 	case "$$worst" in ""|tt) swept=tt;; *) swept=tt,$$worst;; esac; \
 	sweep thd_amp thd --corner $$swept --at ipp=$(subst $(space),$(comma),$(THD_AMPS)); \
 	sweep thd_freq thd --corner $$swept --at fsig=$(subst $(space),$(comma),$(THD_FREQS)); \
-	sweep thd_avg thdavg --corner $$swept --at iavg=$(subst $(space),$(comma),$(THD_AVGS)); \
+	sweep thd_avg thd --corner $$swept --at iavg=$(subst $(space),$(comma),$(THD_AVGS)); \
 	sweep flatness_corners dccloop --corner $(CORNERS); \
 	least_flat=$$($(PYTHON) tools/sweeps.py worst build/sweeps/flatness_corners.log \
 	  --bench dccloop --figure flatness_db); \

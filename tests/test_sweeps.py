@@ -119,7 +119,7 @@ def fake_run(run, worst="ff_cold", flattest="ss_hot", drop=()):
                         for c, v in thd.items()])
     for name, bench, key, points in (("thd_amp", "thd", "ipp", AMPS),
                                      ("thd_freq", "thd", "fsig", FREQS),
-                                     ("thd_avg", "thdavg", "iavg", AVGS)):
+                                     ("thd_avg", "thd", "iavg", AVGS)):
         lines = []
         for corner in dict.fromkeys(("tt", worst)):
             for k, value in enumerate(points):
@@ -222,7 +222,7 @@ def test_record_of_a_whole_run(tmp_path, worst, flattest):
     assert f"| Worst THD corner | {worst} |" in text
     assert f"| Worst flatness corner | {flattest} |" in text
     assert f"| zt_dcc | ztdcc | tt, {flattest} | 1 | 7 | 0 | 0 |" in text
-    assert f"| thd_avg | thdavg | tt, {worst} | 3 | 7 | 0 | 0 |" in text
+    assert f"| thd_avg | thd | tt, {worst} | 3 | 7 | 0 | 0 |" in text
     assert "| Flatness (dB) | 0.3 | " in text
     assert f"| {flattest} | 1 mA | 54.2 | 300 | 0.32 | 1.62 | 0.2 |" in text
     assert "| 1000 | 3 | 2.5 | 2.25 |" in text

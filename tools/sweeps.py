@@ -32,7 +32,7 @@ HARMONICS = ["thd_pct", "hd2_out_pct", "hd3_out_pct"]
 # The sweeps of `make sweeps` in the order they run: the name of each one's log
 # (build/sweeps/NAME.log, .rc and .seconds) and the bench it runs
 BENCHES = {"zt": "zt", "noise": "noisedensity", "thd_corners": "thd", "thd_amp": "thd",
-           "thd_freq": "thd", "thd_avg": "thdavg", "flatness_corners": "dccloop",
+           "thd_freq": "thd", "thd_avg": "thd", "flatness_corners": "dccloop",
            "zt_dcc": "ztdcc", "prbs15": "prbs15"}
 
 # THD sweeps: the scale of the swept value in the CSV and the record, and its column's title

@@ -8,8 +8,8 @@ doc/sweeps.in.md. Edit the template or the script and rerun the command, never t
 The long sweeps of abbey-peak run outside CI, on transistors: every deck instantiates tia_core, so
 it simulates the extracted core (the layout key of tia_core in signoff/tia.toml) with the lumped
 transformer tia_tf. The configuration is sweeps/tia.toml, which adds the sweep decks (sweeps/*.sp)
-to signoff/tia.toml, and the THD sweeps run the CI bench thd with its amplitude (ipp) or frequency
-(fsig) set by `signoff sim --at`, or the thdavg deck with its average (iavg) set the same way. The
+to signoff/tia.toml, and the THD sweeps run the CI bench thd with its amplitude (ipp), frequency
+(fsig) or average (iavg) set by `signoff sim --at`. The
 data of each sweep is left in build/sweeps as CSV and JSON files, which the datasheet reads.
 
 ## Run
@@ -65,7 +65,7 @@ The thd bench at 315 uA pp on 160 uA average (files thd_freq_CORNER.csv). THD ta
 
 ## THD against the average photocurrent
 
-The thdavg bench at 315 uA pp and 200 MHz (files thd_avg_CORNER.csv). THD takes harmonics 2 to 9 of
+The thd bench at 315 uA pp and 200 MHz (files thd_avg_CORNER.csv). THD takes harmonics 2 to 9 of
 the output; HD2 and HD3 are the second and third harmonic over the fundamental.
 
 {{thd_avg}}
