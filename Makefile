@@ -15,7 +15,6 @@
 #   make datasheet  doc/datasheet.md, its plots and the README's results table from the run in
 #                   build/signoff and build/sweeps, named by RUN, e.g.
 #                   make datasheet RUN="CI run of abc1234, 2026-12-23, signoff 1.6c"
-#   make results    the README's results table alone from the run in build/signoff, named by RUN
 #   make release    `signoff run --release` on each configuration (build/release), every verdict
 #                   printed, failing if any configuration fails
 SIGNOFF ?= signoff
@@ -32,7 +31,7 @@ DRAWN   := tia_core tia_dcc
 PDK_ROOT ?= /opt/pdk
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test test-unit layout signoff release tables cases crossings sweeps datasheet results clean
+.PHONY: sim test test-unit layout signoff release tables cases crossings sweeps datasheet clean
 
 $(VENV)/ready:
 	python3 -m venv $(VENV)
@@ -94,18 +93,13 @@ crossings: layout
 	    --out build/crossings/$$c > build/crossings/$$c.log 2>&1; echo $$? > build/crossings/$$c.rc; \
 	  grep '^row ' build/crossings/$$c.log; \
 	done
-	@echo "crossings: margins at $(CORNERS)"
-	@$(SIGNOFF) sim crossings/tia.toml margins --corner $(CORNERS) --samples 0 -j 2 \
-	  --out build/crossings/corners > build/crossings/corners.log 2>&1 || cat build/crossings/corners.log
 	@echo "crossings: $(MISMATCHED) with $(SAMPLES) mismatch samples at ss_cold"
 	@$(SIGNOFF) sim crossings/tia.toml $(MISMATCHED) --corner ss_cold --samples $(SAMPLES) -j 2 \
 	  --out build/crossings/mismatch > build/crossings/mismatch.log 2>&1 || cat build/crossings/mismatch.log
 	$(PYTHON) tools/crossings.py
 
-# Each sweep in turn, two ngspice runs at a time; THD against amplitude, frequency and average at
-# tt and at the corner where the thd bench reads the most, and Zt with the loop running at tt and
-# at the corner where the dccloop bench reads the least flat Zt. A failed sweep is recorded, not
-# fatal, so that the record shows it.
+# Each sweep in turn, two ngspice runs at a time, at the five corners but noise and prbs15 (tt).
+# A failed sweep is recorded, not fatal, so that the record shows it.
 THD_AMPS  := 40e-6 80e-6 120e-6 160e-6 200e-6 240e-6 280e-6 315e-6
 THD_FREQS := 50e6 100e6 150e6 200e6 300e6 400e6 500e6 600e6
 THD_AVGS  := 160e-6 250e-6 400e-6 630e-6 1e-3
@@ -119,26 +113,17 @@ sweeps: layout
 	  echo $$(( $$(date +%s) - start )) > build/sweeps/$$name.seconds; }; \
 	sweep zt zt --corner $(CORNERS); \
 	sweep noise noisedensity --corner tt; \
-	sweep thd_corners thd --corner $(CORNERS); \
-	worst=$$($(PYTHON) tools/sweeps.py worst build/sweeps/thd_corners.log); \
-	case "$$worst" in ""|tt) swept=tt;; *) swept=tt,$$worst;; esac; \
-	sweep thd_amp thd --corner $$swept --at ipp=$(subst $(space),$(comma),$(THD_AMPS)); \
-	sweep thd_freq thd --corner $$swept --at fsig=$(subst $(space),$(comma),$(THD_FREQS)); \
-	sweep thd_avg thd --corner $$swept --at iavg=$(subst $(space),$(comma),$(THD_AVGS)); \
-	sweep flatness_corners dccloop --corner $(CORNERS); \
-	least_flat=$$($(PYTHON) tools/sweeps.py worst build/sweeps/flatness_corners.log \
-	  --bench dccloop --figure flatness_db); \
-	case "$$least_flat" in ""|tt) loop_swept=tt;; *) loop_swept=tt,$$least_flat;; esac; \
-	sweep zt_dcc ztdcc --corner $$loop_swept; \
+	sweep thd_amp thd --corner $(CORNERS) --at ipp=$(subst $(space),$(comma),$(THD_AMPS)); \
+	sweep thd_freq thd --corner $(CORNERS) --at fsig=$(subst $(space),$(comma),$(THD_FREQS)); \
+	sweep thd_avg thd --corner $(CORNERS) --at iavg=$(subst $(space),$(comma),$(THD_AVGS)); \
+	sweep zt_dcc ztdcc --corner $(CORNERS); \
 	$(PYTHON) tools/prbs.py --order 15 --periods 1 --outdir build/sweeps --name prbs15 && \
 	  sweep prbs15 prbs15 --corner tt; true
-	$(PYTHON) tools/sweeps.py record --amplitudes $(THD_AMPS) --frequencies $(THD_FREQS)
+	$(PYTHON) tools/sweeps.py --amplitudes $(THD_AMPS) --frequencies $(THD_FREQS) \
+	  --averages $(THD_AVGS)
 
 datasheet: $(VENV)/ready
 	$(PYTHON) tools/datasheet.py --run "$(RUN)"
-
-results: $(VENV)/ready
-	$(PYTHON) tools/datasheet.py --run "$(RUN)" --table-only
 
 clean:
 	rm -rf build

@@ -11,7 +11,6 @@ import crossings  # noqa: E402
 import runs  # noqa: E402
 
 SCRIPT = ROOT / "tools" / "crossings.py"
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 NAMES = ["ss_cold_rc_low", "ff_cold_rc_high", "ss_hot_rc_low"]
 TABLE = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
          "|---|---|---|---|---|---|---|---|\n")
@@ -54,9 +53,6 @@ def fake_run(root):
                 rows.append(f"| {spec['about']} | at least 1 | {worst} | {spec.get('unit', '')} | "
                             f"{name} | {worst} | {worst} | {status} on the schematic |\n")
         write(run / name / "spec" / "table.md", TABLE + "".join(rows))
-    write(run / "corners.log", "".join(
-        f"margins {c}: sat_min_v={0.3 + 0.01 * k:g}, sat_bias_min_v={0.1 + 0.01 * k:g}\n"
-        for k, c in enumerate(CORNERS)) + "row dcc_mc_headroom, met on the schematic: x\n")
     write(run / "mismatch.log",
           "dccmode ss_cold mismatch: settle_us=8.14..12.32(sigma 1.17), out_min_v=0.19362.."
           "0.23452(sigma 0.0148) and 3 more\nmargins ss_cold mismatch: sat_mc_1ma_v=0.11236.."
@@ -86,13 +82,11 @@ def test_record_of_a_whole_run(tmp_path):
            "(0.036121 V, at least 1)." in prose
     assert "The run failed (signoff sim returned an error) at: ss_cold_rc_low." in prose
     assert "No locked row would be missed at the crossings." in prose
-    assert "The lock binds power at tt alone; its figure at the crossings is shown" in prose
     assert "model_bw (bench model not run here)" in prose
     assert "zt_mismatch (mismatch, at the typical corner)" in prose
     assert "| Mc margin at 1 mA + S (V) | 0.036121 | 0.33169 | 0.054783 |" in text
     assert "| Rf loop gain, largest (dB) | -40.284 | -40.284 | -40.284 |" in text
-    assert "| ff_cold | corner | 0.13 | 0.33 |" in text
-    assert "| ss_hot_rc_low | crossing | 0.12058 | 0.18326 |" in text
+    assert "| Least VDS - Vdsat of the bias devices (V) | 0.12058 | 0.12058 | 0.12058 |" in text
     assert "with 10 mismatch samples" in prose
     assert "| dccmode.out_min_v | dcc_out_min | 0.2 V | 0.19362 | 0.23452 | 0.0148 | misses |" \
         in text
@@ -117,7 +111,7 @@ def test_every_crossing_in_its_column(tmp_path, order):
 
 @pytest.mark.parametrize("path", ["build/crossings/ss_hot_rc_low.rc",
                                   "build/crossings/ff_cold_rc_high.log",
-                                  "build/crossings/corners.log", "build/crossings/mismatch.log",
+                                  "build/crossings/mismatch.log",
                                   "doc/crossings.in.md"])
 def test_missing_input_fails(tmp_path, path):
     root = fake_run(tmp_path)
@@ -129,11 +123,11 @@ def test_missing_input_fails(tmp_path, path):
 
 @pytest.mark.parametrize("case,match", [
     ("figure", "biasloop at ff_cold_rc_high in build/crossings/ff_cold_rc_high.log: no figure"),
-    ("corner", "margins at ss_cold: no figure sat_bias_min_v"),
+    ("margins", "margins at ss_hot_rc_low in build/crossings/ss_hot_rc_low.log: no figure"),
     ("table", "table.md line 4: not a row"),
     ("spread", "margins mismatch sat_mc_1ma_v: '0.18x' is not a finite number"),
     ("samples", "no mismatch samples"),
-    ("template", "doc/crossings.in.md: no value for, or no use of, saturation, saturations"),
+    ("template", "doc/crossings.in.md: no value for, or no use of, mismatch, mismatches"),
     ("line", "doc/crossings.in.md: a line of a figures table is not 'label = bench.figure'"),
 ])
 def test_garbled_input_fails(tmp_path, case, match):
@@ -142,9 +136,9 @@ def test_garbled_input_fails(tmp_path, case, match):
     if case == "figure":
         log = run / "ff_cold_rc_high.log"
         log.write_text(log.read_text().replace("loop_fc_mhz=147.93", "loop_fc_mhz=147.9x"))
-    elif case == "corner":
-        log = run / "corners.log"
-        log.write_text(log.read_text().replace("sat_bias_min_v=0.12", "sat_bias_min_v=0.12x"))
+    elif case == "margins":
+        log = run / "ss_hot_rc_low.log"
+        log.write_text(log.read_text().replace("sat_bias_min_v=0.12058", "sat_bias_min_v=0.12x"))
     elif case == "table":
         table = run / "ss_hot_rc_low" / "spec" / "table.md"
         lines = table.read_text().splitlines(True)
@@ -154,7 +148,7 @@ def test_garbled_input_fails(tmp_path, case, match):
         log.write_text(log.read_text().replace("0.18665", "0.18x"))
     elif case == "template":
         path = root / "doc" / "crossings.in.md"
-        path.write_text(path.read_text().replace("{{saturation}}", "{{saturations}}"))
+        path.write_text(path.read_text().replace("{{mismatch}}", "{{mismatches}}"))
     elif case == "line":
         path = root / "doc" / "crossings.in.md"
         path.write_text(path.read_text().replace("= ac.out_v", "= out_v"))

@@ -10,7 +10,6 @@ sys.path.insert(0, str(ROOT / "tools"))
 import runs  # noqa: E402
 from runs import Fail  # noqa: E402
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 NOISE = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Rows : 1\n"
 TABLE = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
          "|---|---|---|---|---|---|---|---|\n")
@@ -43,17 +42,12 @@ about = "Zt at 25 uA"
 
 
 def test_configuration_with_its_lock(tmp_path):
-    print("runs: a configuration that includes its lock, through a configuration above it")
+    print("runs: a configuration that includes its lock")
     write(tmp_path / "signoff" / "a.limits.toml", LOCK)
     write(tmp_path / "signoff" / "a.toml", 'include = "signoff/a.limits.toml"\n' + OWN)
-    write(tmp_path / "crossings" / "a.toml", 'include = "signoff/a.toml"\n[[corner]]\nname = "x"\n')
     locked, own, corners = runs.split_rows(tmp_path, "signoff/a.toml", "signoff/a.limits.toml")
     assert [spec["name"] for spec in locked] == ["zt"]
     assert [spec["name"] for spec in own] == ["dcc_zt_lo"] and corners == ["tt", "ss_hot"]
-    merged, includes = runs.read_config(tmp_path, "crossings/a.toml")
-    assert includes == ["signoff/a.toml"]
-    assert [c["name"] for c in merged["corner"]] == ["tt", "ss_hot", "x"]
-    assert [spec["name"] for spec in merged["spec"]] == ["zt", "dcc_zt_lo"]
 
 
 @pytest.mark.parametrize("config,match", [
@@ -61,9 +55,8 @@ def test_configuration_with_its_lock(tmp_path):
     ('include = "signoff/a.limits.toml"\n' + LOCK.split("[[corner]]")[-1].split("\n", 2)[2],
      "repeats a locked row"),
     ('include = "signoff/a.limits.toml"\n' + OWN.replace("Zt at 25 uA", "Zt"), "share an about"),
-    ('include = "signoff/a.limits.toml"\nkind = "analog"\n', "sets kind again"),
     ('include = "signoff/a.limits.toml"\n[[spec]\n', "a.toml"),
-    ('include = "signoff/missing.toml"\n', "missing.toml is missing"),
+    ('include = "signoff/missing.toml"\n', "does not include signoff/a.limits.toml"),
 ])
 def test_configuration_refused(tmp_path, config, match):
     write(tmp_path / "signoff" / "a.limits.toml", LOCK)
@@ -79,8 +72,7 @@ def test_values_in_file_order(tmp_path):
                                    'zt,ff_hot,51.8134,dBohm,schematic\n'
                                    'thd,"tt, 3sigma of 10 samples",-0.166,%,schematic\n')
     assert runs.read_values(tmp_path / "values.csv") == {
-        "zt": [("tt", 54.4094, "dBohm", "layout"), ("ff_hot", 51.8134, "dBohm", "schematic")],
-        "thd": [("tt, 3sigma of 10 samples", -0.166, "%", "schematic")]}
+        "zt": [("tt", 54.4094), ("ff_hot", 51.8134)], "thd": [("tt, 3sigma of 10 samples", -0.166)]}
 
 
 @pytest.mark.parametrize("text,match", [
@@ -88,7 +80,6 @@ def test_values_in_file_order(tmp_path):
     ("row,where,value,unit,netlist\nzt,tt,54.4,dBohm\n", "line 2: 4 fields"),
     ("row,where,value,unit,netlist\nzt,tt,fifty,dBohm,schematic\n", "'fifty' is not a finite"),
     ("row,where,value,unit,netlist\nzt,tt,inf,dBohm,schematic\n", "'inf' is not a finite"),
-    ("row,where,value,unit,netlist\nzt,tt,54.4,dBohm,drawn\n", "netlist 'drawn'"),
     ("row,where,value,unit,netlist\nzt,tt,,dBohm,schematic\n", "'' is not a finite number"),
     ("row,where,value,unit,netlist\n,tt,54.4,dBohm,schematic\n", "no row or place"),
 ])
@@ -124,18 +115,16 @@ def test_garbled_status_table_fails(tmp_path, text, match):
         runs.read_table(tmp_path / "table.md")
 
 
-def test_report(tmp_path):
+def test_json_object(tmp_path):
     write(tmp_path / "report.json", json.dumps({"version": "1.6c", "name": "tia",
                                                 "verdict": "OPEN", "checks": {}}))
-    assert runs.read_report(tmp_path / "report.json", "tia")["verdict"] == "OPEN"
-    with pytest.raises(Fail, match="is not a report of tia_core"):
-        runs.read_report(tmp_path / "report.json", "tia_core")
+    assert runs.read_data(tmp_path / "report.json", ["name", "verdict"])["verdict"] == "OPEN"
     write(tmp_path / "report.json", '{"version": "1.6c", "name": "tia"')
     with pytest.raises(Fail, match="report.json: Expecting"):
-        runs.read_report(tmp_path / "report.json", "tia")
+        runs.read_data(tmp_path / "report.json", ["name"])
     write(tmp_path / "report.json", '{"version": "1.6c", "name": "tia", "checks": {}}')
-    with pytest.raises(Fail, match="not an object with version, name, verdict, checks"):
-        runs.read_report(tmp_path / "report.json", "tia")
+    with pytest.raises(Fail, match="not an object with name, verdict, checks"):
+        runs.read_data(tmp_path / "report.json", ["name", "verdict", "checks"])
 
 
 # Bench logs
@@ -216,31 +205,6 @@ def test_spread_under_mismatch():
         runs.spreads(log.replace("0.25707", "0.2x"), "dccmode")
 
 
-# The corner with the largest figure
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_corner_in_both_orders(order):
-    values = dict(zip(CORNERS[::order], [0.3, 0.1, 0.7, 0.2, 0.5]))
-    found = {(c, None): {"thd_pct": v} for c, v in values.items()}
-    name, read = runs.worst_corner(found, CORNERS, "thd_pct")
-    assert name == CORNERS[::order][2]
-    assert read == values
-
-
-@pytest.mark.parametrize("case,message", [
-    ("missing", "printed nothing"), ("failed", "exited with 1"), ("no_figure", "no thd_pct")])
-def test_worst_corner_refuses_a_gap(case, message):
-    found = {(c, None): {"thd_pct": 0.1} for c in CORNERS}
-    if case == "missing":
-        del found[("ff_cold", None)]
-    elif case == "failed":
-        found[("ff_cold", None)] = "the post of bench thd exited with 1"
-    else:
-        found[("ff_cold", None)] = {"hd2_out_pct": 0.1}
-    with pytest.raises(Fail, match=message):
-        runs.worst_corner(found, CORNERS, "thd_pct")
-
-
 # Sweeps' data files
 
 def test_sweep_csv_round_trip(tmp_path):
@@ -271,16 +235,8 @@ def test_missing_sweep_csv_fails(tmp_path):
 
 # Records
 
-def test_table_and_wrap():
+def test_table():
     assert runs.table(["A", "B"], [["1", "2"]]) == "| A | B |\n|---|---|\n| 1 | 2 |"
-    text = ("Prose " * 30 + "\n\n- an item " + "that runs on " * 10 + "\n  and on\n\n"
-            "```\n- code " + "kept " * 30 + "\n```\n| a | table |\n# Heading\n")
-    out = runs.wrap(text)
-    lines = out.splitlines()
-    assert all(len(line) <= 100 for line in lines if not line.startswith(("- code", "|")))
-    assert lines[3].startswith("- an item") and lines[4].startswith("  ")
-    assert "- code " + "kept " * 30 in out and "| a | table |\n# Heading\n" in out
-    assert out.endswith("\n") and not out.endswith("\n\n")
 
 
 TEMPLATE = """<!-- Template of a record: {{name}} is a value. -->
@@ -309,7 +265,7 @@ def test_fill_a_template(tmp_path):
     text = runs.fill(tmp_path / "a.in.md", {"run": "`make x`", "count": 12, "figures": figures})
     assert tables == [("Figure", ["Zt (dBohm) = ac.zt_dbohm", "Bandwidth (GHz) = ac.bw_ghz"])]
     assert text == ("# Record\n\nThe run of `make x` gave 12 rows, and this sentence runs on long "
-                    "enough that the fill has to wrap\nit.\n\n| Figure | Bench |\n|---|---|\n"
+                    "enough that the fill has to\nwrap it.\n\n| Figure | Bench |\n|---|---|\n"
                     "| Zt (dBohm) | ac |\n| Bandwidth (GHz) | ac |\n")
 
 

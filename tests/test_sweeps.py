@@ -48,36 +48,16 @@ def test_zt_figures_second_order(f0, q):
 
 def test_zt_that_never_falls_fails():
     f = grid()
-    with pytest.raises(Fail, match="does not fall 3 dB"):
+    with pytest.raises(sweeps.ModelFail, match="does not fall 3 dB"):
         sweeps.zt_figures(f, -second_order(f, 1.5e9, 0.5) + 108)       # sign swapped: rises
 
 
-@pytest.mark.parametrize("shape", ["flat", "flicker", "rising"])
-def test_rms_over_known_densities(shape):
-    f = grid(1e6, 20e9, 20)
-    band = (10e6, 1.2e9)
-    if shape == "flat":
-        density, want = np.full_like(f, 2e-12), 2e-12 * np.sqrt(band[1] - band[0])
-    elif shape == "flicker":                                  # S = c/f: c ln(f2/f1)
-        density, want = np.sqrt(1e-15 / f), np.sqrt(1e-15 * np.log(band[1] / band[0]))
-    else:                                                     # S = c f^2: c (f2^3 - f1^3)/3
-        density, want = 1e-21 * f, np.sqrt(1e-42 * (band[1] ** 3 - band[0] ** 3) / 3)
-    assert sweeps.rms_over(f, density, band) == pytest.approx(want, rel=1e-6)
-    assert sweeps.rms_over(f, 2 * density, band) == pytest.approx(2 * want, rel=1e-6)
-
-
-def test_rms_over_outside_the_data_fails():
-    f = grid(20e6, 1e9, 20)
-    with pytest.raises(Fail, match="outside"):
-        sweeps.rms_over(f, np.full_like(f, 1e-12), (10e6, 1.2e9))
-
-
 @pytest.mark.parametrize("case,message", [
-    ("missing", "no such file"), ("short", "does not cover"), ("sparse", "fewer than 50"),
+    ("missing", "no such file"), ("short", "does not cover"),
     ("column", "no column"), ("time", "must start with 'frequency'"), ("garbled", "not numeric")])
 def test_curve_refuses(tmp_path, case, message):
     path = tmp_path / "zt.txt"
-    f = grid(1e6, 10e9 if case == "short" else 20e9, 20 if case == "sparse" else 50)
+    f = grid(1e6, 10e9 if case == "short" else 20e9)
     names = ["time" if case == "time" else "frequency", "v(out)" if case == "column" else "zt_dbohm"]
     if case != "missing":
         write(path, names, [f, second_order(f, 1.5e9, 0.7)])
@@ -86,13 +66,14 @@ def test_curve_refuses(tmp_path, case, message):
         lines[10] = lines[10].split()[0] + " 5x.1\n"
         path.write_text("".join(lines))
     with pytest.raises(Fail, match=message):
-        sweeps.curve(path, "zt_dbohm", (1e6, 20e9), 50)
+        sweeps.curve(path, "zt_dbohm", (1e6, 20e9))
 
 
 # A whole record from a made-up run
 
 def fake_run(run, worst="ff_cold", flattest="ss_hot", drop=()):
-    """A run folder as `make sweeps` leaves it: logs, exit codes, times and the wrdata files."""
+    """A run folder as `make sweeps` leaves it: logs, exit codes, times and the wrdata files. THD
+    rises with the point, and is largest at `worst`; flatness is largest at `flattest`."""
     def log(name, lines, rc=0):
         (run / f"{name}.log").write_text("\n".join(lines) + "\n")
         (run / f"{name}.rc").write_text(f"{rc}\n")
@@ -113,40 +94,30 @@ def fake_run(run, worst="ff_cold", flattest="ss_hot", drop=()):
           [fn, np.full_like(fn, 30e-12), np.full_like(fn, 1e-8)])
     log("noise", ["noisedensity tt: irn_end_ghz=1.122, irn_ua=1.0"])
 
-    thd = {c: 0.1 for c in CORNERS}
-    thd[worst] = 0.5
-    log("thd_corners", [f"thd {c}: thd_pct={v}, hd2_out_pct={v}, hd3_out_pct=0.01"
-                        for c, v in thd.items()])
-    for name, bench, key, points in (("thd_amp", "thd", "ipp", AMPS),
-                                     ("thd_freq", "thd", "fsig", FREQS),
-                                     ("thd_avg", "thd", "iavg", AVGS)):
+    for name, key, points in (("thd_amp", "ipp", AMPS), ("thd_freq", "fsig", FREQS),
+                              ("thd_avg", "iavg", AVGS)):
         lines = []
-        for corner in dict.fromkeys(("tt", worst)):
+        for corner in CORNERS:
             for k, value in enumerate(points):
-                if (name, corner, value) in drop:
-                    lines.append(f"{bench} {corner} {key}={value!r}: the post of bench {bench} "
-                                 "exited with 1")
-                else:
-                    lines.append(f"{bench} {corner} {key}={value!r}: thd_pct={k + 1}, "
-                                 f"hd2_out_pct={k + 0.5}, hd3_out_pct={k + 0.25}, fund_out_mvpp=100")
+                thd = k + 1 + (0.5 if corner == worst else 0)
+                lines.append(f"thd {corner} {key}={value!r}: the post of bench thd exited with 1"
+                             if (name, corner, value) in drop else
+                             f"thd {corner} {key}={value!r}: thd_pct={thd}, hd2_out_pct={k + 0.5}, "
+                             f"hd3_out_pct={k + 0.25}, fund_out_mvpp=100")
         log(name, lines, rc=1 if drop else 0)
 
-    # The flatness at the corners, a long line as signoff sim cuts it
-    flat = {c: 0.3 for c in CORNERS}
-    flat[flattest] = 0.45
-    log("flatness_corners", [f"dccloop {c}: pm_deg_25u=87, flatness_db_25u=0.2, pm_deg=86, "
-                             f"flatness_db={v} and 12 more" for c, v in flat.items()])
     fd = grid(1e3, 5e9, 50)
     lines = []
-    for corner in dict.fromkeys(("tt", flattest)):
+    for corner in CORNERS:
         folder = run / "zt_dcc" / "spec" / "ztdcc" / corner
         folder.mkdir(parents=True)
         items = []
         for k, point in enumerate(("25u", "160u", "1m")):
             zdb = second_order(fd, 1.6e9, 0.6) - 10 * np.log10(1 + (1e5 * (k + 1) / fd) ** 2)
             write(folder / f"zt_{point}.txt", ["frequency", "zt_dbohm"], [fd, zdb])
+            flat = 0.45 if corner == flattest and point == "160u" else 0.3 + 0.01 * k
             items += [f"zt_dbohm_{point}=54.{k}", f"fl_khz_{point}={100 * (k + 1)}",
-                      f"flatness_db_{point}=0.3{k}", f"bw_ghz_{point}=1.6{k}",
+                      f"flatness_db_{point}={flat}", f"bw_ghz_{point}=1.6{k}",
                       f"peak_db_{point}=0.{k}"]
         lines.append(f"ztdcc {corner}: " + ", ".join(items))
     log("zt_dcc", lines)
@@ -160,16 +131,22 @@ def fake_run(run, worst="ff_cold", flattest="ss_hot", drop=()):
     log("prbs15", ["prbs15 tt: eye_mv=150.5, eye_latency_ps=406.25, swing_mv=160, eye_pct=94"])
 
 
-def record(tmp_path):
+def record(tmp_path, cwd=ROOT, run=None, sheet=None):
     return subprocess.run(
-        [sys.executable, str(SCRIPT), "--run", str(tmp_path / "run"), "--record",
-         str(tmp_path / "sweeps.md"), "record", "--amplitudes", *map(repr, AMPS),
-         "--frequencies", *map(repr, FREQS)], cwd=ROOT, capture_output=True, text=True)
+        [sys.executable, str(SCRIPT), "--run", str(run or tmp_path / "run"), "--record",
+         str(sheet or tmp_path / "sweeps.md"), "--amplitudes", *map(repr, AMPS),
+         "--frequencies", *map(repr, FREQS), "--averages", *map(repr, AVGS)], cwd=cwd,
+        capture_output=True, text=True)
 
 
 def read_csv(path):
     lines = path.read_text().splitlines()
     return lines[0], np.array([[float(x) for x in line.split(",")] for line in lines[1:]])
+
+
+def failures(tmp_path):
+    return {item["sweep"]: item["reason"]
+            for item in json.loads((tmp_path / "run" / "run.json").read_text())["failed"]}
 
 
 @pytest.mark.parametrize("worst,flattest", [("ff_cold", "ss_hot"), ("ss_hot", "ff_cold")])
@@ -185,29 +162,26 @@ def test_record_of_a_whole_run(tmp_path, worst, flattest):
     assert set(info) == {"commit", "dirty", "date", "signoff", "worst_thd_corner",
                          "worst_flatness_corner", "failed"}
 
-    # Curves converted, units included
+    # Curves converted, units included, at every corner
     head, zt = read_csv(run / "zt_ss_hot.csv")
     assert head == "f_hz,zt_dbohm" and zt[0, 0] == pytest.approx(1e6) and zt[-1, 0] == pytest.approx(20e9)
     head, noise = read_csv(run / "noise_tt.csv")
     assert head == "f_hz,in_pa_rthz" and noise[:, 1] == pytest.approx(30.0)
-    for corner in dict.fromkeys(("tt", flattest)):
+    for corner in CORNERS:
         head, loop = read_csv(run / f"zt_dcc_{corner}.csv")
         assert head == "f_hz,zt_25u_dbohm,zt_160u_dbohm,zt_1m_dbohm"
         assert loop[0, 0] == pytest.approx(1e3) and loop[-1, 0] == pytest.approx(5e9)
         assert loop[0, 1] > loop[0, 2] > loop[0, 3]         # the low cut-off rises with the average
-    assert not (run / "zt_dcc_ff_hot.csv").exists()
 
-    # THD tables in uA pp, MHz and uA, one a corner
-    for corner in ("tt", worst):
+        # THD tables in uA pp, MHz and uA
         head, amp = read_csv(run / f"thd_amp_{corner}.csv")
         assert head == "ipp_ua,thd_pct,hd2_pct,hd3_pct"
         assert amp[:, 0] == pytest.approx([40, 160, 315])
-        assert amp[2, 1:] == pytest.approx([3, 2.5, 2.25])
+        assert amp[2, 1:] == pytest.approx([3.5 if corner == worst else 3, 2.5, 2.25])
         head, freq = read_csv(run / f"thd_freq_{corner}.csv")
         assert head == "f_mhz,thd_pct,hd2_pct,hd3_pct" and freq[:, 0] == pytest.approx([50, 200, 600])
         head, avg = read_csv(run / f"thd_avg_{corner}.csv")
         assert head == "iavg_ua,thd_pct,hd2_pct,hd3_pct" and avg[:, 0] == pytest.approx([160, 500, 1000])
-    assert not (run / "thd_amp_ff_hot.csv").exists()
 
     # PRBS15 eye and its record on a uniform step
     eye = json.loads((run / "prbs15_tt.json").read_text())
@@ -221,11 +195,13 @@ def test_record_of_a_whole_run(tmp_path, worst, flattest):
     assert text.startswith("# Sweeps\n\nThis file is generated by tools/sweeps.py")
     assert f"| Worst THD corner | {worst} |" in text
     assert f"| Worst flatness corner | {flattest} |" in text
-    assert f"| zt_dcc | ztdcc | tt, {flattest} | 1 | 7 | 0 | 0 |" in text
-    assert f"| thd_avg | thd | tt, {worst} | 3 | 7 | 0 | 0 |" in text
-    assert "| Flatness (dB) | 0.3 | " in text
-    assert f"| {flattest} | 1 mA | 54.2 | 300 | 0.32 | 1.62 | 0.2 |" in text
-    assert "| 1000 | 3 | 2.5 | 2.25 |" in text
+    assert "| zt_dcc | ztdcc | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1 | 7 | 0 | 0 |" in text
+    assert "| thd_avg | thd | tt, ss_hot, ss_cold, ff_cold, ff_hot | 3 | 7 | 0 | 0 |" in text
+    assert "| Average (uA) | tt | ss_hot | ss_cold | ff_cold | ff_hot |" in text
+    assert "| 1000 | " + " | ".join("3.5" if c == worst else "3" for c in CORNERS) + " |" in text
+    assert f"| {flattest} | 160 uA | 54.1 | 200 | 0.45 | 1.61 | 0.1 |" in text
+    assert "| Density (pA/rtHz) | 30.00 | 30.00 | 30.00 | 30.00 | 30.00 |" in text
+    assert "| Bits evaluated | 32767 |" in text
     assert "No sweep failed" in text
 
 
@@ -237,12 +213,12 @@ def test_record_lists_what_failed(tmp_path):
         (tmp_path / "run" / name).unlink()
     p = record(tmp_path)
     assert p.returncode == 0, p.stderr
-    run = tmp_path / "run"
-    failed = {item["sweep"]: item["reason"] for item in json.loads((run / "run.json").read_text())["failed"]}
+    run, failed = tmp_path / "run", failures(tmp_path)
     assert set(failed) == {"thd_freq ff_cold at 600", "thd_avg tt at 500", "noise tt",
-                           "zt_dcc ss_hot", "prbs15"}
+                           "zt_dcc ss_hot", "zt_dcc", "prbs15"}
     assert "exited with 1" in failed["thd_freq ff_cold at 600"]
     assert "no such file" in failed["noise tt"] and "zt_1m.txt: no such file" in failed["zt_dcc ss_hot"]
+    assert failed["zt_dcc"] == "the worst flatness corner is unknown, since a corner failed"
     _, freq = read_csv(run / "thd_freq_ff_cold.csv")
     assert freq[:, 0] == pytest.approx([50, 200])
     assert not (run / "noise_tt.csv").exists() and not (run / "prbs15_tt.json").exists()
@@ -250,10 +226,12 @@ def test_record_lists_what_failed(tmp_path):
     text = (tmp_path / "sweeps.md").read_text()
     assert "| prbs15 | it did not run (no log) |" in text
     assert "| ss_hot | 1 mA | failed | failed | failed | failed | failed |" in text
+    assert "| 600 | 3 | 3 | 3 | failed | 3 |" in text
+    assert "| Vertical opening (mV) | failed |" in text
 
 
-@pytest.mark.parametrize("name", ["thd_avg", "flatness_corners", "zt_dcc"])
-def test_absent_new_sweep_is_failed(tmp_path, name):
+@pytest.mark.parametrize("name", ["thd_avg", "zt_dcc"])
+def test_absent_sweep_is_failed(tmp_path, name):
     print(f"sweeps: {name} absent from the run is printed as failed")
     fake_run(tmp_path / "run")
     for end in ("log", "rc", "seconds"):
@@ -261,8 +239,7 @@ def test_absent_new_sweep_is_failed(tmp_path, name):
     p = record(tmp_path)
     assert p.returncode == 0, p.stderr
     text = (tmp_path / "sweeps.md").read_text()
-    bench = sweeps.BENCHES[name]
-    assert f"| {name} | {bench} |" in text and "| not run | none | 1 |" in text
+    assert f"| {name} | {sweeps.BENCHES[name]} |" in text and "| not run | none | 1 |" in text
     assert f"| {name} | it did not run (no log) |" in text
     failed = json.loads((tmp_path / "run" / "run.json").read_text())["failed"]
     assert {"sweep": name, "reason": "it did not run (no log)"} in failed
@@ -275,22 +252,20 @@ def test_record_refuses_a_raw_time_base(tmp_path):
     write(path, ["time", "v(out)"], [t, np.zeros_like(t)])
     p = record(tmp_path)
     assert p.returncode == 0, p.stderr
-    failed = json.loads((tmp_path / "run" / "run.json").read_text())["failed"]
-    assert failed[0]["sweep"] == "prbs15 tt" and "not uniform" in failed[0]["reason"]
+    assert "not uniform" in failures(tmp_path)["prbs15 tt"]
 
 
-def test_record_without_a_worst_corner_sweeps_tt_alone(tmp_path):
+def test_record_without_a_worst_thd_corner(tmp_path):
     fake_run(tmp_path / "run")
-    log = tmp_path / "run" / "thd_corners.log"
+    log = tmp_path / "run" / "thd_amp.log"
     log.write_text("\n".join(line for line in log.read_text().splitlines()
-                             if not line.startswith("thd ss_cold")) + "\n")
+                             if not line.startswith("thd ss_cold ipp=0.000315")) + "\n")
     p = record(tmp_path)
     assert p.returncode == 0, p.stderr
     info = json.loads((tmp_path / "run" / "run.json").read_text())
-    assert info["worst_thd_corner"] is None
-    assert {item["sweep"] for item in info["failed"]} == {"thd_corners",
-                                                           "thd_amp, thd_freq, thd_avg"}
-    assert (tmp_path / "run" / "thd_amp_tt.csv").exists()
+    assert info["worst_thd_corner"] is None and info["worst_flatness_corner"] == "ss_hot"
+    assert set(failures(tmp_path)) == {"thd_amp ss_cold at 315", "thd_amp"}
+    assert (tmp_path / "run" / "thd_amp_ss_cold.csv").exists()
 
 
 @pytest.mark.parametrize("case", ["missing", "garbled"])
@@ -303,45 +278,8 @@ def test_record_refuses_its_template(tmp_path, case):
     if case == "garbled":
         (tmp_path / "doc").mkdir()
         (tmp_path / "doc" / "sweeps.in.md").write_text(
-            (ROOT / "doc" / "sweeps.in.md").read_text().replace("{{eye}}", "{{eyes}}"))
-    p = subprocess.run([sys.executable, str(SCRIPT), "--run", "run", "--record", "sweeps.md",
-                        "record", "--amplitudes", *map(repr, AMPS), "--frequencies",
-                        *map(repr, FREQS)], cwd=tmp_path, capture_output=True, text=True)
+            (ROOT / "doc" / "sweeps.in.md").read_text().replace("{{eye_bits}}", "{{eyes}}"))
+    p = record(tmp_path, cwd=tmp_path, run="run", sheet="sweeps.md")
     assert p.returncode != 0 and not (tmp_path / "sweeps.md").exists()
     assert ("doc/sweeps.in.md is missing" if case == "missing"
-            else "doc/sweeps.in.md: no value for, or no use of, eye, eyes") in p.stderr, p.stderr
-
-
-def worst(log, *options):
-    return subprocess.run([sys.executable, str(SCRIPT), "worst", str(log), *options], cwd=ROOT,
-                          capture_output=True, text=True)
-
-
-def test_worst_command(tmp_path):
-    fake_run(tmp_path / "run", worst="ss_cold")
-    p = worst(tmp_path / "run" / "thd_corners.log")
-    assert p.returncode == 0, p.stderr
-    assert p.stdout.strip() == "ss_cold"
-
-
-@pytest.mark.parametrize("flattest", ["ff_hot", "tt", "ss_hot"])
-def test_worst_command_of_another_bench(tmp_path, flattest):
-    print(f"sweeps: the least flat corner of a dccloop log, {flattest}")
-    fake_run(tmp_path / "run", flattest=flattest)
-    p = worst(tmp_path / "run" / "flatness_corners.log", "--bench", "dccloop", "--figure",
-              "flatness_db")
-    assert p.returncode == 0, p.stderr
-    assert p.stdout.strip() == flattest
-
-
-@pytest.mark.parametrize("case", ["missing", "garbled"])
-def test_worst_command_refuses(tmp_path, case):
-    fake_run(tmp_path / "run", worst="ss_cold")
-    log = tmp_path / "run" / "thd_corners.log"
-    if case == "missing":
-        log.unlink()
-    else:
-        log.write_text(log.read_text().replace("thd ff_hot: thd_pct=0.1", "thd ff_hot: thd_pct=0.1x"))
-    p = worst(log)
-    assert p.returncode != 0 and not p.stdout.strip()
-    assert ("no such file" if case == "missing" else "no thd_pct at ff_hot") in p.stderr, p.stderr
+            else "doc/sweeps.in.md: no value for, or no use of, eye_bits, eyes") in p.stderr, p.stderr

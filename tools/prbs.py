@@ -3,14 +3,10 @@
 import argparse
 import shlex
 import sys
-from decimal import Decimal
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 TAPS = {7: 6, 15: 14}
-LEVELS = [("ui", "400e-12", "unit interval, s"), ("low", "2.5e-6", "current of a 0, A"),
-          ("high", "317.5e-6", "current of a 1, A"),
-          ("edge-10-90", "60e-12", "10-90 %% edge time, s"), ("t0", "1e-9", "start of bit 0, s"),
-          ("lead", None, "current held before bit 0, A (default: the mean of --low and --high)")]
 
 
 def prbs(order, count):
@@ -25,9 +21,7 @@ def prbs(order, count):
 def eng(x):
     """A decimal in engineering form: 400e-12, 317.5e-6, 0."""
     d = x.normalize()
-    if d == 0:
-        return "0"
-    e3 = (d.adjusted() // 3) * 3
+    e3 = (d.adjusted() // 3) * 3 if d else 0
     m = format(d.scaleb(-e3).normalize(), "f")
     return m if e3 == 0 else f"{m}e{e3}"
 
@@ -37,7 +31,11 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--order", type=int, default=7, choices=sorted(TAPS))
     ap.add_argument("--periods", type=int, default=2, help="pattern periods written")
-    for name, default, text in LEVELS:
+    for name, default, text in [
+            ("ui", "400e-12", "unit interval, s"), ("low", "2.5e-6", "current of a 0, A"),
+            ("high", "317.5e-6", "current of a 1, A"), ("edge-10-90", "60e-12", "10-90 %% edge, s"),
+            ("t0", "1e-9", "start of bit 0, s"),
+            ("lead", None, "current held before bit 0, A (default: the mean of --low and --high)")]:
         ap.add_argument(f"--{name}", default=default, help=text)
     ap.add_argument("--outdir", default="tests/cases")
     ap.add_argument("--name", default="prbs7")
@@ -45,7 +43,7 @@ def main(argv=None):
     try:
         ui, t0, edge, low, high = (Decimal(x) for x in (a.ui, a.t0, a.edge_10_90, a.low, a.high))
         lead = (low + high) / 2 if a.lead is None else Decimal(a.lead)
-    except ArithmeticError:
+    except InvalidOperation:
         ap.error("--ui, --t0, --edge-10-90, --low, --high and --lead must be numbers")
     ramp = edge / Decimal("0.8")          # 10-90 % of a linear ramp is 0.8 of it
     if a.periods < 1 or ui <= 0 or t0 < ramp or edge <= 0 or ramp >= ui:
@@ -54,15 +52,12 @@ def main(argv=None):
     # Hold the lead-in current until bit 0, so that a slow loop settles at the pattern's mean
     # in the operating point, then ramp to bit 0 as at any edge.
     n = 2 ** a.order - 1
-    bits = prbs(a.order, n * a.periods)
-    level = {0: low, 1: high}
-    points = [(Decimal(0), lead)]
-    if lead != level[bits[0]]:
-        points += [(t0 - ramp / 2, lead), (t0 + ramp / 2, level[bits[0]])]
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            points += [(t0 + k * ui - ramp / 2, level[bits[k - 1]]),
-                       (t0 + k * ui + ramp / 2, level[bits[k]])]
+    bits, level = prbs(a.order, n * a.periods), {0: low, 1: high}
+    points = [(Decimal(0), lead)] + ([(t0 - ramp / 2, lead), (t0 + ramp / 2, level[bits[0]])]
+                                     if lead != level[bits[0]] else [])
+    for k in [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]:
+        points += [(t0 + k * ui - ramp / 2, level[bits[k - 1]]),
+                   (t0 + k * ui + ramp / 2, level[bits[k]])]
 
     # Write the bits and the source
     out = Path(a.outdir)
@@ -79,8 +74,7 @@ def main(argv=None):
         f".subckt {a.name}_src p n", "Iprbs p n PWL("]
         + ["+ " + " ".join(f"{eng(t)} {eng(v)}" for t, v in points[i:i + 8])
            for i in range(0, len(points), 8)] + ["+ )", f".ends {a.name}_src", ""]))
-    return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()

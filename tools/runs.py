@@ -5,7 +5,6 @@ import math
 import re
 import subprocess
 import sys
-import textwrap
 import tomllib
 from pathlib import Path
 
@@ -33,12 +32,11 @@ class Figures(dict):
 
 def number(text, where):
     try:
-        value = float(text)
+        if math.isfinite(value := float(text)):
+            return value
     except (TypeError, ValueError):
-        value = math.nan
-    if not math.isfinite(value):
-        raise Fail(f"{where}: '{text}' is not a finite number")
-    return value
+        pass
+    raise Fail(f"{where}: '{text}' is not a finite number")
 
 
 def fmt(value):
@@ -51,52 +49,30 @@ def read_text(path):
     return Path(path).read_text()
 
 
-def read_toml(path):
+def read_data(path, keys=()):
+    """A TOML or JSON file, which must hold a table or an object with the keys given."""
     try:
-        return tomllib.loads(read_text(path))
-    except tomllib.TOMLDecodeError as error:
-        raise Fail(f"{path}: {error}")
-
-
-def read_json(path, keys):
-    try:
-        data = json.loads(read_text(path))
-    except json.JSONDecodeError as error:
+        data = (tomllib.loads if str(path).endswith(".toml") else json.loads)(read_text(path))
+    except (tomllib.TOMLDecodeError, json.JSONDecodeError) as error:
         raise Fail(f"{path}: {error}")
     if not isinstance(data, dict) or not set(keys) <= set(data):
         raise Fail(f"{path}: not an object with {', '.join(keys)}")
     return data
 
 
-def read_config(root, path):
-    """A configuration joined with the files it includes, and the names of those files."""
-    own = read_toml(Path(root) / path)
-    includes = [own["include"]] if isinstance(own.get("include"), str) else own.get("include", [])
-    merged = {}
-    for name, part in [(name, read_config(root, name)[0]) for name in includes] + [(path, own)]:
-        for key, value in [item for item in part.items() if item[0] != "include"]:
-            if isinstance(value, list):
-                merged.setdefault(key, []).extend(value)
-            elif merged.setdefault(key, value) != value:
-                raise Fail(f"{name} sets {key} again, to another value")
-    return merged, includes
-
-
 def split_rows(root, path, lock_path):
     """The locked rows, the configuration's own rows, and the locked corners."""
-    config, includes = read_config(root, path)
-    lock = read_toml(Path(root) / lock_path)
-    specs, locked = config.get("spec", []), [spec["name"] for spec in lock["spec"]]
-    own = [spec for spec in specs if spec["name"] not in locked]
-    if lock_path not in includes or len(own) + len(locked) != len(specs):
+    config, lock = read_data(Path(root) / path), read_data(Path(root) / lock_path)
+    own, locked = config.get("spec", []), lock["spec"]
+    if config.get("include") != lock_path or {s["name"] for s in own} & {s["name"] for s in locked}:
         raise Fail(f"{path} does not include {lock_path}, or repeats a locked row")
-    if len({spec.get("about") for spec in specs}) != len(specs):
+    if len({spec.get("about") for spec in locked + own}) != len(locked + own):
         raise Fail(f"{path}: two rows share an about text, so table.md cannot tell them apart")
-    return lock["spec"], own, [corner["name"] for corner in lock["corner"]]
+    return locked, own, [corner["name"] for corner in lock["corner"]]
 
 
 def read_values(path):
-    """spec/values.csv: {row: [(where, value, unit, netlist), ...]} in file order."""
+    """spec/values.csv: {row: [(where, value), ...]} in file order."""
     lines = read_text(path).splitlines()
     if not lines or next(csv.reader([lines[0]])) != VALUES_HEADER:
         raise Fail(f"{path}: the header is not {','.join(VALUES_HEADER)}")
@@ -105,10 +81,10 @@ def read_values(path):
         where = f"{path} line {index}"
         if len(record) != len(VALUES_HEADER):
             raise Fail(f"{where}: {len(record)} fields, not {len(VALUES_HEADER)}")
-        row, place, text, unit, netlist = (field.strip() for field in record)
-        if not row or not place or netlist not in ("layout", "schematic"):
-            raise Fail(f"{where}: no row or place, or netlist '{netlist}' is not a view")
-        rows.setdefault(row, []).append((place, number(text, where), unit, netlist))
+        row, place, text = (field.strip() for field in record[:3])
+        if not row or not place:
+            raise Fail(f"{where}: no row or place")
+        rows.setdefault(row, []).append((place, number(text, where)))
     return rows
 
 
@@ -122,14 +98,6 @@ def read_table(path):
         if len(row) != len(TABLE_HEADER) or not row[0] or not row[-1]:
             raise Fail(f"{path} line {index}: not a row of {len(TABLE_HEADER)} cells")
     return {row[0]: dict(zip([key.lower() for key in TABLE_HEADER], row)) for row in lines[2:]}
-
-
-def read_report(path, name):
-    """report.json of `signoff run` on the configuration of that name."""
-    report = read_json(path, ["version", "name", "verdict", "checks"])
-    if report["name"] != name or not isinstance(report["checks"], dict):
-        raise Fail(f"{path} is not a report of {name}")
-    return report
 
 
 def read_figures(folder):
@@ -158,20 +126,15 @@ def sim_lines(log, bench):
     """Each 'BENCH CORNER [NAME=VALUE]: a=1, b=2 [and N more]' line of a signoff sim log, as
     {(corner, value or None): Figures, or the reason that the run failed}."""
     found = {}
-    for line in log.splitlines():
-        match = re.match(rf"^{re.escape(bench)} (\w+)(?: (\w+)=(\S+))?: (.*?)(?: and (\d+) more)?$",
-                         line)
-        if match:
-            value = match[3] and number(match[3], f"{bench} {match[1]}: parameter value")
-            found[(match[1], value)] = figures = Figures()
-            for item in match[4].split(", "):
-                pair = re.fullmatch(r"(\w+)=(\S+)", item)
-                try:
-                    figures[pair[1]] = number(pair[2], "")
-                except (TypeError, Fail):
-                    found[(match[1], value)] = line.split(": ", 1)[1]
-                    break
-            figures.more = int(match[5] or 0)
+    for match in re.finditer(rf"(?m)^{re.escape(bench)} (\w+)(?: (\w+)=(\S+))?: (.*?)"
+                             r"(?: and (\d+) more)?$", log):
+        key = (match[1], match[3] and number(match[3], f"{bench} {match[1]}: parameter value"))
+        pairs = [re.fullmatch(r"(\w+)=(\S+)", item) for item in match[4].split(", ")]
+        try:
+            found[key] = Figures({pair[1]: number(pair[2], "") for pair in pairs})
+            found[key].more = int(match[5] or 0)
+        except (TypeError, Fail):
+            found[key] = match[4] + (f" and {match[5]} more" if match[5] else "")
     return found
 
 
@@ -184,17 +147,6 @@ def spreads(log, bench):
                                    for x in item.groups()[1:])
         found.more = int(match[2] or 0)
     return found
-
-
-def worst_corner(found, corners, name):
-    """The corner with the largest figure; every corner must have one."""
-    for corner in corners:
-        result = found.get((corner, None))
-        if not isinstance(result, dict) or name not in result:
-            raise Fail(f"no {name} at {corner}" + (": the run printed nothing there"
-                       if result is None else f": {result}" if isinstance(result, str) else ""))
-    values = {corner: found[(corner, None)][name] for corner in corners}
-    return max(values, key=values.get), values
 
 
 def read_csv(path, key):
@@ -219,18 +171,18 @@ def write_csv(path, key, rows, form="%.9g"):
 
 def stamp(record):
     """Commit, other files changed, and tools of the tree that ran."""
-    def command(args):
+    def command(*args):
         try:
             return subprocess.run(args, capture_output=True, text=True, check=True).stdout.strip()
         except (OSError, subprocess.CalledProcessError):
             return "unknown"
 
-    changed = [line for line in command(["git", "status", "--porcelain"]).splitlines()
-               if not line.endswith(str(record))]
-    ngspice = re.search(r"ngspice-\d+", command(["ngspice", "--version"]))
-    return {"commit": command(["git", "rev-parse", "--short", "HEAD"]), "dirty": bool(changed),
+    changed = any(not line.endswith(str(record))
+                  for line in command("git", "status", "--porcelain").splitlines())
+    ngspice = re.search(r"ngspice-\d+", command("ngspice", "--version"))
+    return {"commit": command("git", "rev-parse", "--short", "HEAD"), "dirty": changed,
             "state": "with uncommitted changes" if changed else "clean",
-            "signoff": (command(["signoff", "--version"]).splitlines() or ["unknown"])[-1],
+            "signoff": (command("signoff", "--version").splitlines() or ["unknown"])[-1],
             "ngspice": ngspice[0] if ngspice else "ngspice (version unknown)"}
 
 
@@ -249,22 +201,6 @@ def table(header, rows):
     return "\n".join([row(header), "|" + "---|" * len(header)] + [row(cells) for cells in rows])
 
 
-def wrap(text):
-    """Prose and list items refilled to 100 columns; tables, headings, code and images kept."""
-    out, paragraph, fenced = [], [], False
-    for line in text.splitlines() + [""]:
-        if fenced or not line.strip() or line.startswith(("```", "|", "#", "<!--", "!", "- ")):
-            if paragraph:
-                indent = "  " if paragraph[0].startswith("- ") else ""
-                out += textwrap.wrap(" ".join(paragraph), 100, subsequent_indent=indent)
-            paragraph = [line] if line.startswith("- ") and not fenced else []
-            fenced ^= line.startswith("```")
-            out += [] if paragraph else [line]
-        else:
-            paragraph.append(line.strip())
-    return "\n".join(out).rstrip("\n") + "\n"
-
-
 def figure_entries(path, lines):
     """(label, bench, figure) of each line 'label = bench.figure' of a template's table."""
     entries = [(label, *name.split(".")) for label, _, name in
@@ -275,12 +211,12 @@ def figure_entries(path, lines):
 
 
 def fill(path, values):
-    """A template without its leading comment, each {{name}} replaced by its value, refilled.
-    A callable value takes the header and the lines of {{name HEADER LINES}}."""
+    """A template without its leading comment, each {{name}} replaced by its value. A callable
+    value takes the header and the lines of {{name HEADER LINES}}."""
     text = re.sub(r"\A<!--.*?-->\n", "", read_text(path), flags=re.S)
     pattern = re.compile(r"\{\{(\w+)(?: ([^\n}]*))?(?:\n(.*?))?\}\}", re.S)
     unknown = {match[1] for match in pattern.finditer(text)} ^ set(values)
     if unknown:
         raise Fail(f"{path}: no value for, or no use of, {', '.join(sorted(unknown))}")
-    return wrap(pattern.sub(lambda match: values[match[1]](match[2], match[3].splitlines())
-                            if callable(values[match[1]]) else str(values[match[1]]), text))
+    return pattern.sub(lambda match: values[match[1]](match[2], match[3].splitlines())
+                       if callable(values[match[1]]) else str(values[match[1]]), text)

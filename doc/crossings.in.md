@@ -28,6 +28,9 @@ is signoff's own.
 
 {{locked}}
 
+A locked row that the lock binds at fewer corners (power, at tt alone) is shown at the crossings
+for comparison.
+
 ## Rows of the cancellation loop
 
 These rows are the project's own (signoff/tia.toml), not locked.
@@ -49,20 +52,16 @@ M2 margin at a 2.5 uA bit (V) = margins.sat_m2_iph_lo_v
 M6 margin (V) = margins.sat_m6_v
 Mc margin at 1 mA + S (V) = margins.sat_mc_1ma_v
 Standing share S in Mc (mA) = margins.standing_share_ma
+Least VDS - Vdsat of the bias devices (V) = margins.sat_bias_min_v
+Least VDS - Vdsat of the signal path (V) = margins.sat_min_v
 Cancellation loop crossover at 25 uA (kHz) = dccloop.fc_khz_25u
 Cancellation loop crossover at 1 mA (kHz) = dccloop.fc_khz_1m
 }}
 
-## Saturation margin of the bias devices
-
-The margins bench's sat_bias_min_v is the least VDS - Vdsat of the loop amplifier's tail and output
-side (xmpt, xmb, xmnb), the replica's fingers of M2 and M1 (xmsr, xm1r) and the pfet mirror that
-feeds vcg (xmp1), and sat_min_v that of the signal path (M1 to M6). Each should keep at least 50 mV
-at every corner and crossing (architecture, DC plan).
-
-| Where | Kind | sat_bias_min_v (V) | sat_min_v (V) |
-|---|---|---|---|
-{{saturation}}
+The bias devices are the loop amplifier's tail and output side (xmpt, xmb, xmnb), the replica's
+fingers of M2 and M1 (xmsr, xm1r) and the pfet mirror that feeds vcg (xmp1), and the signal path is
+M1 to M6. Each should keep at least 50 mV at every corner and crossing (the datasheet gives the
+corners).
 
 ## Mismatch at ss_cold
 

@@ -1,7 +1,6 @@
 <!-- Template of doc/datasheet.md, filled by tools/datasheet.py, which leaves this comment out.
 {{name}} is a value of the run. {{figures HEADER}} over lines 'label = bench.figure' is a table of
-those printed figures at each corner. {{model}} over lines 'figure = label' is the model's section,
-which lists every other figure that the model bench prints under its own name. -->
+those printed figures at each corner. -->
 # abbey-peak datasheet
 
 abbey-peak is a transimpedance amplifier for the photodiode of a 2.5 Gb/s NRZ optical receiver, in
@@ -125,6 +124,8 @@ out (V) = ac.out_v
 out at 25 uA average (V) = dccrange.out_v_lo
 out at 1 mA average (V) = dccrange.out_v_hi
 vbn (V) = ac.vbn_v
+Least VDS - Vdsat of the bias devices (V) = margins.sat_bias_min_v
+Least VDS - Vdsat of the signal path, M1 to M6 (V) = margins.sat_min_v
 Supply current (mA) = ac.idd_ma
 Power (mW) = power.p_mw
 }}
@@ -140,7 +141,7 @@ because tia_tf is never drawn, so the Status column leaves those words out.
 
 {{results}}
 
-{{verdict}}. {{single}} Stretch rows are printed and gate nothing. The model's rows are given under
+{{verdict}}. A dash marks a corner at which the lock does not bind a row. Stretch rows are printed and gate nothing. The model's rows are given under
 Model, and the rows of the project's own for the cancellation loop under DC cancellation.
 
 Under mismatch, each row is run on samples at tt with fixed seeds and judged on its mean less or
@@ -184,7 +185,8 @@ Bias loop margin (deg) = biasloop.pm_deg
 Bias loop crossover (MHz) = biasloop.loop_fc_mhz
 }}
 
-{{loop_text}}
+A crossover of none means that |T| stays below 1 at every frequency at that corner, so that loop
+cannot ring, and its bench reports a margin of 180 deg.
 
 The cancellation loop is opened at vc, between the integrator and the gate of Mc, at three averages.
 Its row stability_dcc takes the least margin of the three at each corner. A loop whose gain never
@@ -292,9 +294,39 @@ the loop follows.
 
 {{dcc_mode}}
 
-Each event of the mode bench, in the order in which it runs, gives these figures:
+Each event of the mode bench, in the order in which it runs, gives these figures. The falls and
+rises of the average are steps of at most 0.25 mA.
 
-{{dcc_events}}
+{{figures Event
+dcc_en to 0, settling to 1% (us) = dccmode.settle_us_mode_off
+dcc_en to 0, least out (V) = dccmode.out_min_v_mode_off
+dcc_en to 0, largest out (V) = dccmode.out_max_v_mode_off
+dcc_en to 0, final offset (mV) = dccmode.offset_mv_mode_off
+dcc_en to 1, settling to 1% (us) = dccmode.settle_us_mode_on
+dcc_en to 1, least out (V) = dccmode.out_min_v_mode_on
+dcc_en to 1, largest out (V) = dccmode.out_max_v_mode_on
+dcc_en to 1, final offset (mV) = dccmode.offset_mv_mode_on
+First fall of the average, settling to 1% (us) = dccmode.settle_us_fall1
+First fall of the average, least out (V) = dccmode.out_min_v_fall1
+First fall of the average, largest out (V) = dccmode.out_max_v_fall1
+First fall of the average, final offset (mV) = dccmode.offset_mv_fall1
+First rise of the average, settling to 1% (us) = dccmode.settle_us_rise1
+First rise of the average, least out (V) = dccmode.out_min_v_rise1
+First rise of the average, largest out (V) = dccmode.out_max_v_rise1
+First rise of the average, final offset (mV) = dccmode.offset_mv_rise1
+Second fall of the average, settling to 1% (us) = dccmode.settle_us_fall2
+Second fall of the average, least out (V) = dccmode.out_min_v_fall2
+Second fall of the average, largest out (V) = dccmode.out_max_v_fall2
+Second fall of the average, final offset (mV) = dccmode.offset_mv_fall2
+Second rise of the average, settling to 1% (us) = dccmode.settle_us_rise2
+Second rise of the average, least out (V) = dccmode.out_min_v_rise2
+Second rise of the average, largest out (V) = dccmode.out_max_v_rise2
+Second rise of the average, final offset (mV) = dccmode.offset_mv_rise2
+Fall of 1 mA to 25 uA, settling to 1% (us) = dccmode.settle_us_large_fall1
+Fall of 1 mA to 25 uA, least out (V) = dccmode.out_min_v_large_fall1
+Fall of 1 mA to 25 uA, largest out (V) = dccmode.out_max_v_large_fall1
+Fall of 1 mA to 25 uA, final offset (mV) = dccmode.offset_mv_large_fall1
+}}
 
 ![Mode changes and steps of the average](dccmode.png)
 
@@ -347,38 +379,42 @@ the model's eye to the stretch row eye_model. The model also closes the cancella
 integrator and Mc fitted from a block run of tia_dcc, and compares the low cut-off and the flatness
 of the closed loop with the whole circuit's at the same corner.
 
-{{model
-model_cg_poles = Poles fitted to cg
-model_cg_fit_err_pct = Fit error of cg, rms (%)
-model_cs1_poles = Poles fitted to cs1
-model_cs1_fit_err_pct = Fit error of cs1, rms (%)
-model_cs2_poles = Poles fitted to cs2
-model_cs2_fit_err_pct = Fit error of cs2, rms (%)
-model_sf_poles = Poles fitted to sf
-model_sf_fit_err_pct = Fit error of sf, rms (%)
-model_zt_dbohm = Transimpedance at 10 MHz (dBohm)
-model_bw_ghz = Bandwidth (GHz)
-transistor_bw_ghz = Bandwidth of the whole circuit on transistors (GHz)
-model_peak_db = Peaking (dB)
-model_irn_ua = Input noise, rms over 10 MHz to 1.2 GHz (uA)
-model_noise_1ghz_pa_rthz = Input noise density at 1 GHz (pA/rtHz)
-model_noise_fit_err_pct = Noise fit error, rms (%)
-model_thd_pct = THD at 315 uA pp from the compression polynomial (%)
-model_eye_mv = PRBS15 eye opening (mV)
-model_swing_mv = PRBS15 swing (mV)
-model_fl_khz_lo = Low cut-off of the closed loop, 25 uA (kHz)
-transistor_fl_khz_lo = Low cut-off on transistors, 25 uA (kHz)
-model_fl_khz_hi = Low cut-off of the closed loop, 1 mA (kHz)
-transistor_fl_khz_hi = Low cut-off on transistors, 1 mA (kHz)
-model_flatness_db_25u = Flatness of the closed loop, 25 uA (dB)
-transistor_flatness_db_25u = Flatness on transistors, 25 uA (dB)
-model_flatness_db_160u = Flatness of the closed loop, 160 uA (dB)
-transistor_flatness_db_160u = Flatness on transistors, 160 uA (dB)
-model_flatness_db_1m = Flatness of the closed loop, 1 mA (dB)
-transistor_flatness_db_1m = Flatness on transistors, 1 mA (dB)
-model_runs_eye_mv = PRBS15 eye with 31-bit runs through the closed loop (mV)
-model_runs_swing_mv = PRBS15 swing with 31-bit runs (mV)
-runs_eye_pct = PRBS15 eye with 31-bit runs over its swing (%)
+{{model}}
+
+The model bench also prints these figures at each corner:
+
+{{figures Figure
+Poles fitted to cg = model.model_cg_poles
+Fit error of cg, rms (%) = model.model_cg_fit_err_pct
+Poles fitted to cs1 = model.model_cs1_poles
+Fit error of cs1, rms (%) = model.model_cs1_fit_err_pct
+Poles fitted to cs2 = model.model_cs2_poles
+Fit error of cs2, rms (%) = model.model_cs2_fit_err_pct
+Poles fitted to sf = model.model_sf_poles
+Fit error of sf, rms (%) = model.model_sf_fit_err_pct
+Transimpedance at 10 MHz (dBohm) = model.model_zt_dbohm
+Bandwidth (GHz) = model.model_bw_ghz
+Bandwidth of the whole circuit on transistors (GHz) = model.transistor_bw_ghz
+Peaking (dB) = model.model_peak_db
+Input noise, rms over 10 MHz to 1.2 GHz (uA) = model.model_irn_ua
+Input noise density at 1 GHz (pA/rtHz) = model.model_noise_1ghz_pa_rthz
+Noise fit error, rms (%) = model.model_noise_fit_err_pct
+THD at 315 uA pp from the compression polynomial (%) = model.model_thd_pct
+PRBS15 eye opening (mV) = model.model_eye_mv
+PRBS15 swing (mV) = model.model_swing_mv
+Low cut-off of the closed loop, 25 uA (kHz) = model.model_fl_khz_lo
+Low cut-off on transistors, 25 uA (kHz) = model.transistor_fl_khz_lo
+Low cut-off of the closed loop, 1 mA (kHz) = model.model_fl_khz_hi
+Low cut-off on transistors, 1 mA (kHz) = model.transistor_fl_khz_hi
+Flatness of the closed loop, 25 uA (dB) = model.model_flatness_db_25u
+Flatness on transistors, 25 uA (dB) = model.transistor_flatness_db_25u
+Flatness of the closed loop, 160 uA (dB) = model.model_flatness_db_160u
+Flatness on transistors, 160 uA (dB) = model.transistor_flatness_db_160u
+Flatness of the closed loop, 1 mA (dB) = model.model_flatness_db_1m
+Flatness on transistors, 1 mA (dB) = model.transistor_flatness_db_1m
+PRBS15 eye with 31-bit runs through the closed loop (mV) = model.model_runs_eye_mv
+PRBS15 swing with 31-bit runs (mV) = model.model_runs_swing_mv
+PRBS15 eye with 31-bit runs over its swing (%) = model.runs_eye_pct
 }}
 
 ## Integration

@@ -9,8 +9,7 @@ The long sweeps of abbey-peak run outside CI, on transistors: every deck instant
 it simulates the extracted core (the layout key of tia_core in signoff/tia.toml) with the lumped
 transformer tia_tf. The configuration is sweeps/tia.toml, which adds the sweep decks (sweeps/*.sp)
 to signoff/tia.toml, and the THD sweeps run the CI bench thd with its amplitude (ipp), frequency
-(fsig) or average (iavg) set by `signoff sim --at`. The
-data of each sweep is left in build/sweeps as CSV and JSON files, which the datasheet reads.
+(fsig) or average (iavg) set by `signoff sim --at`. The data of each sweep is left in build/sweeps as CSV and JSON files, which the datasheet reads.
 
 ## Run
 
@@ -40,47 +39,48 @@ The noisedensity deck runs .noise at out with the photodiode current source as t
 photodiode and pad are in place, at 50 points a decade from 1 MHz, at tt (file noise_tt.csv, in
 pA/rtHz).
 
-{{noise}}
+The density runs from {{noise_from_mhz}} MHz to {{noise_to_ghz}} GHz, the last point of the grid
+below 20 GHz.
 
-## THD at the five corners
+| Frequency (MHz) | 10 | 100 | 500 | 1000 | 1200 |
+|---|---|---|---|---|---|
+| Density (pA/rtHz) | {{noise_at}} |
 
-The thd bench at 315 uA pp and 200 MHz, once at each corner, chooses the corner swept beside tt:
-the one with the largest THD.
-
-{{thd}}
+The noise bench's own grid (1 MHz steps from 10 MHz) ends at {{noise_end_ghz}} GHz, and on it
+.noise gives {{noise_irn_ua}} uA rms at tt.
 
 ## THD against amplitude
 
-The thd bench at 200 MHz on 160 uA average (files thd_amp_CORNER.csv). THD takes harmonics 2 to 9
-of the output; HD2 and HD3 are the second and third harmonic over the fundamental.
+Each THD sweep runs the thd bench at the five corners. THD takes harmonics 2 to 9 of the output,
+and the tables give it in percent. The files thd_amp_CORNER.csv, thd_freq_CORNER.csv and
+thd_avg_CORNER.csv also hold HD2 and HD3, the second and third harmonic over the fundamental. The
+corner with the largest THD at the largest amplitude is the worst THD corner, which the datasheet
+plots beside tt.
+
+At 200 MHz on 160 uA average:
 
 {{thd_amp}}
 
 ## THD against frequency
 
-The thd bench at 315 uA pp on 160 uA average (files thd_freq_CORNER.csv). THD takes harmonics 2 to
-9 of the output; HD2 and HD3 are the second and third harmonic over the fundamental.
+At 315 uA pp on 160 uA average:
 
 {{thd_freq}}
 
 ## THD against the average photocurrent
 
-The thd bench at 315 uA pp and 200 MHz (files thd_avg_CORNER.csv). THD takes harmonics 2 to 9 of
-the output; HD2 and HD3 are the second and third harmonic over the fundamental.
+At 315 uA pp and 200 MHz:
 
 {{thd_avg}}
 
 ## Transimpedance with the loop running
 
-The dccloop bench, once at each corner, chooses the corner of the zt_dcc sweep beside tt: the one
-with the largest flatness, the largest Zt from the low cut-off to 10 MHz over its 10 MHz value.
-
-{{flatness}}
-
 The ztdcc deck runs .ac from 1 kHz to 5 GHz at 50 points a decade at 25 uA, 160 uA and 1 mA of
-average photocurrent (files zt_dcc_CORNER.csv, a column for each average). It reads its own
-figures: Zt at 10 MHz, the low cut-off 3 dB below it, the flatness from the low cut-off to 10 MHz,
-and the bandwidth and the peaking from 100 kHz up.
+average photocurrent, at the five corners (files zt_dcc_CORNER.csv, a column for each average). It
+reads its own figures: Zt at 10 MHz, the low cut-off 3 dB below it, the flatness (the largest Zt
+from the low cut-off to 10 MHz over its 10 MHz value), and the bandwidth and the peaking from 100
+kHz up. The corner with the largest flatness of the three averages is the worst flatness corner,
+which the datasheet plots beside tt.
 
 | Corner | Average | Zt at 10 MHz (dBohm) | Low cut-off (kHz) | Flatness (dB) | -3 dB bandwidth (GHz) | Peaking (dB) |
 |---|---|---|---|---|---|---|
@@ -95,7 +95,14 @@ run starts from the operating point at the pattern's mean of 160 uA, held until 
 that the cancellation loop starts settled. The period begins with 15 ones, so the first bits
 follow the mean where a repeated pattern would have a zero before them.
 
-{{eye}}
+| Figure | Value |
+|---|---|
+| Vertical opening (mV) | {{eye_eye_mv}} |
+| Opening over the swing (%) | {{eye_eye_pct}} |
+| Swing between the means of ones and zeros (mV) | {{eye_swing_mv}} |
+| Best sampling delay after the bit's start (ps) | {{eye_latency_s}} |
+| Bits evaluated | {{eye_bits}} |
+| Record | 0 to {{eye_end_s}} us, {{eye_step_s}} ps step |
 
 ## Failures
 

@@ -15,5 +15,4 @@ frequency, so the ac bench is not affected.
 
 Fix: the noise bench's sweep (and the noiseparts bench's) now ends exactly at 1.2 GHz, in linear
 steps of 1 MHz (`lin 1191 10e6 1.2e9`), about 2 s a corner. The row still holds with a wide
-margin, 1.196 uA against 2 uA at the worst corner. The noise sweep of `make sweeps` checks its
-density against the bench's grid.
+margin, 1.196 uA against 2 uA at the worst corner.
