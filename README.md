@@ -210,8 +210,7 @@ extracted, no locked row and no row of the loop is missed. The least transimpeda
 dBohm, the largest peaking 0.98 dB and the largest flatness 0.45 dB. Under mismatch at ss_cold
 (10 samples), Mc keeps at least 0.11 V of headroom, but dccmode's least out falls to 0.194 V in
 one sample, under the 0.2 V of dcc_out_min, which signoff/pending lists (doc/crossings.md, `make
-crossings` on 5c78109 with uncommitted changes to documents, tests and the layout scripts' file
-writing only, which draw the same GDS).
+crossings` on 21e7df4, clean, 4 minutes).
 
 The long sweeps on transistors are recorded in doc/sweeps.md and their curves are in the datasheet:
 Zt at the five corners, the noise density, THD against amplitude, frequency and the average, Zt
