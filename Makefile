@@ -8,7 +8,7 @@
 #   make cases      the PRBS7 stimulus in tests/cases/ from tools/prbs.py
 #   make crossings  the shortest benches once at the crossings (crossings/tia.toml, outside CI),
 #                   recorded in doc/crossings.md
-#   make sweeps     the long sweeps on transistors (sweeps/tia.toml, outside CI, about 115 minutes):
+#   make sweeps     the long sweeps on transistors (sweeps/tia.toml, outside CI, about 70 minutes):
 #                   Zt, noise density, THD against amplitude, frequency and average, Zt from 1 kHz
 #                   with the loop running, a PRBS15 eye; data in build/sweeps, recorded in
 #                   doc/sweeps.md

@@ -97,9 +97,9 @@ The configurations of tia_core and tia_dcc ended in SIGNOFF PASS, and the produc
 SIGNOFF OPEN: every row is met but dcc_out_level, which signoff/pending lists as out of reach with
 the drawn core. doc/datasheet.md gives the same run's figures at each corner.
 
-The release run is `make release` on a clean clone of dab82d2 (2026-12-23, signoff 1.6c), whose
-circuits, benches, model and configurations are those of the CI run above (545ffb5 adds only this
-README text). It exited 0 with these verdicts under the release bars:
+The release run is `make release` on a clean clone of 21e7df4 (2026-12-23, signoff 1.6c, 319 s),
+whose circuits, benches, model and configurations are those of the CI run above (the later commits
+change only the README and doc/). It exited 0 with these verdicts under the release bars:
 
 | Configuration | Verdict |
 |---|---|
@@ -268,7 +268,7 @@ doc/crossings.md:
 
     make crossings
 
-Run the long sweeps on transistors (about 115 minutes, most of it the PRBS15 transient), outside CI,
+Run the long sweeps on transistors (about 70 minutes, most of it the PRBS15 transient), outside CI,
 and write the record doc/sweeps.md and the data under build/sweeps/:
 
     make sweeps

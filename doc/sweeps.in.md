@@ -9,7 +9,8 @@ The long sweeps of abbey-peak run outside CI, on transistors: every deck instant
 it simulates the extracted core (the layout key of tia_core in signoff/tia.toml) with the lumped
 transformer tia_tf. The configuration is sweeps/tia.toml, which adds the sweep decks (sweeps/*.sp)
 to signoff/tia.toml, and the THD sweeps run the CI bench thd with its amplitude (ipp), frequency
-(fsig) or average (iavg) set by `signoff sim --at`. The data of each sweep is left in build/sweeps as CSV and JSON files, which the datasheet reads.
+(fsig) or average (iavg) set by `signoff sim --at`. The data of each sweep is left in
+build/sweeps as CSV and JSON files, which the datasheet reads.
 
 ## Run
 
@@ -39,8 +40,8 @@ The noisedensity deck runs .noise at out with the photodiode current source as t
 photodiode and pad are in place, at 50 points a decade from 1 MHz, at tt (file noise_tt.csv, in
 pA/rtHz).
 
-The density runs from {{noise_from_mhz}} MHz to {{noise_to_ghz}} GHz, the last point of the grid
-below 20 GHz.
+The density runs from {{noise_from_mhz}} MHz to {{noise_to_ghz}} GHz, the last point of
+the grid below 20 GHz.
 
 | Frequency (MHz) | 10 | 100 | 500 | 1000 | 1200 |
 |---|---|---|---|---|---|
