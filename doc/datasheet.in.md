@@ -132,17 +132,20 @@ Power (mW) = power.p_mw
 
 ## Results
 
-Every figure in this section comes from the {{run}}. The View column says what each figure
-simulates. Extracted means tia_core and tia_dcc as extracted by Magic (capacitance only) with the
-lumped transformer and its wire estimates. Schematic means the core and tia_dcc built from their
-leaf schematics, which the bias loop's bench needs because it opens a loop inside the core. Model
-means the Python model. signoff marks every row that uses the transformer "on the schematic",
-because tia_tf is never drawn, so the Status column leaves those words out.
+Every figure in this section comes from the {{run}}.
+The View column says what each figure simulates. Extracted means tia_core and tia_dcc as extracted
+by Magic (capacitance only) with the lumped transformer and its wire estimates. Schematic means the
+core and tia_dcc built from their leaf schematics, which the bias loop's bench needs because it
+opens a loop inside the core. Model means the Python model. signoff marks every row that uses the
+transformer "on the schematic", because tia_tf is never drawn, so the Status column leaves those
+words out.
 
 {{results}}
 
-{{verdict}}. A dash marks a corner at which the lock does not bind a row. Stretch rows are printed and gate nothing. The model's rows are given under
-Model, and the rows of the project's own for the cancellation loop under DC cancellation.
+{{verdict}}.
+A dash marks a corner at which the lock does not bind a row. Stretch rows are printed and gate
+nothing. The model's rows are given under Model, and the rows of the project's own for the
+cancellation loop under DC cancellation.
 
 Under mismatch, each row is run on samples at tt with fixed seeds and judged on its mean less or
 plus 3 sigma. Least and Greatest are the two bounds, and Where gives the number of samples.
@@ -336,8 +339,8 @@ photocurrent and dcc_en. dcc_en is low from 5 us to 65 us, and the fall of 1 mA 
 
 ## Typical curves
 
-The curves come from the long sweeps on transistors, {{sweeps_run}}. They are outside CI, and their
-settings and any failures are recorded in doc/sweeps.md.
+The curves come from the long sweeps on transistors, {{sweeps_run}}.
+They are outside CI, and their settings and any failures are recorded in doc/sweeps.md.
 
 ![Transimpedance against frequency](zt.png)
 
@@ -423,11 +426,11 @@ The two drawn blocks are placed side by side, with the transformer outside both:
 
 ![tia_dcc beside tia_core](layout.png)
 
-tia_core is {{core_size}} and tia_dcc {{dcc_size}}, as their LEF views give them. tia_dcc is placed
-beside the core's input edge, so that the wire from Mc to in stays short. The table lists each net
-of tia (cells/tia.sp) that a pin of the two LEF views lies on, with the edge and the metal of each
-pin. A net with pins in both columns is joined between the blocks, and a port of tia is brought
-out to your own wiring.
+tia_core is {{core_size}} and tia_dcc {{dcc_size}}, as their LEF views give them.
+tia_dcc is placed beside the core's input edge, so that the wire from Mc to in stays short. The
+table lists each net of tia (cells/tia.sp) that a pin of the two LEF views lies on, with the edge
+and the metal of each pin. A net with pins in both columns is joined between the blocks, and a
+port of tia is brought out to your own wiring.
 
 | Net of tia | tia_core pins | tia_dcc pins | Transformer | Port of tia |
 |---|---|---|---|---|

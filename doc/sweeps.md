@@ -6,36 +6,34 @@ doc/sweeps.in.md. Edit the template or the script and rerun the command, never t
 The long sweeps of abbey-peak run outside CI, on transistors: every deck instantiates tia_core, so
 it simulates the extracted core (the layout key of tia_core in signoff/tia.toml) with the lumped
 transformer tia_tf. The configuration is sweeps/tia.toml, which adds the sweep decks (sweeps/*.sp)
-to signoff/tia.toml, and the THD sweeps run the CI bench thd with its amplitude (ipp) or frequency
-(fsig) set by `signoff sim --at`, or the thdavg deck with its average (iavg) set the same way. The
-data of each sweep is left in build/sweeps as CSV and JSON files, which the datasheet reads.
+to signoff/tia.toml, and the THD sweeps run the CI bench thd with its amplitude (ipp), frequency
+(fsig) or average (iavg) set by `signoff sim --at`. The data of each sweep is left in
+build/sweeps as CSV and JSON files, which the datasheet reads.
 
 ## Run
 
 | Item | Value |
 |---|---|
 | Command | `make sweeps` |
-| Commit | 545ffb5 (clean) |
+| Commit | 63cce71 (clean) |
 | Date | 2026-12-23 |
 | Tools | signoff 1.6c, ngspice-45 |
 | Worst THD corner | ff_cold |
 | Worst flatness corner | tt |
 
-Each sweep is one `signoff sim sweeps/tia.toml BENCH --samples 0 -j 2` command. Its exit status is 1
-when a run failed, and also when a swept point misses a row that the included limits hold at their
-own conditions, so a point is counted as failed only where it gave no figures.
+Each sweep is one `signoff sim sweeps/tia.toml BENCH --samples 0 -j 2` command. Its exit status is
+1 when a run failed, and also when a swept point misses a row that the included limits hold at
+their own conditions, so a point is counted as failed only where it gave no figures.
 
 | Sweep | Bench | Corners | Points a corner | Run time (s) | Exit status | Failed points |
 |---|---|---|---|---|---|---|
-| zt | zt | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1 | 13 | 0 | 0 |
-| noise | noisedensity | tt | 1 | 13 | 0 | 0 |
-| thd_corners | thd | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1 | 103 | 0 | 0 |
-| thd_amp | thd | tt, ff_cold | 8 | 259 | 0 | 0 |
-| thd_freq | thd | tt, ff_cold | 8 | 409 | 0 | 0 |
-| thd_avg | thdavg | tt, ff_cold | 5 | 196 | 0 | 0 |
-| flatness_corners | dccloop | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1 | 35 | 0 | 0 |
-| zt_dcc | ztdcc | tt | 1 | 15 | 0 | 0 |
-| prbs15 | prbs15 | tt | 1 | 7409 | 0 | 0 |
+| zt | zt | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1 | 7 | 0 | 0 |
+| noise | noisedensity | tt | 1 | 5 | 0 | 0 |
+| thd_amp | thd | tt, ss_hot, ss_cold, ff_cold, ff_hot | 8 | 271 | 0 | 0 |
+| thd_freq | thd | tt, ss_hot, ss_cold, ff_cold, ff_hot | 8 | 334 | 0 | 0 |
+| thd_avg | thd | tt, ss_hot, ss_cold, ff_cold, ff_hot | 5 | 168 | 0 | 0 |
+| zt_dcc | ztdcc | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1 | 15 | 0 | 0 |
+| prbs15 | prbs15 | tt | 1 | 3280 | 0 | 0 |
 
 ## Transimpedance against frequency
 
@@ -57,131 +55,90 @@ The noisedensity deck runs .noise at out with the photodiode current source as t
 photodiode and pad are in place, at 50 points a decade from 1 MHz, at tt (file noise_tt.csv, in
 pA/rtHz).
 
-The density runs from 1 MHz to 19.95 GHz, the last point of the grid below 20 GHz.
+The density runs from 1 MHz to 19.95 GHz, the last point of
+the grid below 20 GHz.
 
 | Frequency (MHz) | 10 | 100 | 500 | 1000 | 1200 |
 |---|---|---|---|---|---|
 | Density (pA/rtHz) | 70.74 | 33.70 | 29.27 | 28.53 | 28.59 |
 
-Integrated over 10 MHz to 1.2 GHz, the density gives 1.050 uA rms. The noise bench's grid (1 MHz
-steps from 10 MHz) ends at 1.200 GHz. On that grid the deck's own .noise gives 1.050 uA rms, and the
-density integrated to the same end gives 1.050 uA rms.
-
-## THD at the five corners
-
-The thd bench at 315 uA pp and 200 MHz, once at each corner, chooses the corner swept beside tt: the
-one with the largest THD.
-
-| Corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| THD (%) | 0.6855 | 0.4155 | 0.2337 | 0.8887 | 0.6867 |
+The noise bench's own grid (1 MHz steps from 10 MHz) ends at 1.200 GHz, and on it
+.noise gives 1.050 uA rms at tt.
 
 ## THD against amplitude
 
-The thd bench at 200 MHz on 160 uA average (files thd_amp_CORNER.csv). THD takes harmonics 2 to 9 of
-the output; HD2 and HD3 are the second and third harmonic over the fundamental.
+Each THD sweep runs the thd bench at the five corners. THD takes harmonics 2 to 9 of the output,
+and the tables give it in percent. The files thd_amp_CORNER.csv, thd_freq_CORNER.csv and
+thd_avg_CORNER.csv also hold HD2 and HD3, the second and third harmonic over the fundamental. The
+corner with the largest THD at the largest amplitude is the worst THD corner, which the datasheet
+plots beside tt.
 
-At tt:
+At 200 MHz on 160 uA average:
 
-| Photocurrent (uA pp) | THD (%) | HD2 (%) | HD3 (%) |
-|---|---|---|---|
-| 40 | 0.08737 | 0.08735 | 0.001776 |
-| 80 | 0.174 | 0.174 | 0.004904 |
-| 120 | 0.2608 | 0.2606 | 0.01025 |
-| 160 | 0.3476 | 0.3472 | 0.01777 |
-| 200 | 0.4346 | 0.4337 | 0.0275 |
-| 240 | 0.5217 | 0.5202 | 0.03945 |
-| 280 | 0.609 | 0.6066 | 0.05367 |
-| 315 | 0.6855 | 0.6822 | 0.068 |
-
-At ff_cold:
-
-| Photocurrent (uA pp) | THD (%) | HD2 (%) | HD3 (%) |
-|---|---|---|---|
-| 40 | 0.1129 | 0.1129 | 0.001657 |
-| 80 | 0.2251 | 0.2251 | 0.003653 |
-| 120 | 0.3374 | 0.3373 | 0.007107 |
-| 160 | 0.4499 | 0.4498 | 0.01199 |
-| 200 | 0.5627 | 0.5624 | 0.01829 |
-| 240 | 0.6757 | 0.6752 | 0.02602 |
-| 280 | 0.7891 | 0.7883 | 0.03519 |
-| 315 | 0.8887 | 0.8876 | 0.0444 |
+| Photocurrent (uA pp) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 40 | 0.08737 | 0.03594 | 0.01936 | 0.1129 | 0.08775 |
+| 80 | 0.174 | 0.07403 | 0.03881 | 0.2251 | 0.1751 |
+| 120 | 0.2608 | 0.1155 | 0.06059 | 0.3374 | 0.2624 |
+| 160 | 0.3476 | 0.162 | 0.08576 | 0.4499 | 0.3496 |
+| 200 | 0.4346 | 0.215 | 0.1153 | 0.5627 | 0.4367 |
+| 240 | 0.5217 | 0.2757 | 0.1502 | 0.6757 | 0.5238 |
+| 280 | 0.609 | 0.3457 | 0.1915 | 0.7891 | 0.6107 |
+| 315 | 0.6855 | 0.4155 | 0.2337 | 0.8887 | 0.6867 |
 
 ## THD against frequency
 
-The thd bench at 315 uA pp on 160 uA average (files thd_freq_CORNER.csv). THD takes harmonics 2 to 9
-of the output; HD2 and HD3 are the second and third harmonic over the fundamental.
+At 315 uA pp on 160 uA average:
 
-At tt:
-
-| Frequency (MHz) | THD (%) | HD2 (%) | HD3 (%) |
-|---|---|---|---|
-| 50 | 0.6769 | 0.6738 | 0.06426 |
-| 100 | 0.681 | 0.678 | 0.06378 |
-| 150 | 0.6818 | 0.6785 | 0.06728 |
-| 200 | 0.6855 | 0.6822 | 0.068 |
-| 300 | 0.686 | 0.6825 | 0.06895 |
-| 400 | 0.675 | 0.6715 | 0.06892 |
-| 500 | 0.6472 | 0.6438 | 0.06648 |
-| 600 | 0.6058 | 0.6026 | 0.06257 |
-
-At ff_cold:
-
-| Frequency (MHz) | THD (%) | HD2 (%) | HD3 (%) |
-|---|---|---|---|
-| 50 | 0.8693 | 0.8684 | 0.04035 |
-| 100 | 0.8755 | 0.8746 | 0.0396 |
-| 150 | 0.8799 | 0.8788 | 0.04334 |
-| 200 | 0.8887 | 0.8876 | 0.0444 |
-| 300 | 0.9025 | 0.9013 | 0.04568 |
-| 400 | 0.9046 | 0.9034 | 0.04623 |
-| 500 | 0.8773 | 0.8763 | 0.04267 |
-| 600 | 0.8054 | 0.8045 | 0.03705 |
+| Frequency (MHz) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 50 | 0.6769 | 0.3807 | 0.1637 | 0.8693 | 0.6585 |
+| 100 | 0.681 | 0.386 | 0.1812 | 0.8755 | 0.666 |
+| 150 | 0.6818 | 0.4005 | 0.2047 | 0.8799 | 0.6743 |
+| 200 | 0.6855 | 0.4155 | 0.2337 | 0.8887 | 0.6867 |
+| 300 | 0.686 | 0.4545 | 0.2944 | 0.9025 | 0.7118 |
+| 400 | 0.675 | 0.4961 | 0.3544 | 0.9046 | 0.7313 |
+| 500 | 0.6472 | 0.5332 | 0.4057 | 0.8773 | 0.7376 |
+| 600 | 0.6058 | 0.5598 | 0.4422 | 0.8054 | 0.7345 |
 
 ## THD against the average photocurrent
 
-The thdavg bench at 315 uA pp and 200 MHz (files thd_avg_CORNER.csv). THD takes harmonics 2 to 9 of
-the output; HD2 and HD3 are the second and third harmonic over the fundamental.
+At 315 uA pp and 200 MHz:
 
-At tt:
-
-| Average (uA) | THD (%) | HD2 (%) | HD3 (%) |
-|---|---|---|---|
-| 160 | 0.6855 | 0.6822 | 0.068 |
-| 250 | 0.6851 | 0.6818 | 0.06796 |
-| 400 | 0.6843 | 0.6809 | 0.06787 |
-| 630 | 0.6822 | 0.6788 | 0.06772 |
-| 1000 | 0.6759 | 0.6725 | 0.06741 |
-
-At ff_cold:
-
-| Average (uA) | THD (%) | HD2 (%) | HD3 (%) |
-|---|---|---|---|
-| 160 | 0.8887 | 0.8876 | 0.0444 |
-| 250 | 0.888 | 0.8869 | 0.0444 |
-| 400 | 0.8865 | 0.8854 | 0.0444 |
-| 630 | 0.8838 | 0.8827 | 0.04438 |
-| 1000 | 0.8768 | 0.8757 | 0.04434 |
+| Average (uA) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 160 | 0.6855 | 0.4155 | 0.2337 | 0.8887 | 0.6867 |
+| 250 | 0.6851 | 0.4145 | 0.2333 | 0.888 | 0.6863 |
+| 400 | 0.6843 | 0.4131 | 0.2326 | 0.8865 | 0.6852 |
+| 630 | 0.6822 | 0.4116 | 0.2316 | 0.8838 | 0.6826 |
+| 1000 | 0.6759 | 0.4117 | 0.2304 | 0.8768 | 0.6742 |
 
 ## Transimpedance with the loop running
 
-The dccloop bench, once at each corner, chooses the corner of the zt_dcc sweep beside tt: the one
-with the largest flatness, the largest Zt from the low cut-off to 10 MHz over its 10 MHz value.
-
-| Corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| Flatness (dB) | 0.4253 | 0.2989 | 0.4159 | 0.3967 | 0.3599 |
-
 The ztdcc deck runs .ac from 1 kHz to 5 GHz at 50 points a decade at 25 uA, 160 uA and 1 mA of
-average photocurrent (files zt_dcc_CORNER.csv, a column for each average). It reads its own figures:
-Zt at 10 MHz, the low cut-off 3 dB below it, the flatness from the low cut-off to 10 MHz, and the
-bandwidth and the peaking from 100 kHz up.
+average photocurrent, at the five corners (files zt_dcc_CORNER.csv, a column for each average). It
+reads its own figures: Zt at 10 MHz, the low cut-off 3 dB below it, the flatness (the largest Zt
+from the low cut-off to 10 MHz over its 10 MHz value), and the bandwidth and the peaking from 100
+kHz up. The corner with the largest flatness of the three averages is the worst flatness corner,
+which the datasheet plots beside tt.
 
 | Corner | Average | Zt at 10 MHz (dBohm) | Low cut-off (kHz) | Flatness (dB) | -3 dB bandwidth (GHz) | Peaking (dB) |
 |---|---|---|---|---|---|---|
 | tt | 25 uA | 54.53 | 144.2 | 0.3166 | 1.671 | 0.3166 |
 | tt | 160 uA | 54.52 | 161.7 | 0.3479 | 1.671 | 0.3479 |
 | tt | 1 mA | 54.47 | 203.9 | 0.4253 | 1.672 | 0.4253 |
+| ss_hot | 25 uA | 55.22 | 82.64 | 0.234 | 1.264 | 0.234 |
+| ss_hot | 160 uA | 55.22 | 91.4 | 0.2531 | 1.264 | 0.2531 |
+| ss_hot | 1 mA | 55.15 | 111.6 | 0.2989 | 1.267 | 0.2989 |
+| ss_cold | 25 uA | 55.85 | 155.1 | 0.3439 | 1.432 | 0.3439 |
+| ss_cold | 160 uA | 55.84 | 165.8 | 0.3643 | 1.432 | 0.3643 |
+| ss_cold | 1 mA | 55.77 | 191.9 | 0.4159 | 1.434 | 0.4159 |
+| ff_cold | 25 uA | 52.91 | 145.2 | 0.2725 | 1.976 | 0.9784 |
+| ff_cold | 160 uA | 52.91 | 171.6 | 0.3089 | 1.975 | 0.9686 |
+| ff_cold | 1 mA | 52.87 | 233.4 | 0.3967 | 1.975 | 0.9481 |
+| ff_hot | 25 uA | 51.89 | 79.84 | 0.2333 | 1.772 | 0.3546 |
+| ff_hot | 160 uA | 51.88 | 101.3 | 0.2713 | 1.772 | 0.3499 |
+| ff_hot | 1 mA | 51.8 | 147.3 | 0.3599 | 1.774 | 0.3599 |
 
 ## PRBS15 eye
 
@@ -189,8 +146,8 @@ The prbs15 deck drives one whole PRBS15 period (32767 bits at 2.5 Gb/s, 2.5 uA a
 10-90% edges, from tools/prbs.py) into the input at tt, and benches/eye.py reads the vertical
 opening over that period at the best sampling delay (files prbs15_tt.csv and prbs15_tt.json). The
 run starts from the operating point at the pattern's mean of 160 uA, held until the first bit, so
-that the cancellation loop starts settled. The period begins with 15 ones, so the first bits follow
-the mean where a repeated pattern would have a zero before them.
+that the cancellation loop starts settled. The period begins with 15 ones, so the first bits
+follow the mean where a repeated pattern would have a zero before them.
 
 | Figure | Value |
 |---|---|
