@@ -38,6 +38,16 @@ removes that term (6.18 mV drawn) but stops following the resistor, and degenera
 for the other in the same proportion. Every resistor of the kit moves the same way at the
 resistor corners, so no ratio of two resistors restores the tracking.
 
+What the row would take, from the sensitivities above (arithmetic, not a run): the terms add in
+quadrature, so 5 mV leaves each of two equal terms about 3.5 mV. tia_ref's two copies give 7.5 mV
+and the follower copy 3.1 mV, 8.1 mV together, so tia_ref's copies alone would need about 5 times
+their area. The diode's 11.8 mV would need to fall to about 3.5 mV, 3.4 times less, so about 11
+times the diode's area at the same W/L and current: a 13/1 um diode in place of 4/0.3 um, and every
+copy of ibias in the core (xmn1, xmn3 and M6's 11 fingers, whose drains sit on x3r, pd and out)
+drawn at the same 13/1 um so that the copies still match. M6 alone would grow from 44/0.3 to about
+143/1 um on out, whose capacitance sets the follower's pole. The sigma of ten samples has a standard
+error of about 24% (1/sqrt(18)), so a design at 5 mV needs margin beyond this.
+
 Fix: none within tia_dcc. The row needs a larger reference diode in the drawn core, with every copy
 of ibias rescaled and the core redrawn. The row keeps its limit, stays listed in signoff/pending
 and carries its four attempts as out_of_reach in signoff/tia.toml.
