@@ -219,7 +219,8 @@ def record(points):
             else "failed" for c in corners] for value in points[name]])
     parts["zt_dcc"] = "\n".join(row([c, text] + (
         [fmt(zt_dcc_found[c][f"{name}_{suffix}"]) for name in ZTDCC_FIGURES]
-        if c in zt_dcc_found else ["failed"] * 5)) for c in corners for suffix, text in AVERAGES)
+        if c in zt_dcc_found else ["failed"] * len(ZTDCC_FIGURES)))
+        for c in corners for suffix, text in AVERAGES)
     parts.update({f"eye_{key}": f"{eye[key] * scale:{form}}" if eye else "failed"
                   for key, scale, form in [("eye_mv", 1, ".1f"), ("eye_pct", 1, ".1f"),
                                            ("swing_mv", 1, ".1f"), ("latency_s", 1e12, ".1f"),
